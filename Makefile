@@ -1,0 +1,52 @@
+# Micobal receiver front-end
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/micobal.toml
+CORNER ?= tt
+BENCHES := conv_gain s11 lo_feedthrough ripple_rf ripple_if noise bias_enable bias_startup \
+           replica_loop gm_ac lo_only power_down
+
+.PHONY: all gain test pytest signoff venv tools clean $(addprefix bench-,$(BENCHES)) \
+        mismatch300 crossings
+
+all: gain
+
+# set-up
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+tools:
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing PDK: $$PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
+
+# main job: conversion gain at the typical corner
+gain: venv tools
+	signoff sim $(CONFIG) conv_gain --corner tt
+
+# tests: measurement code, then the whole sign-off run
+test: pytest signoff
+
+pytest: venv tools
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv tools
+	signoff run $(CONFIG)
+
+# one bench at one corner, e.g. make bench-s11 CORNER=slow
+$(addprefix bench-,$(BENCHES)): bench-%: venv tools
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# sweeps too long for CI; results go to doc/runs/
+mismatch300: venv tools
+	signoff sim $(CONFIG) trim_search --corner $(CORNER) --samples 300 | tee doc/runs/mismatch300_$(CORNER).txt
+
+clean:
+	rm -rf build

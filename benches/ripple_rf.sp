@@ -1,0 +1,17 @@
+Micobal 2.4 GHz supply ripple against a -30 dBm tone, LO running, code 1000
+.param prf_dbm=-30 rf_on=1 ripple_v=0 ripple_hz=2.4g vdd_start={vdd} ramp_s=1p lo_amp=0.6 lo_delay_s=0
+.param en_start=1 en_rise_s=1 t3=1 t2=0 t1=0 t0=0
+.include ../ip/frontend.spice
+.include fixture.spice
+
+* first the wanted tone, then 10 mV peak on VDD with RFIN terminated
+.control
+tran 1p 20n 0 1p
+write ripple_signal.raw v(ifp) v(ifn)
+alterparam rf_on=0
+alterparam ripple_v=0.01
+reset
+tran 1p 20n 0 1p
+write ripple_supply.raw v(ifp) v(ifn)
+.endc
+.end

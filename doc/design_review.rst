@@ -1,0 +1,167 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. They worked cases through it by hand from the
+kit's model files and ran no simulation. Each finding below was fixed in the
+plan before the first circuit was drawn. The last column names what shows the
+fix holding in this project: a bench and row of ``signoff/micobal.toml``, a
+make target or a test case. Where that belongs to later work it says so, and
+the item is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At typical, any code. MN's gate sits on the RF node and MM's on the
+       fold node, so through Cgd and gm they load the swinging tails
+       differently at 4.2 GHz. The LO-frequency current this makes is in
+       quadrature with the DC term, 18 to 26 dB below the IF, and no code
+       removes it.
+     - high
+     - Matched cascodes MCA and MCB between MN and TA and between MM and TB,
+       gates on one decoupled VCAS.
+     - Bench ``lo_only`` (4.2 GHz swing on TA, TB, RFOUT and FP, LO at the IF
+       beside the DC-term prediction) and row ``lo_feedthrough``. The layout
+       half (TA and TB drawn as mirror images) belongs to the layout of the
+       core, which is pending.
+   * - 2
+     - At typical the tail average rises about 0.3 V once the LO runs. With an
+       early voltage near 1 V that moves MN's current by about 25% after the
+       DC search has balanced it.
+     - high
+     - The cascodes of finding 1 hold the drains of MN and MM.
+     - ``lo_feedthrough`` prints ``imbalance_ua`` at the search's operating
+       point beside ``imbalance_lo_running_ua`` from the transient.
+   * - 3
+     - At slow_cold and fast, MP's diode replica sits at a different Vsd from
+       MP, so the PMOS branch moves by -25% and +10% and the last code still
+       leaves 50 uA.
+     - high
+     - MP is biased from a replica stack (MP copy over an MD copy) whose gate
+       VBP is servoed to IBP. Wide-swing cascode replicas for MN and MD.
+     - ``lo_feedthrough`` at every corner and 8 samples prints the code,
+       ``imbalance_ua`` and ``vdda_fp_mv``; row ``trim_in_range`` fails a code
+       of 0000 or 1111; row ``replica_loop``.
+   * - 4
+     - With 1:8 replicas and the kit's 2 nm length draw on each instance,
+       sigma of the tail imbalance is 31 to 53 uA against a range of plus or
+       minus 75 uA, so up to 5 of 32 runs end on a range end.
+     - high
+     - Replicas at 1:2, every matched device built from at least eight
+       separate unit instances, LSB 8 uA, range plus or minus 60 uA.
+     - Row ``trim_in_range`` (8 samples at every corner in CI). The 300-seed
+       operating-point run is a make target of later work and is pending.
+   * - 5
+     - The source resistor under MN had no scaled copy under its replica,
+       which cuts MN by about 15%.
+     - high
+     - Every replica carries a scaled copy of its device's source resistor.
+     - As for finding 4.
+   * - 6
+     - MD and MM shared one sense net. One shared resistor reads twice the
+       current and the search picks code 0.
+     - high
+     - Separate resistors and nets: SA under MN, SB under MM, SD under MD. The
+       search compares SA and SB.
+     - Transconductor block bench of the first cut (drain currents of MN and
+       MM beside V(SA)/R and V(SB)/R for codes 0 to 15); ``lo_feedthrough``
+       writes the same table per sample in its run folder.
+   * - 7
+     - Two small 20 ohm rppd resistors differ by 0.4 to 0.85% sigma, which
+       adds 2.5 to 5 uA of sensing error.
+     - medium
+     - Each sense resistor at least 100 um2 and common-centroid.
+     - Sizes in ``ip/gm.spice``. Common-centroid placement belongs to the
+       layout, which is pending, and so does printing the true drain-current
+       difference beside the sensed one in the mismatch run.
+   * - 8
+     - At the worst-corner gain a 5 to 7 uA residual gives only 26 to 29 dB of
+       LO rejection.
+     - high
+     - LO row budgeted at the worst-corner gain, LNA gain raised to 15 dB,
+       switches at least 40 um wide, residual at most 6 uA.
+     - Row ``lo_feedthrough`` at every corner with 8 samples.
+   * - 9
+     - The Gm of the plan left out MN's source resistor and the fold pole; it
+       is 2 dB short.
+     - medium
+     - Gm budgeted at 13 mS and the gain recovered in the LNA.
+     - Bench ``gm_ac`` (Gm and the phase between the tails at 2.4 GHz).
+   * - 10
+     - The LO start kicks MN's AC-coupled gate. With an 11 ns time constant
+       the kick is still there in the last window of a 20 ns run.
+     - medium
+     - Gate-bias R(Cc + Cgg) at most 3.5 ns. A tone gives no value unless the
+       last two whole windows agree within 0.5 dB.
+     - Test ``test_decaying_tone_gives_no_value``; every tone of every bench
+       goes through the same check.
+   * - 11
+     - Settling on the supply current alone hides VLO 38 mV off, and with the
+       LO running the current never settles.
+     - medium
+     - Settle on the supply current, V(SA), V(SB), VLO and VCAS with the LO
+       at rest, over a 3 us run.
+     - Row ``bias_settle`` at every corner.
+   * - 12
+     - At fast and 1.32 V with EN low and the LO running, VLO falls to 0 to
+       0.4 V while the idle loads sit at 1.32 V, and a switch sees 1.5 to
+       1.9 V gate to drain.
+     - medium
+     - A high-value divider holds VLO near VDD/2 while EN is low, and the LO
+       divider lowers the swing.
+     - Row ``power_down_gate`` (bench ``power_down``, 1.32 V, -40 and 85 C).
+   * - 13
+     - At slow_cold with cascodes VLO rises to about 1.05 V, and 0.6 V of LO
+       puts the gate peak at 1.65 V.
+     - medium
+     - A capacitive divider at the LO inputs sets about 0.4 V peak at the
+       gates.
+     - ``conv_gain`` prints ``gate_peak_v`` at each corner; row
+       ``power_down_gate``.
+   * - 14
+     - The run-time budget counted 60 transients. The rows need about 64 and
+       512 trim operating points, and enable and start-up runs with the LO on
+       at a 1 ps step would take hours.
+     - medium
+     - Runs recounted, enable and start-up with the LO at rest, faults aimed
+       at short benches.
+     - CI prints the time of each bench.
+   * - 15
+     - If all of the LNA input capacitance is cmim, S11 reaches about -8 dB at
+       the cmim corners.
+     - medium
+     - cmim at most 40% of the LNA input capacitance.
+     - Row ``s11`` at every corner.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan added one case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - If the transconductor, quad and trim are drawn and extracted as three
+       cells, the TA, TB and FP wires between them are never extracted once
+       the wire estimates are removed. A 10 fF difference between TA and TB
+       with 150 mV at 4.2 GHz on the tails gives about 19 dB of LO rejection,
+       no code removes it, and the assembled core never sees DRC or LVS.
+     - high
+     - The core is drawn as one cell holding the transconductor, quad, trim
+       and their joining wires, and DRC, LVS and extraction run on that cell.
+       Every row that needs the extracted core uses its netlist.
+     - Not built yet: the layout of the core is pending.

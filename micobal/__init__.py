@@ -1,0 +1,1 @@
+"""Measurement code for the Micobal receiver front-end."""

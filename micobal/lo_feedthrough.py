@@ -1,0 +1,92 @@
+"""LO feedthrough after the trim search, in one ngspice session.
+
+The search steps the code from 0 to 15 at the DC operating point and keeps the
+code whose V(SA) - V(SB) is smallest; the transient then runs at that code in
+the same session, so a mismatch sample keeps its draw. With the argument
+lo_only the RF source is at rest, and the bench prints the 4.2 GHz swing on
+the tails, the LNA output and the fold node beside the LO left at the IF.
+"""
+
+import math
+import sys
+
+from . import deck, frontend, raw, spectrum, trim
+from .ngspice import Session, SimulationError
+from .post import IF_HZ, LO_HZ, if_differential, mean_over_last_window
+from .sense import load_ohm, sense_ohm
+
+TAIL_HZ = 2 * LO_HZ
+SAVED = "v(ifp) v(ifn) v(x1.xgm.sa) v(x1.xgm.sb) v(x1.ta) v(x1.tb) v(x1.rfout) v(x1.fp)"
+
+
+def search(session, corner):
+    """Imbalance V(SA) - V(SB) in volts for every code, and the chosen code."""
+    table = {}
+    for code in trim.CODES:
+        frontend.set_code(session, code, corner.vdd)
+        session.command("op")
+        point = session.values(frontend.SA, frontend.SB)
+        table[code] = point[frontend.SA] - point[frontend.SB]
+    return table, trim.choose_code(table)
+
+
+def simulate(corner, rf_on):
+    body = frontend.body(prf_dbm=-40, rf_on=rf_on)
+    path = deck.write(corner, "* Micobal LO feedthrough after trim", body)
+    with Session(corner.workdir) as session:
+        session.source(path.name)
+        table, code = search(session, corner)
+        frontend.set_code(session, code, corner.vdd)
+        session.command("op")
+        point = session.values(frontend.SA, frontend.SB, frontend.VDDA, frontend.FP)
+        session.command("tran 1p 20n 0 1p")
+        session.command(f"write lo_feedthrough.raw {SAVED}")
+    return table, code, point, raw.read(corner.workdir / "lo_feedthrough.raw")
+
+
+def main(arguments):
+    lo_only = arguments == ["lo_only"]
+    if arguments and not lo_only:
+        print("usage: python -m micobal.lo_feedthrough [lo_only]", file=sys.stderr)
+        return 2
+    corner = deck.Corner()
+    table, code, point, vectors = simulate(corner, rf_on=0 if lo_only else 1)
+
+    ohm = sense_ohm(corner.res)
+    time = raw.vector(vectors, "time")
+    output = if_differential(vectors)
+    leak = spectrum.tone(time, output, LO_HZ)
+    imbalance = (point[frontend.SA] - point[frontend.SB]) / ohm
+    running = (mean_over_last_window(vectors, "v(x1.xgm.sa)")
+               - mean_over_last_window(vectors, "v(x1.xgm.sb)")) / ohm
+
+    figures = {}
+    if lo_only:
+        for net in ("ta", "tb", "rfout", "fp"):
+            figures[f"{net}_4g2_mv"] = 1e3 * spectrum.tone(time, raw.vector(vectors, f"v(x1.{net})"), TAIL_HZ)
+        figures["if_lo_uv"] = 1e6 * leak
+        figures["if_lo_predicted_uv"] = 1e6 * 4 / math.pi * abs(running) * load_ohm(corner.res, LO_HZ)
+    else:
+        wanted = spectrum.tone(time, output, IF_HZ)
+        figures["rejection_db"] = spectrum.db(wanted / leak)
+    figures["code"] = code
+    figures["code_at_range_end"] = int(trim.at_range_end(code))
+    figures["sa_mv"] = 1e3 * point[frontend.SA]
+    figures["sb_mv"] = 1e3 * point[frontend.SB]
+    figures["imbalance_ua"] = 1e6 * imbalance
+    figures["imbalance_lo_running_ua"] = 1e6 * running
+    figures["vdda_fp_mv"] = 1e3 * (point[frontend.VDDA] - point[frontend.FP])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    with open(corner.workdir / "trim_table.txt", "w") as table_file:
+        for table_code, imbalance in table.items():
+            table_file.write(f"{table_code:2d} {1e6 * imbalance / ohm:9.2f} uA\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (SimulationError, raw.RawFileError, spectrum.NoValue) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

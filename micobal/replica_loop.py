@@ -1,0 +1,82 @@
+"""Phase margin of the servo loop that sets VBP, broken at the amplifier output.
+
+The bench copies the netlist that signoff hands it and splits net VBP inside
+the transconductor: the drains that drive VBP move to a new net, joined to VBP
+by a probe source. Everything else of the netlist is left as it is.
+"""
+
+import sys
+
+import numpy as np
+
+from . import deck, frontend, loopgain, netlist
+from .ngspice import Session, SimulationError
+
+CELL = "gm"
+NET = "vbp"
+SPLIT = "vbp_amp"
+SWEEP = "ac dec 40 10k 20g"
+PROBE = "v.x1.xgm.vloop_probe"
+INJECT = "i.x1.xgm.iloop_inject"
+
+
+def split_net(text):
+    """The netlist with the drains on VBP of cell gm moved to a probed net."""
+    out, inside, moved = [], False, 0
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == CELL:
+            inside = True
+        elif inside and keyword == ".ends":
+            out.append(f"Vloop_probe {NET} {SPLIT} dc 0 ac 1")
+            out.append(f"Iloop_inject 0 {SPLIT} dc 0 ac 0")
+            inside = False
+        elif inside and keyword.startswith("x") and any(m in line.lower() for m in netlist.MOS_MODELS):
+            if len(words) > 1 and words[1].lower() == NET:
+                words[1] = SPLIT
+                line = " ".join(words)
+                moved += 1
+        out.append(line)
+    if moved == 0:
+        raise SimulationError(f"no drain on {NET} in cell {CELL}: nothing to break the loop at")
+    return "\n".join(out) + "\n", moved
+
+
+def main():
+    corner = deck.Corner()
+    text, moved = split_net(corner.netlist.read_text())
+    cells = corner.workdir / "cells_loop.spice"
+    cells.write_text(text)
+    corner.netlist = cells
+    path = deck.write(corner, "* Micobal replica servo loop gain", frontend.body(rf_on=0, lo_amp=0))
+    with Session(corner.workdir) as session:
+        session.source(path.name)
+        session.command("op")
+        session.command(SWEEP)
+        session.command("let tv = -v(x1.xgm.vbp_amp)/v(x1.vbp)")
+        session.command("wrdata loop_voltage.txt tv")
+        session.command(f"alter @{PROBE}[acmag] = 0")
+        session.command(f"alter @{INJECT}[acmag] = 1")
+        session.command(SWEEP)
+        session.command(f"let iy = -i({PROBE})")
+        session.command("let ti = (1 - iy)/iy")
+        session.command("wrdata loop_current.txt ti")
+
+    voltage = np.loadtxt(corner.workdir / "loop_voltage.txt")
+    current = np.loadtxt(corner.workdir / "loop_current.txt")
+    loop = loopgain.middlebrook(voltage[:, 1] + 1j * voltage[:, 2], current[:, 1] + 1j * current[:, 2])
+    margin, unity = loopgain.phase_margin(voltage[:, 0], loop)
+    print(f"phase_margin_deg = {margin:.4g}")
+    print(f"unity_mhz = {unity / 1e6:.4g}")
+    print(f"dc_gain_db = {20 * np.log10(abs(loop[0])):.4g}")
+    print(f"drains_split = {moved}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
