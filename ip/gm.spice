@@ -1,47 +1,47 @@
-* Micobal complementary NMOS-PMOS transconductor
+* Micobal complementary transconductor
 .subckt gm RF TA TB FP VBP VCAS IBN IBP VDDA VSS
 
 * RF coupling and gate bias
-* Each gate network is kept under 3.5 ns (R times Cc plus Cgg) so a 20 ns run settles.
 XCN RF GN cap_cmim w=32u l=32u
 XRGN GN IBN VSS rppd w=1u l=7u
 XCP RF GP cap_cmim w=32u l=32u
 XRGP GP VBP VSS rppd w=1u l=7u
 
-* MN, 32 units of 2u in two fingers, about 9 uA/um for gm/Id near 13 at 0.6 mA
-XMN1 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN2 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN3 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN4 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN5 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN6 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN7 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN8 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN9 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN10 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN11 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN12 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN13 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN14 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN15 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN16 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN17 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN18 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN19 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN20 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN21 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN22 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN23 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN24 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN25 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN26 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN27 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN28 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN29 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN30 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN31 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMN32 DN GN SA VSS sg13_lv_nmos w=2u l=0.13u ng=2
-* MCA, 8 units of 8u, wide so MN keeps its margin with TA at 0.45 V
+* MN, 32 units of 2.5u x 0.16u
+* L is raised from 0.13u and W with it, which gives 1.5 times the gate area and a shorter relative length draw.
+XMN1 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN2 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN3 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN4 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN5 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN6 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN7 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN8 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN9 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN10 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN11 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN12 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN13 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN14 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN15 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN16 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN17 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN18 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN19 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN20 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN21 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN22 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN23 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN24 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN25 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN26 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN27 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN28 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN29 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN30 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN31 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMN32 DN GN SA VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+* MCA, 8 units of 8u
 XMCA1 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCA2 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCA3 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
@@ -50,7 +50,7 @@ XMCA5 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCA6 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCA7 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCA8 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
-* SA sense, 16 parallel units of 320 ohm (20 ohm, 165 um2)
+* SA sense, 16 units of 320 ohm
 XRSA1 SA VSS VSS rppd w=3u l=3.43u
 XRSA2 SA VSS VSS rppd w=3u l=3.43u
 XRSA3 SA VSS VSS rppd w=3u l=3.43u
@@ -68,23 +68,23 @@ XRSA14 SA VSS VSS rppd w=3u l=3.43u
 XRSA15 SA VSS VSS rppd w=3u l=3.43u
 XRSA16 SA VSS VSS rppd w=3u l=3.43u
 
-* MN replica at 1:2 on IBN, wide-swing cascode on VCAS
-XMNR1 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR2 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR3 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR4 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR5 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR6 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR7 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR8 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR9 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR10 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR11 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR12 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR13 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR14 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR15 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNR16 DNR IBN SAR VSS sg13_lv_nmos w=2u l=0.13u ng=2
+* MN replica at 1:2 on IBN, same units as MN and MCA
+XMNR1 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR2 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR3 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR4 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR5 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR6 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR7 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR8 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR9 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR10 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR11 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR12 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR13 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR14 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR15 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMNR16 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
 XMCAR1 IBN VCAS DNR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCAR2 IBN VCAS DNR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCAR3 IBN VCAS DNR VSS sg13_lv_nmos w=8u l=0.13u ng=2
@@ -98,7 +98,7 @@ XRSAR6 SAR VSS VSS rppd w=3u l=3.43u
 XRSAR7 SAR VSS VSS rppd w=3u l=3.43u
 XRSAR8 SAR VSS VSS rppd w=3u l=3.43u
 
-* MP, 16 units of 7u, about 4.8 uA/um at 0.54 mA
+* MP, 16 units of 7u
 XMP1 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMP2 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMP3 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
@@ -116,39 +116,39 @@ XMP14 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMP15 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMP16 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 
-* MD, diode through its cascode, a copy of MN and SA
-XMD1 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD2 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD3 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD4 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD5 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD6 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD7 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD8 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD9 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD10 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD11 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD12 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD13 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD14 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD15 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD16 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD17 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD18 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD19 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD20 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD21 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD22 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD23 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD24 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD25 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD26 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD27 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD28 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD29 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD30 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD31 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMD32 DD FP SD VSS sg13_lv_nmos w=2u l=0.13u ng=2
+* MD through its cascode, same units as MN
+XMD1 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD2 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD3 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD4 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD5 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD6 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD7 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD8 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD9 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD10 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD11 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD12 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD13 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD14 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD15 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD16 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD17 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD18 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD19 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD20 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD21 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD22 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD23 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD24 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD25 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD26 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD27 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD28 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD29 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD30 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD31 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMD32 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
 XMCD1 FP VCAS DD VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCD2 FP VCAS DD VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCD3 FP VCAS DD VSS sg13_lv_nmos w=8u l=0.13u ng=2
@@ -174,39 +174,39 @@ XRSD14 SD VSS VSS rppd w=3u l=3.43u
 XRSD15 SD VSS VSS rppd w=3u l=3.43u
 XRSD16 SD VSS VSS rppd w=3u l=3.43u
 
-* MM and MCB into TB, copies of MN and MCA
-XMM1 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM2 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM3 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM4 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM5 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM6 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM7 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM8 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM9 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM10 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM11 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM12 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM13 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM14 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM15 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM16 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM17 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM18 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM19 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM20 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM21 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM22 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM23 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM24 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM25 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM26 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM27 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM28 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM29 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM30 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM31 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMM32 DM FP SB VSS sg13_lv_nmos w=2u l=0.13u ng=2
+* MM and MCB, copies of MD and MCA
+XMM1 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM2 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM3 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM4 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM5 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM6 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM7 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM8 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM9 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM10 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM11 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM12 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM13 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM14 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM15 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM16 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM17 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM18 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM19 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM20 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM21 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM22 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM23 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM24 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM25 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM26 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM27 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM28 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM29 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM30 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM31 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
+XMM32 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
 XMCB1 TB VCAS DM VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCB2 TB VCAS DM VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCB3 TB VCAS DM VSS sg13_lv_nmos w=8u l=0.13u ng=2
@@ -232,7 +232,8 @@ XRSB14 SB VSS VSS rppd w=3u l=3.43u
 XRSB15 SB VSS VSS rppd w=3u l=3.43u
 XRSB16 SB VSS VSS rppd w=3u l=3.43u
 
-* MP replica stack at 1:2, drain held at the fold voltage by the MD copy
+* MP replica at 1:2
+* The servo holds FPR at FP, so the replica sees the drain voltage of MP whatever the trim code is.
 XMPR1 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMPR2 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMPR3 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
@@ -241,22 +242,86 @@ XMPR5 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMPR6 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMPR7 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMPR8 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMDR1 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR2 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR3 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR4 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR5 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR6 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR7 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR8 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR9 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR10 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR11 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR12 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR13 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR14 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR15 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDR16 DDR FPR SDR VSS sg13_lv_nmos w=2u l=0.13u ng=2
+
+* IBP reference and replica sink, 24:47 units of 1.67u x 2u
+* Long units keep the 2:1 sink accurate. The ratio is 47/24 rather than 2 to centre the untrimmed imbalance at code 1000.
+XMRF1 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF2 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF3 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF4 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF5 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF6 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF7 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF8 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF9 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF10 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF11 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF12 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF13 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF14 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF15 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF16 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF17 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF18 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF19 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF20 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF21 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF22 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF23 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRF24 DDF IBP SDF VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMCDF1 IBP VCAS DDF VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMCDF2 IBP VCAS DDF VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XRSDF1 SDF VSS VSS rppd w=3u l=3.43u
+XRSDF2 SDF VSS VSS rppd w=3u l=3.43u
+XRSDF3 SDF VSS VSS rppd w=3u l=3.43u
+XRSDF4 SDF VSS VSS rppd w=3u l=3.43u
+XMRM1 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM2 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM3 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM4 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM5 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM6 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM7 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM8 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM9 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM10 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM11 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM12 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM13 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM14 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM15 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM16 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM17 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM18 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM19 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM20 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM21 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM22 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM23 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM24 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM25 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM26 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM27 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM28 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM29 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM30 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM31 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM32 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM33 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM34 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM35 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM36 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM37 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM38 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM39 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM40 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM41 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM42 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM43 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM44 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM45 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM46 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XMRM47 DDR IBP SDR VSS sg13_lv_nmos w=1.67u l=2u ng=1
 XMCDR1 FPR VCAS DDR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCDR2 FPR VCAS DDR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCDR3 FPR VCAS DDR VSS sg13_lv_nmos w=8u l=0.13u ng=2
@@ -270,32 +335,17 @@ XRSDR6 SDR VSS VSS rppd w=3u l=3.43u
 XRSDR7 SDR VSS VSS rppd w=3u l=3.43u
 XRSDR8 SDR VSS VSS rppd w=3u l=3.43u
 
-* IBP reference, MD stack copy at 1:4
-XMDF1 DDF IBP SDF VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDF2 DDF IBP SDF VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDF3 DDF IBP SDF VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDF4 DDF IBP SDF VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDF5 DDF IBP SDF VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDF6 DDF IBP SDF VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDF7 DDF IBP SDF VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMDF8 DDF IBP SDF VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMCDF1 IBP VCAS DDF VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMCDF2 IBP VCAS DDF VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XRSDF1 SDF VSS VSS rppd w=3u l=3.43u
-XRSDF2 SDF VSS VSS rppd w=3u l=3.43u
-XRSDF3 SDF VSS VSS rppd w=3u l=3.43u
-XRSDF4 SDF VSS VSS rppd w=3u l=3.43u
-
 * servo amplifier
-* Long devices give about 30 dB. The load is sized so that its balanced output sits near the VBP that MP needs, which keeps the residual offset small.
-XS1 SD1 FPR ST VSS sg13_lv_nmos w=8u l=2u ng=1
-XS2 VBP IBP ST VSS sg13_lv_nmos w=8u l=2u ng=1
+* Its offset only moves FPR against FP, so small input devices are enough and FP is lightly loaded.
+XS1_1 SD1 FPR ST VSS sg13_lv_nmos w=4u l=1u ng=1
+XS2_1 VBP FP ST VSS sg13_lv_nmos w=4u l=1u ng=1
 XRT ST VSS VSS rppd w=1u l=44u
-XS3 SD1 SD1 VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1
-XS4 VBP SD1 VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1
+XS3_1 SD1 SD1 VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1
+XS4_1 VBP SD1 VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1
+* Miller capacitor across MPR
+XCM VBP FPR cap_cmim w=30u l=30u
 
 * shutdown pull-up on VBP
-* With IBP at zero the servo has no reference, so VBP is pulled to VDDA here to keep MP, its replica and the trim off.
 XQ1 OFFN VSS VDDA VDDA sg13_lv_pmos w=0.5u l=10u ng=1
 XQ2 OFFN IBP VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XQ3 OFFP OFFN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1

@@ -1,14 +1,14 @@
-* Micobal four-bit PMOS trim into FP
+* Micobal four-bit trim
 .subckt trim T0 T1 T2 T3 VBP FP VDDA VSS
-* Units of 1.92u at the L of MP give 8 uA each. The switch sits on the drain side so the mirror keeps its full Vsg.
+* Units of 1.92u at the L of MP give 8 uA each. The switch is placed on the drain side so the mirror keeps its full Vsg.
 
-* bit 0, 1 unit
+* bit 0
 XIP0 NT0 T0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XIN0 NT0 T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XU0_1 DU0_1 VBP VDDA VDDA sg13_lv_pmos w=1.92u l=0.13u ng=1
 XS0_1 FP NT0 DU0_1 VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 
-* bit 1, 2 units
+* bit 1
 XIP1 NT1 T1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XIN1 NT1 T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XU1_1 DU1_1 VBP VDDA VDDA sg13_lv_pmos w=1.92u l=0.13u ng=1
@@ -16,7 +16,7 @@ XS1_1 FP NT1 DU1_1 VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 XU1_2 DU1_2 VBP VDDA VDDA sg13_lv_pmos w=1.92u l=0.13u ng=1
 XS1_2 FP NT1 DU1_2 VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 
-* bit 2, 4 units
+* bit 2
 XIP2 NT2 T2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XIN2 NT2 T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XU2_1 DU2_1 VBP VDDA VDDA sg13_lv_pmos w=1.92u l=0.13u ng=1
@@ -28,7 +28,7 @@ XS2_3 FP NT2 DU2_3 VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 XU2_4 DU2_4 VBP VDDA VDDA sg13_lv_pmos w=1.92u l=0.13u ng=1
 XS2_4 FP NT2 DU2_4 VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 
-* bit 3, 8 units
+* bit 3
 XIP3 NT3 T3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XIN3 NT3 T3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XU3_1 DU3_1 VBP VDDA VDDA sg13_lv_pmos w=1.92u l=0.13u ng=1

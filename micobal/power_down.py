@@ -45,16 +45,21 @@ def main():
         return zero if net == "0" else raw.vector(vectors, f"v({net})")
 
     worst = {"vgs": (0.0, ""), "vgd": (0.0, ""), "vgb": (0.0, "")}
+    by_block = dict.fromkeys(BLOCKS, 0.0)
     for device in chosen:
         gate = voltage(device.gate)
+        block = next(prefix for prefix in BLOCKS if device.path.startswith(prefix))
         for key, other in (("vgs", device.source), ("vgd", device.drain), ("vgb", device.bulk)):
             peak = float(np.max(np.abs(gate - voltage(other))))
+            by_block[block] = max(by_block[block], peak)
             if peak > worst[key][0]:
                 worst[key] = (peak, device.path)
 
     for key, (value, where) in worst.items():
         print(f"max_{key}_v = {value:.4g}")
-        print(f"* largest {key} at {where}", file=sys.stderr)
+        print(f"largest {key} at {where}", file=sys.stderr)
+    for prefix, value in by_block.items():
+        print(f"{prefix.split('.')[1][1:]}_max_v = {value:.4g}")
     print(f"max_gate_v = {max(v for v, _ in worst.values()):.4g}")
     print(f"devices = {len(chosen)}")
     return 0

@@ -1,0 +1,54 @@
+# Design failures
+
+Each entry is a failure met while building the front-end, with its cause and
+what was done about it. Figures name the run that showed them. All of them
+come from the schematic.
+
+## Cascodes too narrow for the tails
+
+With MCA, MCB and MD's cascode at 8 units of 4 um, MN kept no saturation margin
+with the tails held at 0.45 V in the transconductor's block bench at tt. The
+cascode needs a lower gate-source voltage at 600 uA. The units were widened to
+8 um, which left 51 mV on MN and 54 mV on MCA at tt.
+
+## Transconductance short of its budget
+
+The first transconductor gave 9.9 mS in its block bench and 9.4 mS in the
+`gm_ac` bench at tt (`signoff sim ... gm_ac --corner tt`), against the 13 mS of
+the plan, and the two tail currents were only 143 degrees apart. MN lags 16
+degrees from the pole at its drain behind the wide cascode, and MP about 38
+degrees from the fold pole near 2.5 GHz instead of the planned 3 to 3.5 GHz.
+Conversion gain still has margin (20.9 dB at tt in `conv_gain`), because the LNA
+gives 15 dB.
+
+## Bias currents fall at the cold corner
+
+The first bias core ran in weak inversion, where its current follows (kT/q)²
+over R instead of 1/R. At slow_cold IBN came out 175 uA against 295 uA at tt in
+the bias block bench, so the whole front-end drew 2.55 mA against 4.67 mA
+(`bias_enable` at slow_cold and tt). Conversion gain held 16.4 dB there
+(`conv_gain` at slow_cold).
+
+## LNA current falls at the slow corners
+
+The LNA mirror's diode sits at 0.61 V while M1's drain sees only 0.40 V at
+slow_cold, and with an early voltage near 1 V M1 carries 20% less than the
+mirror ratio (1.60 mA against 2.02 mA at tt, LNA block bench with an ideal
+50 uA reference). Gain and S11 hold at every corner, so no fix was made.
+
+## VCAS kicked by the LO start
+
+In the first integrated 20 ns transient at tt, VCAS jumped from 0.7994 V to
+0.8127 V when the LO started and the tails rose from 0.43 V to 0.63 V through
+the cascodes' gate-drain capacitance. It recovered with a time constant of
+about 7.5 ns, because the VCAS replica drives its decoupling through about
+8 kohm. The tail balance drifted by 0.3 uA per 3.333 ns window, enough to move
+a well-trimmed LO tone by more than 0.5 dB between the last two windows, so two
+of eight `lo_feedthrough` samples at tt and the `lo_only` bench gave no value.
+
+## Random tail imbalance twice its budget
+
+`lo_feedthrough` at tt with eight samples found code-1000 imbalances from
+-76 uA to +13 uA, about 30 uA sigma against the 15 uA of the plan, and one
+sample needed a code below 0000 (it ended at 0000 with 9.5 uA left and 24.2 dB
+of LO rejection).
