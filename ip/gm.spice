@@ -352,6 +352,15 @@ XQ3 OFFP OFFN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XQ4 OFFP OFFN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XQ5 VBP OFFP VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
+* start-up kick on VBP
+* At enable the sink pulls FPR to ground before MP's replica conducts, and with FP low as well the servo
+* is starved and VBP creeps down. While FPR is low the detector pulls VBP down, and it lets go once FPR
+* passes about 0.4 V, well under its working level near FP.
+XK1 KICK FPR VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ; detector, trips near 0.4 V against the weak load
+XK2 KICK VSS VDDA VDDA sg13_lv_pmos w=0.3u l=10u ng=1 ; weak load, under 1 uA when FPR is up
+XK3 VBP KICK KM VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; pull-down, tens of uA while kicking
+XK4 KM OFFP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; only while IBP is present
+
 * wire estimates
 CWRF RF VSS 20f
 CWTA TA VSS 20f
@@ -380,4 +389,6 @@ CWSD1 SD1 VSS 5f
 CWST ST VSS 5f
 CWOFFN OFFN VSS 5f
 CWOFFP OFFP VSS 5f
+CWKICK KICK VSS 5f
+CWKM KM VSS 5f
 .ends gm

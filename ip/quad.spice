@@ -42,8 +42,8 @@ XCCN LON gn cap_cmim w=18.0u l=18.0u
 XCSN gn VSS cap_cmim w=8.0u l=8.0u
 
 * gate bias
-XRGP VLO gp VSS rppd w=1u l=14.0u ; 3.7 kohm, R(Cc + Cs + Cgg) = 2.6 ns
-XRGN VLO gn VSS rppd w=1u l=14.0u
+XRGP VLO gp VSS rppd w=1u l=6.5u ; 1.7 kohm, R(Cc + Cs + Cgg) = 1.2 ns so the gate offset of the LO start is gone by 10 ns
+XRGN VLO gn VSS rppd w=1u l=6.5u
 
 * loads
 XRLP VDD IFP VSS rppd w=4u l=7.45u ; 500 ohm

@@ -13,9 +13,14 @@ import sys
 from . import deck, frontend, raw, spectrum, trim
 from .ngspice import Session, SimulationError
 from .post import IF_HZ, LO_HZ, if_differential, mean_over_last_window
+from .spectrum import WINDOW_S
 from .sense import load_ohm, sense_ohm
 
 TAIL_HZ = 2 * LO_HZ
+
+# Eight IF periods: a well-trimmed LO tone is 50 dB under the IF, and at 20 ns
+# the slow settling of the tail balance still moved it by 0.5 dB per window.
+RUN_S = 8 * WINDOW_S
 SAVED = "v(ifp) v(ifn) v(x1.xgm.sa) v(x1.xgm.sb) v(x1.ta) v(x1.tb) v(x1.rfout) v(x1.fp)"
 
 
@@ -39,7 +44,7 @@ def simulate(corner, rf_on):
         frontend.set_code(session, code, corner.vdd)
         session.command("op")
         point = session.values(frontend.SA, frontend.SB, frontend.VDDA, frontend.FP)
-        session.command("tran 1p 20n 0 1p")
+        session.command(f"tran 1p {RUN_S:.6g} 0 1p")
         session.command(f"write lo_feedthrough.raw {SAVED}")
     return table, code, point, raw.read(corner.workdir / "lo_feedthrough.raw")
 

@@ -52,3 +52,34 @@ of eight `lo_feedthrough` samples at tt and the `lo_only` bench gave no value.
 -76 uA to +13 uA, about 30 uA sigma against the 15 uA of the plan, and one
 sample needed a code below 0000 (it ended at 0000 with 9.5 uA left and 24.2 dB
 of LO rejection).
+
+## Quad gates settling after the LO start
+
+The LO starts on a sine, so LOP rises while LON falls in the first half cycle,
+and the gate capacitance rectifies the two sides differently. The gate DC
+levels of the quad then differed by 13 mV and decayed with the 2.6 ns time
+constant of the gate bias network. At 10 ns the 0.3 mV that was left still
+shifted the switching instants enough to move a well-trimmed LO tone by 0.7 dB
+between the last two windows (`lo_feedthrough` at tt, sample 6, 51 dB of
+rejection, no value). The gate resistors were cut from 3.7 kohm to 1.7 kohm,
+which sets the time constant near 1.2 ns.
+
+## Servo starved at enable
+
+At slow_cold `bias_enable` gave 1.12 us against the 1 us limit. At enable the
+replica sink pulls FPR to ground before MP's replica conducts, and FP sits
+near the MD threshold because no PMOS current flows yet. Both servo inputs are
+then below threshold, its resistor tail carries almost nothing, and VBP crept
+from VDDA down to the 0.46 V it needs there in about 1 us. A detector on FPR
+now pulls VBP down while FPR is under about 0.4 V, only while IBP is present.
+The same bench then gave 0.61 us at slow_cold, and the replica loop kept its
+phase margin (73.7 degrees at tt).
+
+## Tail balance still settling at 20 ns
+
+With the gate offset gone, a sample trimmed to 51 dB of LO rejection still
+moved its LO tone by 0.48 dB between 13.3 and 20 ns, and a 30 ns run showed it
+settling by 0.1 dB a window only after 23 ns. The tail balance drifts by less
+than 0.1 uA there, which is enough when the LO tone is 50 dB under the IF.
+The trimmed benches (`lo_feedthrough`, `lo_only`) now run eight IF periods
+(26.7 ns) instead of six.
