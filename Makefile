@@ -6,10 +6,10 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/micobal.toml
 CORNER ?= tt
 BENCHES := conv_gain s11 lo_feedthrough ripple_rf ripple_if noise bias_enable bias_startup \
-           replica_loop gm_ac lo_only power_down
+           replica_loop gm_ac lo_only power_down trim_search
 
 .PHONY: all gain test pytest signoff venv tools clean $(addprefix bench-,$(BENCHES)) \
-        mismatch300 crossings
+        mismatch300
 
 all: gain
 
@@ -44,9 +44,11 @@ signoff: venv tools
 $(addprefix bench-,$(BENCHES)): bench-%: venv tools
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# sweeps too long for CI; results go to doc/runs/
+# sweeps too long for CI; their summaries are kept in doc/runs/
 mismatch300: venv tools
-	signoff sim $(CONFIG) trim_search --corner $(CORNER) --samples 300 | tee doc/runs/mismatch300_$(CORNER).txt
+	mkdir -p doc/runs
+	signoff sim $(CONFIG) trim_search --corner $(CORNER) --samples 300 --out build/signoff/mismatch300_$(CORNER) \
+	  | tee doc/runs/mismatch300_$(CORNER).txt
 
 clean:
 	rm -rf build

@@ -57,7 +57,8 @@ the item is on ``signoff/pending``.
      - Replicas at 1:2, every matched device built from at least eight
        separate unit instances, LSB 8 uA, range plus or minus 60 uA.
      - Row ``trim_in_range`` (8 samples at every corner in CI). The 300-seed
-       operating-point run is a make target of later work and is pending.
+       operating-point run (``make mismatch300``, bench ``trim_search``) is
+       outside CI and has not been run at every corner yet.
    * - 5
      - The source resistor under MN had no scaled copy under its replica,
        which cuts MN by about 15%.
@@ -70,17 +71,19 @@ the item is on ``signoff/pending``.
      - high
      - Separate resistors and nets: SA under MN, SB under MM, SD under MD. The
        search compares SA and SB.
-     - Transconductor block bench of the first cut (drain currents of MN and
-       MM beside V(SA)/R and V(SB)/R for codes 0 to 15); ``lo_feedthrough``
-       writes the same table per sample in its run folder.
+     - Bench ``trim_search`` writes the drain currents of MN and MM beside
+       V(SA)/R and V(SB)/R for codes 0 to 15 in each run folder, and row
+       ``trim_sense`` (8 samples at every corner, schematic) fails when the
+       sensed choice is not the code of least drain-current difference.
    * - 7
      - Two small 20 ohm rppd resistors differ by 0.4 to 0.85% sigma, which
        adds 2.5 to 5 uA of sensing error.
      - medium
      - Each sense resistor at least 100 um2 and common-centroid.
-     - Sizes in ``ip/gm.spice``. Common-centroid placement belongs to the
-       layout, which is pending, and so does printing the true drain-current
-       difference beside the sensed one in the mismatch run.
+     - Sizes in ``ip/gm.spice``. ``trim_search`` prints the true residual
+       (``residual_ua``) beside the sensed one (``sensed_residual_ua``) for
+       every sample. Common-centroid placement belongs to the layout, which
+       is pending.
    * - 8
      - At the worst-corner gain a 5 to 7 uA residual gives only 26 to 29 dB of
        LO rejection.

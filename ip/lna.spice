@@ -24,7 +24,7 @@ XM2 RFOUT VDDA drain VSS sg13_lv_nmos w=320u l=0.13u ng=160 ; wide for a low VGS
 * tank
 XLd VDDA RFOUT coil l=5n ; 750 ohm parallel loss at Q = 10, well above the de-Q resistor
 XCt RFOUT VDDA cap_cmim w=15.7u l=15.7u ; 0.37 pF, with M2 and the 0.22 pF load it tunes 5 nH to 2.4 GHz
-XRd RFOUT VDDA VSS rppd w=4u l=2.1u ; 150 ohm sets 15 dB and a loaded Q near 2, so the cmim corners barely move the peak
+XRd RFOUT VDDA VSS rppd w=4u l=3.6u ; 250 ohm sets the gain with a loaded Q near 2.2, so the cmim corners barely move the peak
 
 * bias mirror, 40:1
 XMBa IBLNA IBLNA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; 1 um fingers as in M1, 8 of them against 320

@@ -5,12 +5,15 @@ code whose V(SA) - V(SB) is smallest; the transient then runs at that code in
 the same session, so a mismatch sample keeps its draw. With the argument
 lo_only the RF source is at rest, and the bench prints the 4.2 GHz swing on
 the tails, the LNA output and the fold node beside the LO left at the IF.
+With search_only it stops after the search and prints the untrimmed
+imbalance, for long mismatch runs.
 """
 
 import math
+import re
 import sys
 
-from . import deck, frontend, raw, spectrum, trim
+from . import deck, frontend, netlist, raw, spectrum, trim
 from .ngspice import Session, SimulationError
 from .post import IF_HZ, LO_HZ, if_differential, mean_over_last_window
 from .spectrum import WINDOW_S
@@ -49,10 +52,60 @@ def simulate(corner, rf_on):
     return table, code, point, raw.read(corner.workdir / "lo_feedthrough.raw")
 
 
+def drain_currents(corner):
+    """ngspice vectors of the drain currents of MN's and MM's units (schematic names)."""
+    library = netlist.subcircuits(corner.netlist.read_text())
+    ports = library["gm"][0]
+    units = netlist.devices(library, "gm", "x1.xgm", [f"x1.{port}" for port in ports])
+    vectors = {}
+    for group in ("xmn", "xmm"):
+        chosen = [d for d in units if re.fullmatch(rf"x1\.xgm\.{group}\d+", d.path)]
+        vectors[group] = [f"@n.{d.path}.n{d.model}[ids]" for d in chosen]
+    if not vectors["xmn"] or len(vectors["xmn"]) != len(vectors["xmm"]):
+        raise SimulationError("MN and MM units not found by name; this check needs the schematic")
+    return vectors
+
+
+def search_only(corner):
+    """The search, with the true drain-current difference of MN and MM beside the sensed one."""
+    path = deck.write(corner, "* Micobal trim search", frontend.body(rf_on=0, lo_amp=0))
+    vectors = drain_currents(corner)
+    sensed, true = {}, {}
+    with Session(corner.workdir) as session:
+        session.source(path.name)
+        for code in trim.CODES:
+            frontend.set_code(session, code, corner.vdd)
+            session.command("op")
+            point = session.values(frontend.SA, frontend.SB)
+            sensed[code] = point[frontend.SA] - point[frontend.SB]
+            currents = session.many(vectors["xmn"] + vectors["xmm"])
+            true[code] = sum(currents[v] for v in vectors["xmn"]) - sum(currents[v] for v in vectors["xmm"])
+    code = trim.choose_code(sensed)
+    ohm = sense_ohm(corner.res)
+    figures = {
+        "untrimmed_ua": 1e6 * true[trim.DEFAULT_CODE],
+        "code": code,
+        "true_code": trim.choose_code(true),
+        "sense_agrees": int(code == trim.choose_code(true)),
+        "code_at_range_end": int(trim.at_range_end(code)),
+        "residual_ua": 1e6 * true[code],
+        "sensed_residual_ua": 1e6 * sensed[code] / ohm,
+    }
+    with open(corner.workdir / "trim_table.txt", "w") as table_file:
+        table_file.write("code  sensed_uA  drain_uA\n")
+        for table_code in trim.CODES:
+            table_file.write(f"{table_code:4d} {1e6 * sensed[table_code] / ohm:10.2f} {1e6 * true[table_code]:9.2f}\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(arguments):
+    if arguments == ["search_only"]:
+        return search_only(deck.Corner())
     lo_only = arguments == ["lo_only"]
     if arguments and not lo_only:
-        print("usage: python -m micobal.lo_feedthrough [lo_only]", file=sys.stderr)
+        print("usage: python -m micobal.lo_feedthrough [lo_only | search_only]", file=sys.stderr)
         return 2
     corner = deck.Corner()
     table, code, point, vectors = simulate(corner, rf_on=0 if lo_only else 1)

@@ -70,6 +70,17 @@ class Session:
             result[expression] = float(numbers[0])
         return result
 
+    def many(self, expressions):
+        """Several scalar vectors in one print, as {expression: float}."""
+        lines = self.command("print " + " ".join(expressions))
+        found = {}
+        for match in filter(None, map(_VALUE.match, lines)):
+            found[match.group(1).lower()] = float(match.group(2))
+        missing = [e for e in expressions if e.lower() not in found]
+        if missing:
+            raise SimulationError(f"could not read {missing[:3]} from the print")
+        return {e: found[e.lower()] for e in expressions}
+
     def close(self):
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")

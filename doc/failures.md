@@ -83,3 +83,14 @@ settling by 0.1 dB a window only after 23 ns. The tail balance drifts by less
 than 0.1 uA there, which is enough when the LO tone is 50 dB under the IF.
 The trimmed benches (`lo_feedthrough`, `lo_only`) now run eight IF periods
 (26.7 ns) instead of six.
+
+## LO rejection short at the slow corners
+
+`lo_feedthrough` with eight samples a corner gave 31.8 dB at worst at tt,
+29.2 dB at slow and 30.2 dB at fast, against the specification's 30 dB. The
+residual imbalance after trim reached 5 uA, within the budget, but the
+conversion gain that the rejection rides on was 3 dB under the plan, because
+the transconductance is 9.3 mS against 13 mS (`gm_ac` at tt). Attempt 1
+raised the LNA's de-Q resistor from 150 ohm to 250 ohm, which puts 2.5 dB more
+gain ahead of the mixer (22.2 dB at slow in `conv_gain`) and leaves S11 at
+-14.5 dB or better at every corner.
