@@ -74,7 +74,10 @@ the item is on ``signoff/pending``.
      - Bench ``trim_search`` writes the drain currents of MN and MM beside
        V(SA)/R and V(SB)/R for codes 0 to 15 in each run folder, and row
        ``trim_sense`` (8 samples at every corner, schematic) fails when the
-       sensed choice is not the code of least drain-current difference.
+       sensed choice is not the code of least drain-current difference. It
+       misses in a few samples, where two codes leave residuals within the
+       sense error of each other, and is on the pending list. Row
+       ``trim_residual`` holds what is left to 6 uA.
    * - 7
      - Two small 20 ohm rppd resistors differ by 0.4 to 0.85% sigma, which
        adds 2.5 to 5 uA of sensing error.

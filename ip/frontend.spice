@@ -1,3 +1,4 @@
+* Micobal front-end top level
 .subckt frontend RFIN LOP LON IFP IFN T3 T2 T1 T0 EN VDD VSS
 Xlna RFIN RFOUT IBLNA VDD VDDA VSS lna
 Xgm RFOUT TA TB FP VBP VCAS IBN IBP VDDA VSS gm

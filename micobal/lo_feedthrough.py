@@ -5,8 +5,8 @@ code whose V(SA) - V(SB) is smallest; the transient then runs at that code in
 the same session, so a mismatch sample keeps its draw. With the argument
 lo_only the RF source is at rest, and the bench prints the 4.2 GHz swing on
 the tails, the LNA output and the fold node beside the LO left at the IF.
-With search_only it stops after the search and prints the untrimmed
-imbalance, for long mismatch runs.
+With search_only it runs the search alone, with the drain currents of MN and
+MM beside the sensed imbalance, which suits long mismatch runs.
 """
 
 import math
@@ -89,6 +89,7 @@ def search_only(corner):
         "sense_agrees": int(code == trim.choose_code(true)),
         "code_at_range_end": int(trim.at_range_end(code)),
         "residual_ua": 1e6 * true[code],
+        "residual_abs_ua": 1e6 * abs(true[code]),
         "sensed_residual_ua": 1e6 * sensed[code] / ohm,
     }
     with open(corner.workdir / "trim_table.txt", "w") as table_file:
@@ -137,8 +138,8 @@ def main(arguments):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     with open(corner.workdir / "trim_table.txt", "w") as table_file:
-        for table_code, imbalance in table.items():
-            table_file.write(f"{table_code:2d} {1e6 * imbalance / ohm:9.2f} uA\n")
+        for table_code, sensed in table.items():
+            table_file.write(f"{table_code:2d} {1e6 * sensed / ohm:9.2f} uA\n")
     return 0
 
 

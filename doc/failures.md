@@ -94,3 +94,30 @@ the transconductance is 9.3 mS against 13 mS (`gm_ac` at tt). Attempt 1
 raised the LNA's de-Q resistor from 150 ohm to 250 ohm, which puts 2.5 dB more
 gain ahead of the mixer (22.2 dB at slow in `conv_gain`) and leaves S11 at
 -14.5 dB or better at every corner.
+
+## Trim range run out by the random imbalance
+
+The plan holds the random tail imbalance to 15 uA sigma so that the plus or
+minus 60 uA trim range covers four sigma. Attempt 1, the first
+transconductor, gave about 30 uA sigma (`lo_feedthrough` at tt, eight
+samples), and one sample needed a code below 0000. Attempt 2 moved the servo
+reference to a long-device sink compared against FP itself, which took the
+amplifier's offset out of the balance, and gave MN, its replica, MD and MM
+1.5 times the gate area. It gave 24.5 uA sigma over 16 seeds at tt in the
+assembled front-end (operating point, code 1000), with MN against its replica
+(12.9 uA), MP against its replica (10.9 uA) and MD against MM (9.7 uA) the
+largest parts. Sample 8 still ends on code 0000 at fast and slow_cold
+(`lo_feedthrough` with eight samples), where it leaves 31.3 dB and 32.1 dB of
+LO rejection. More gate area on the RF devices lowers the fold pole and the
+transconductance, which the LO rejection cannot spare.
+
+## Sensed code one off near ties
+
+`trim_search` with eight samples a corner showed the code chosen from
+V(SA) - V(SB) one code away from the least drain-current difference of MN and
+MM in one sample at slow and fast and two at slow_cold. The sensed and true
+residuals differ by up to 1.2 uA, about what 0.15% of mismatch between the
+two 20 ohm sense resistors gives at 600 uA, so the choice flips where two
+neighbouring codes leave residuals within that of each other. The residual
+left is still within 5.1 uA at every corner, so no fix was made, and row
+`trim_residual` now holds it to the 6 uA of the plan.
