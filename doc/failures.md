@@ -121,3 +121,15 @@ two 20 ohm sense resistors gives at 600 uA, so the choice flips where two
 neighbouring codes leave residuals within that of each other. The residual
 left is still within 5.1 uA at every corner, so no fix was made, and row
 `trim_residual` now holds it to the 6 uA of the plan.
+
+Attempt 3 tried three changes on the transconductor alone, each with 16 seeds
+at tt in the assembled front-end (operating point, code 1000). MP's replica at
+2:1 instead of 1:2 left the sigma at 23.8 uA against 24.2 uA and cost 0.78 mA.
+About 120 ohm more of matched rppd under MD and MM gave 21.7 uA but took the
+transconductance from 9.3 mS to 7.6 mS at tt. A full-size MN replica fed by a
+doubled IBN gave 20.0 uA, but its uncascoded doubler moved the systematic
+imbalance to +43 uA at tt and +93 uA at fast. None of them was taken. With the
+fold pole already near 2.4 GHz, MD and MM cannot take more area, and the other
+terms alone add up to about 18 uA, so the plan's 15 uA is not reached with the
+replicas alone. The row `trim_in_range` stays on the pending list with its
+best figure.
