@@ -28,7 +28,8 @@ the item is on ``signoff/pending``.
      - Matched cascodes MCA and MCB between MN and TA and between MM and TB,
        gates on one decoupled VCAS.
      - Bench ``lo_only`` (4.2 GHz swing on TA, TB, RFOUT and FP, LO at the IF
-       beside the DC-term prediction) and row ``lo_feedthrough``. The layout
+       beside the DC-term prediction), run with ``make bench-lo_only`` and
+       not in CI, because no row reads it; row ``lo_feedthrough``. The layout
        half (TA and TB drawn as mirror images) belongs to the layout of the
        core, which is pending.
    * - 2
@@ -58,7 +59,7 @@ the item is on ``signoff/pending``.
        separate unit instances, LSB 8 uA, range plus or minus 60 uA.
      - Row ``trim_in_range`` (8 samples at every corner in CI). The 300-seed
        operating-point run (``make mismatch300``, bench ``trim_search``) is
-       outside CI and has not been run at every corner yet.
+       outside CI and has not been run yet.
    * - 5
      - The source resistor under MN had no scaled copy under its replica,
        which cuts MN by about 15%.
@@ -99,7 +100,8 @@ the item is on ``signoff/pending``.
        is 2 dB short.
      - medium
      - Gm budgeted at 13 mS and the gain recovered in the LNA.
-     - Bench ``gm_ac`` (Gm and the phase between the tails at 2.4 GHz).
+     - Bench ``gm_ac`` (Gm and the phase between the tails at 2.4 GHz), run
+       with ``make bench-gm_ac`` and not in CI, because no row reads it.
    * - 10
      - The LO start kicks MN's AC-coupled gate. With an 11 ns time constant
        the kick is still there in the last window of a 20 ns run.

@@ -1,6 +1,7 @@
 """Tone amplitudes by FFT over whole IF periods."""
 
 import numpy as np
+from scipy import fft
 
 IF_HZ = 300e6
 WINDOW_S = 1.0 / IF_HZ          # holds whole periods of 300 MHz, 2.1 GHz, 2.4 GHz and 4.2 GHz
@@ -21,7 +22,7 @@ def window_amplitude(time, signal, frequency, start, window=WINDOW_S, points=POI
         raise NoValue(f"window {start:g}..{start + window:g} s lies outside the record")
     grid = start + np.arange(points) * (window / points)
     samples = np.interp(grid, time, signal)
-    spectrum = np.fft.rfft(samples)
+    spectrum = fft.rfft(samples)
     return 2.0 * abs(spectrum[int(round(cycles))]) / points
 
 

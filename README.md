@@ -33,7 +33,46 @@ and Deen, Sensors 15(5), 2015, Section 2) from 0.18 um at 1.5 V to SG13G2 at
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (the blocks with their wire-load
+estimates, no layout yet), from the sign-off run that `make test` makes of
+this revision on 2026-12-23. Rows with samples show the worst of eight
+mismatch samples. The noise figure is an estimate from `.noise`, not a
+measurement.
+
+| Row | Limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 23.8 dB | 22.2 dB | 24.4 dB | 19.7 dB |
+| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -20.5 dB | -16.1 dB | -19.4 dB | -14.5 dB |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 32.8 dB | 30.8 dB | 31.3 dB | 32.1 dB |
+| 2.4 GHz supply ripple, before trim | at least 20 dB | 28.2 dB | 28.8 dB | 27.4 dB | 28.2 dB |
+| DSB noise figure (estimate) | at most 10 dB | 4.4 dB | 5.3 dB | 3.5 dB | 4.9 dB |
+| Supply power, LO drive excluded | at most 8 mW at tt | 5.88 mW | | | |
+| Bias settling after enable | at most 1 us | 0.45 us | 0.53 us | 0.38 us | 0.61 us |
+| Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 |
+| Replica servo phase margin | at least 60 deg | 73.7 deg | 76.4 deg | 70.3 deg | 73.7 deg |
+| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 42.4 dB | | | |
+| Model gain against transistors | at most 1 dB | not built | | | |
+| IIP3 on the model (stretch) | at least -20 dBm | not built | | | |
+
+Our own rows hold the gate stress while powered down (1.32 V at most against
+the kit's 1.6 V, at 1.32 V and both temperature ends) and the trim. The
+residual left after the search is at most 5.1 uA against 6 uA. Two trim rows
+are open. With seed 8 the search ends on code 0000 at fast and slow_cold,
+because the random tail imbalance is about 24 uA sigma against the 15 uA of
+the plan, and in a few samples the sensed code is one off the code of least
+drain-current difference. Both are on the pending list with their reasons,
+and so is every part of the specification that is not built yet (the
+Verilog-A model, the drawn and extracted core, the datasheet, the planted
+faults, the crossing runs and the 300-seed run). The verdict is therefore
+SIGNOFF OPEN. The run took 31 minutes on 8 cores, of which the 32 trimmed
+LO-feedthrough transients took two thirds.
+
+The transconductance is 9.3 mS at tt instead of the 13 mS of the plan, with
+the tail currents 140 degrees apart (`make bench-gm_ac`, schematic), so the
+LNA gives about 2.5 dB more than its 15 dB budget to keep the LO rejection
+above its limit. The design failures met so far, with their causes and fixes,
+are in `doc/failures.md`, and the review of the plan with the test of each
+finding is in `doc/design_review.rst`.
 
 ## Running it
 
@@ -46,7 +85,7 @@ tests and the whole sign-off run.
     make test
 
 Both create a Python environment in `build/venv` from `requirements.txt`
-(numpy, scipy, spicelib, pytest, matplotlib). `make bench-NAME CORNER=slow`
+(numpy, scipy, spicelib and pytest). `make bench-NAME CORNER=slow`
 runs one bench at one corner, and `bash .ci/run` is what CI runs.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
