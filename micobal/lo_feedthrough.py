@@ -27,15 +27,21 @@ RUN_S = 8 * WINDOW_S
 SAVED = "v(ifp) v(ifn) v(x1.xgm.sa) v(x1.xgm.sb) v(x1.ta) v(x1.tb) v(x1.rfout) v(x1.fp)"
 
 
-def search(session, corner):
-    """Imbalance V(SA) - V(SB) in volts for every code, and the chosen code."""
-    table = {}
+def search(session, corner, also=None):
+    """Imbalance V(SA) - V(SB) in volts for every code, and the chosen code.
+
+    also, if given, is called at each code's operating point and its results
+    come back as a third table.
+    """
+    table, extra = {}, {}
     for code in trim.CODES:
         frontend.set_code(session, code, corner.vdd)
         session.command("op")
         point = session.values(frontend.SA, frontend.SB)
         table[code] = point[frontend.SA] - point[frontend.SB]
-    return table, trim.choose_code(table)
+        if also is not None:
+            extra[code] = also(session)
+    return table, trim.choose_code(table), extra
 
 
 def simulate(corner, rf_on):
@@ -43,7 +49,7 @@ def simulate(corner, rf_on):
     path = deck.write(corner, "* Micobal LO feedthrough after trim", body)
     with Session(corner.workdir) as session:
         session.source(path.name)
-        table, code = search(session, corner)
+        table, code, _ = search(session, corner)
         frontend.set_code(session, code, corner.vdd)
         session.command("op")
         point = session.values(frontend.SA, frontend.SB, frontend.VDDA, frontend.FP)
@@ -70,17 +76,14 @@ def search_only(corner):
     """The search, with the true drain-current difference of MN and MM beside the sensed one."""
     path = deck.write(corner, "* Micobal trim search", frontend.body(rf_on=0, lo_amp=0))
     vectors = drain_currents(corner)
-    sensed, true = {}, {}
+
+    def drain_difference(session):
+        currents = session.many(vectors["xmn"] + vectors["xmm"])
+        return sum(currents[v] for v in vectors["xmn"]) - sum(currents[v] for v in vectors["xmm"])
+
     with Session(corner.workdir) as session:
         session.source(path.name)
-        for code in trim.CODES:
-            frontend.set_code(session, code, corner.vdd)
-            session.command("op")
-            point = session.values(frontend.SA, frontend.SB)
-            sensed[code] = point[frontend.SA] - point[frontend.SB]
-            currents = session.many(vectors["xmn"] + vectors["xmm"])
-            true[code] = sum(currents[v] for v in vectors["xmn"]) - sum(currents[v] for v in vectors["xmm"])
-    code = trim.choose_code(sensed)
+        sensed, code, true = search(session, corner, drain_difference)
     ohm = sense_ohm(corner.res)
     figures = {
         "untrimmed_ua": 1e6 * true[trim.DEFAULT_CODE],
