@@ -133,3 +133,15 @@ fold pole already near 2.4 GHz, MD and MM cannot take more area, and the other
 terms alone add up to about 18 uA, so the plan's 15 uA is not reached with the
 replicas alone. The row `trim_in_range` stays on the pending list with its
 best figure.
+
+## Cascodes in triode at the search's operating point
+
+Raising VCAS to 0.93 V at tt, which the LO-running tails (0.59 to 0.61 V on
+average) need, leaves MCA and MCB in triode at the DC operating point where
+the trim search runs, because with the LO at rest all four switches conduct
+and the tails sit at 0.43 V (bias block bench with the front-end, operating
+point). MN and MM stay saturated and both sides move together, so the
+balance found there moves by about 1 uA once the LO runs (`imbalance_ua`
+against `imbalance_lo_running_ua` in `lo_feedthrough`). No fix was made. The
+VLO source keeps only 16 mV of saturation margin at slow, and the bias draws
+about 250 uA of its own at tt against the 150 uA of the plan.
