@@ -64,7 +64,7 @@ drain-current difference. Both are on the pending list with their reasons,
 and so is every part of the specification that is not built yet (the
 Verilog-A model, the drawn and extracted core, the datasheet, the planted
 faults, the crossing runs and the 300-seed run). The verdict is therefore
-SIGNOFF OPEN. The run took 31 minutes on 8 cores, of which the 32 trimmed
+SIGNOFF OPEN. The run took 27 minutes on 8 cores, of which the 32 trimmed
 LO-feedthrough transients took two thirds.
 
 The transconductance is 9.3 mS at tt instead of the 13 mS of the plan, with
