@@ -48,7 +48,7 @@ $(addprefix bench-,$(BENCHES)): bench-%: venv tools
 mismatch300: venv tools
 	mkdir -p doc/runs
 	signoff sim $(CONFIG) trim_search --corner $(CORNER) --samples 300 --out build/signoff/mismatch300_$(CORNER) \
-	  | tee doc/runs/mismatch300_$(CORNER).txt
+	  > doc/runs/mismatch300_$(CORNER).txt; status=$$?; cat doc/runs/mismatch300_$(CORNER).txt; exit $$status
 
 clean:
 	rm -rf build

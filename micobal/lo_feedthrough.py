@@ -85,11 +85,12 @@ def search_only(corner):
         session.source(path.name)
         sensed, code, true = search(session, corner, drain_difference)
     ohm = sense_ohm(corner.res)
+    true_code = trim.choose_code(true)
     figures = {
         "untrimmed_ua": 1e6 * true[trim.DEFAULT_CODE],
         "code": code,
-        "true_code": trim.choose_code(true),
-        "sense_agrees": int(code == trim.choose_code(true)),
+        "true_code": true_code,
+        "sense_agrees": int(code == true_code),
         "code_at_range_end": int(trim.at_range_end(code)),
         "residual_ua": 1e6 * true[code],
         "residual_abs_ua": 1e6 * abs(true[code]),
