@@ -6,6 +6,6 @@ Micobal conversion gain at -40 dBm, code 1000
 
 .control
 tran 1p 20n 0 1p
-write conv_gain.raw v(ifp) v(ifn) v(vdd) i(vsupply) v(x1.xquad.gp)
+write conv_gain.raw v(ifp) v(ifn) v(vdd) i(vsupply) v(x1.xcore.gp)
 .endc
 .end

@@ -1,5 +1,8 @@
 Micobal transconductor at 2.4 GHz, tails into the quad through sense sources
 Vsupply vdd 0 {vdd}
+.include ../ip/gm.spice
+.include ../ip/quad.spice
+.include ../ip/trim.spice
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 Vt3 t3 0 {vdd}
@@ -15,12 +18,12 @@ Rlon lon_emf lon 50
 Vrf rfin 0 dc 0
 Xlna rfin rfout iblna vdd vdda 0 lna
 Vgm_in gm_in 0 dc {vdd} ac 1
-Xgm gm_in ta_gm tb_gm fp vbp vcas ibn ibp vdda 0 gm
+Xgm gm_in ta_gm tb_gm fp vbp vcas ibn ibp sa sb sd vdda 0 gm
 Xtrim t0 t1 t2 t3 vbp fp vdda 0 trim
 Xbias en iblna ibn ibp vlo vcas vdd 0 bias
 Vsense_a ta_gm ta 0
 Vsense_b tb_gm tb 0
-Xquad lop lon vlo ta tb ifp ifn vdd 0 quad
+Xquad lop lon vlo ta tb gp gn ifp ifn vdd 0 quad
 Cifp ifp 0 0.5p
 Cifn ifn 0 0.5p
 

@@ -1,5 +1,5 @@
 * Micobal complementary transconductor
-.subckt gm RF TA TB FP VBP VCAS IBN IBP VDDA VSS
+.subckt gm RF TA TB FP VBP VCAS IBN IBP SA SB SD VDDA VSS
 
 * RF coupling and gate bias
 XCN RF GN cap_cmim w=32u l=32u
@@ -362,14 +362,10 @@ XK3 VBP KICK KM VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; pull-down, tens of uA while
 XK4 KM OFFP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; only while IBP is present
 
 * wire estimates
-CWRF RF VSS 20f
 CWTA TA VSS 20f
 CWTB TB VSS 20f
 CWFP FP VSS 20f
 CWVBP VBP VSS 20f
-CWVCAS VCAS VSS 20f
-CWIBN IBN VSS 20f
-CWIBP IBP VSS 20f
 CWGN GN VSS 5f
 CWGP GP VSS 5f
 CWDN DN VSS 5f

@@ -5,10 +5,10 @@ from .deck import ROOT
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
 # nets of the front-end that benches read (top-level instance X1)
-SA = "v(x1.xgm.sa)"
-SB = "v(x1.xgm.sb)"
+SA = "v(x1.xcore.sa)"
+SB = "v(x1.xcore.sb)"
 VDDA = "v(x1.vdda)"
-FP = "v(x1.fp)"
+FP = "v(x1.xcore.fp)"
 CODE_SOURCES = ("vt3", "vt2", "vt1", "vt0")
 
 DEFAULTS = dict(prf_dbm=-40, rf_on=1, ripple_v=0, ripple_hz="300meg", vdd_start="{vdd}", ramp_s="1p", lo_amp=0.6, lo_delay_s=0,

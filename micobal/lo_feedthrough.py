@@ -24,7 +24,7 @@ TAIL_HZ = 2 * LO_HZ
 # Eight IF periods: a well-trimmed LO tone is 50 dB under the IF, and at 20 ns
 # the slow settling of the tail balance still moved it by 0.5 dB per window.
 RUN_S = 8 * WINDOW_S
-SAVED = "v(ifp) v(ifn) v(x1.xgm.sa) v(x1.xgm.sb) v(x1.ta) v(x1.tb) v(x1.rfout) v(x1.fp)"
+SAVED = "v(ifp) v(ifn) v(x1.xcore.sa) v(x1.xcore.sb) v(x1.xcore.ta) v(x1.xcore.tb) v(x1.rfout) v(x1.xcore.fp)"
 
 
 def search(session, corner, also=None):
@@ -61,11 +61,13 @@ def simulate(corner, rf_on):
 def drain_currents(corner):
     """ngspice vectors of the drain currents of MN's and MM's units (schematic names)."""
     library = netlist.subcircuits(corner.netlist.read_text())
-    ports = library["gm"][0]
-    units = netlist.devices(library, "gm", "x1.xgm", [f"x1.{port}" for port in ports])
+    if "gm" not in library:
+        raise SimulationError("cell gm not in the netlist; this check needs the schematic")
+    ports = library["core"][0]
+    units = netlist.devices(library, "core", "x1.xcore", [f"x1.{port}" for port in ports])
     vectors = {}
     for group in ("xmn", "xmm"):
-        chosen = [d for d in units if re.fullmatch(rf"x1\.xgm\.{group}\d+", d.path)]
+        chosen = [d for d in units if re.fullmatch(rf"x1\.xcore\.xgm\.{group}\d+", d.path)]
         vectors[group] = [f"@n.{d.path}.n{d.model}[ids]" for d in chosen]
     if not vectors["xmn"] or len(vectors["xmn"]) != len(vectors["xmm"]):
         raise SimulationError("MN and MM units not found by name; this check needs the schematic")
@@ -120,13 +122,14 @@ def main(arguments):
     output = if_differential(vectors)
     leak = spectrum.tone(time, output, LO_HZ)
     imbalance = (point[frontend.SA] - point[frontend.SB]) / ohm
-    running = (mean_over_last_window(vectors, "v(x1.xgm.sa)")
-               - mean_over_last_window(vectors, "v(x1.xgm.sb)")) / ohm
+    running = (mean_over_last_window(vectors, "v(x1.xcore.sa)")
+               - mean_over_last_window(vectors, "v(x1.xcore.sb)")) / ohm
 
     figures = {}
     if lo_only:
         for net in ("ta", "tb", "rfout", "fp"):
-            figures[f"{net}_4g2_mv"] = 1e3 * spectrum.tone(time, raw.vector(vectors, f"v(x1.{net})"), TAIL_HZ)
+            level = "x1" if net == "rfout" else "x1.xcore"
+            figures[f"{net}_4g2_mv"] = 1e3 * spectrum.tone(time, raw.vector(vectors, f"v({level}.{net})"), TAIL_HZ)
         figures["if_lo_uv"] = 1e6 * leak
         figures["if_lo_predicted_uv"] = 1e6 * 4 / math.pi * abs(running) * load_ohm(corner.res, LO_HZ)
     else:

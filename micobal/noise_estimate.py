@@ -12,30 +12,36 @@ import math
 import sys
 
 from . import deck, noise
+from .deck import ROOT
 from .ngspice import Session, SimulationError
 
-CIRCUIT = """
-Vsupply vdd 0 {vdd}
+CIRCUIT = f"""
+* the core's blocks in schematic, since the estimate needs the tails apart
+.include {ROOT / 'ip' / 'gm.spice'}
+.include {ROOT / 'ip' / 'quad.spice'}
+.include {ROOT / 'ip' / 'trim.spice'}
+
+Vsupply vdd 0 {{vdd}}
 Vrf rf_emf 0 dc 0 ac 1
 Rrf rf_emf rfin 50 noisy=0
 Vlop lop_emf 0 0
 Vlon lon_emf 0 0
 Rlop lop_emf lop 50
 Rlon lon_emf lon 50
-Ven en_src 0 {vdd}
+Ven en_src 0 {{vdd}}
 Ren en_src en 1k
-Vt3 t3 0 {vdd}
+Vt3 t3 0 {{vdd}}
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
 Xlna rfin rfout iblna vdd vdda 0 lna
-Xgm rfout ta_gm tb_gm fp vbp vcas ibn ibp vdda 0 gm
+Xgm rfout ta_gm tb_gm fp vbp vcas ibn ibp sa sb sd vdda 0 gm
 Xtrim t0 t1 t2 t3 vbp fp vdda 0 trim
 Xbias en iblna ibn ibp vlo vcas vdd 0 bias
 Vsense_a ta_gm ta 0
 Vsense_b tb_gm tb 0
-Xquad lop lon vlo ta tb ifp ifn vdd 0 quad
+Xquad lop lon vlo ta tb gp gn ifp ifn vdd 0 quad
 Cifp ifp 0 0.5p
 Cifn ifn 0 0.5p
 
@@ -44,7 +50,7 @@ Htail_a tail_a 0 vsense_a 1
 Htail_d tail_d tail_a vsense_b -1
 
 * loads alone: a quad with its switches held off
-Xquiet lopq lonq 0 taq tbq ifpq ifnq vdd 0 quad
+Xquiet lopq lonq 0 taq tbq gpq gnq ifpq ifnq vdd 0 quad
 Rlopq lopq 0 50
 Rlonq lonq 0 50
 Vtaq taq 0 0.45

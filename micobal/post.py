@@ -48,7 +48,7 @@ def conv_gain(folder, prf_dbm=-40.0):
     available = spectrum.dbm_to_emf(prf_dbm) / 2.0
     supply = mean_over_last_window(vectors, "v(vdd)")
     current = -mean_over_last_window(vectors, "i(vsupply)")
-    _, gate = last_window(vectors, "v(x1.xquad.gp)")
+    _, gate = last_window(vectors, "v(x1.xcore.gp)")
     return {
         "gain_db": spectrum.db(output / available),
         "power_mw": 1e3 * supply * current,
@@ -77,8 +77,8 @@ def ripple_if(folder, ripple_v=10e-3):
 
 SETTLE_BANDS = (
     ("i(vsupply)", "relative", 0.01),
-    ("v(x1.xgm.sa)", "relative", 0.01),
-    ("v(x1.xgm.sb)", "relative", 0.01),
+    ("v(x1.xcore.sa)", "relative", 0.01),
+    ("v(x1.xcore.sb)", "relative", 0.01),
     ("v(x1.vlo)", "absolute", 2e-3),
     ("v(x1.vcas)", "absolute", 2e-3),
 )

@@ -14,7 +14,7 @@ from .deck import ROOT
 from .ngspice import Session, SimulationError
 
 TOP_NETS = ["rfin", "lop", "lon", "ifp", "ifn", "t3", "t2", "t1", "t0", "en", "vdd", "0"]
-BLOCKS = ("x1.xquad.", "x1.xgm.", "x1.xtrim.")
+BLOCKS = ("x1.xcore.",)
 LO_START_S = 2e-6
 
 

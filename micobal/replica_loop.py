@@ -12,40 +12,48 @@ import numpy as np
 from . import deck, frontend, loopgain, netlist
 from .ngspice import Session, SimulationError
 
-CELL = "gm"
 NET = "vbp"
 SPLIT = "vbp_amp"
 SWEEP = "ac dec 40 10k 20g"
-PROBE = "v.x1.xgm.vloop_probe"
-INJECT = "i.x1.xgm.iloop_inject"
 
 
 def split_net(text):
-    """The netlist with the drains on VBP of cell gm moved to a probed net."""
+    """The netlist with every MOS diffusion on VBP moved to a probed net.
+
+    The servo's output devices are the only ones with a drain or source on
+    VBP (the trim units and MP's replica take it on their gates), so the break
+    needs no device names and serves the schematic's cell gm and the extracted
+    core alike. Returns the new text, the cell that was split and the count.
+    """
+    library = netlist.subcircuits(text)
+    cell = "gm" if "gm" in library else "core"
     out, inside, moved = [], False, 0
     for line in text.splitlines():
         words = line.split()
         keyword = words[0].lower() if words else ""
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == CELL:
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
             inside = True
         elif inside and keyword == ".ends":
             out.append(f"Vloop_probe {NET} {SPLIT} dc 0 ac 1")
             out.append(f"Iloop_inject 0 {SPLIT} dc 0 ac 0")
             inside = False
-        elif inside and keyword.startswith("x") and any(m in line.lower() for m in netlist.MOS_MODELS):
-            if len(words) > 1 and words[1].lower() == NET:
-                words[1] = SPLIT
-                line = " ".join(words)
-                moved += 1
+        elif inside and keyword.startswith(("x", "m")) and any(m in line.lower() for m in netlist.MOS_MODELS):
+            for position in (1, 3):
+                if len(words) > position and words[position].lower() == NET:
+                    words[position] = SPLIT
+                    moved += 1
+            line = " ".join(words)
         out.append(line)
     if moved == 0:
-        raise SimulationError(f"no drain on {NET} in cell {CELL}: nothing to break the loop at")
-    return "\n".join(out) + "\n", moved
+        raise SimulationError(f"no drain on {NET} in cell {cell}: nothing to break the loop at")
+    return "\n".join(out) + "\n", cell, moved
 
 
 def main():
     corner = deck.Corner()
-    text, moved = split_net(corner.netlist.read_text())
+    text, cell, moved = split_net(corner.netlist.read_text())
+    where = "x1.xcore.xgm" if cell == "gm" else "x1.xcore"
+    probe, inject = f"v.{where}.vloop_probe", f"i.{where}.iloop_inject"
     cells = corner.workdir / "cells_loop.spice"
     cells.write_text(text)
     corner.netlist = cells
@@ -54,12 +62,12 @@ def main():
         session.source(path.name)
         session.command("op")
         session.command(SWEEP)
-        session.command("let tv = -v(x1.xgm.vbp_amp)/v(x1.vbp)")
+        session.command(f"let tv = -v({where}.{SPLIT})/v(x1.xcore.{NET})")
         session.command("wrdata loop_voltage.txt tv")
-        session.command(f"alter @{PROBE}[acmag] = 0")
-        session.command(f"alter @{INJECT}[acmag] = 1")
+        session.command(f"alter @{probe}[acmag] = 0")
+        session.command(f"alter @{inject}[acmag] = 1")
         session.command(SWEEP)
-        session.command(f"let iy = -i({PROBE})")
+        session.command(f"let iy = -i({probe})")
         session.command("let ti = (1 - iy)/iy")
         session.command("wrdata loop_current.txt ti")
 

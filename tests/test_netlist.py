@@ -32,8 +32,8 @@ def test_unterminated_subcircuit_is_refused():
 
 
 def test_split_moves_only_the_drains_on_vbp():
-    text, moved = split_net((CASES / "hierarchy.spice").read_text())
-    assert moved == 2
+    text, cell, moved = split_net((CASES / "hierarchy.spice").read_text())
+    assert (cell, moved) == ("gm", 2)
     lines = text.splitlines()
     assert "XS2 vbp_amp FP ST VSS sg13_lv_nmos w=4u l=1u ng=1" in lines
     assert "XMP1 FP VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2" in lines
@@ -44,3 +44,13 @@ def test_split_moves_only_the_drains_on_vbp():
 def test_split_without_a_drain_on_vbp_fails():
     with pytest.raises(SimulationError):
         split_net(".subckt gm RF TA TB FP VBP VCAS IBN IBP VDDA VSS\nXCM VBP FPR cap_cmim w=3u l=3u\n.ends gm\n")
+
+
+def test_split_of_a_flat_core_moves_either_diffusion():
+    text, cell, moved = split_net((CASES / "flat_core.spice").read_text())
+    assert (cell, moved) == ("core", 2)
+    lines = text.splitlines()
+    assert "X0 vbp_amp fp st VSS sg13_lv_nmos w=4u l=1u" in lines
+    assert "X1 VDDA offp vbp_amp VDDA sg13_lv_pmos w=1u l=0.13u" in lines
+    assert "X2 fp vbp VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2" in lines
+    assert "C0 vbp VSS 12.5f" in lines
