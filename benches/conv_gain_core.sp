@@ -1,0 +1,13 @@
+Micobal conversion gain at -40 dBm, code 1000, drawn core with the LNA and bias in schematic
+.param prf_dbm=-40 rf_on=1 ripple_v=0 ripple_hz=300meg vdd_start={vdd} ramp_s=1p lo_amp=0.6 lo_delay_s=0
+.param en_start=1 en_rise_s=1 t3=1 t2=0 t1=0 t0=0
+.include ../ip/lna.spice
+.include ../ip/bias.spice
+.include ../ip/frontend.spice
+.include fixture.spice
+
+.control
+tran 1p 20n 0 1p
+write conv_gain.raw v(ifp) v(ifn) v(vdd) i(vsupply) v(x1.xcore.gp)
+.endc
+.end
