@@ -360,31 +360,4 @@ XK1 KICK FPR VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ; detector, trips near 0.4 V ag
 XK2 KICK VSS VDDA VDDA sg13_lv_pmos w=0.3u l=10u ng=1 ; weak load, under 1 uA when FPR is up
 XK3 VBP KICK KM VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; pull-down, tens of uA while kicking
 XK4 KM OFFP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; only while IBP is present
-
-* wire estimates
-CWTA TA VSS 20f
-CWTB TB VSS 20f
-CWFP FP VSS 20f
-CWVBP VBP VSS 20f
-CWGN GN VSS 5f
-CWGP GP VSS 5f
-CWDN DN VSS 5f
-CWSA SA VSS 5f
-CWDNR DNR VSS 5f
-CWSAR SAR VSS 5f
-CWDD DD VSS 5f
-CWSD SD VSS 5f
-CWDM DM VSS 5f
-CWSB SB VSS 5f
-CWFPR FPR VSS 5f
-CWDDR DDR VSS 5f
-CWSDR SDR VSS 5f
-CWDDF DDF VSS 5f
-CWSDF SDF VSS 5f
-CWSD1 SD1 VSS 5f
-CWST ST VSS 5f
-CWOFFN OFFN VSS 5f
-CWOFFP OFFP VSS 5f
-CWKICK KICK VSS 5f
-CWKM KM VSS 5f
 .ends gm

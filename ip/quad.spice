@@ -48,10 +48,4 @@ XRGN VLO GN VSS rppd w=1u l=6.5u
 * loads
 XRLP VDD IFP VSS rppd w=4u l=7.45u ; 500 ohm
 XRLN VDD IFN VSS rppd w=4u l=7.45u
-
-* wire estimates
-CWTA TA VSS 20f
-CWTB TB VSS 20f
-CWGP GP VSS 5f
-CWGN GN VSS 5f
 .ends quad

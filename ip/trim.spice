@@ -47,10 +47,4 @@ XU3_7 DU3_7 VBP VDDA VDDA sg13_lv_pmos w=1.92u l=0.13u ng=1
 XS3_7 FP NT3 DU3_7 VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 XU3_8 DU3_8 VBP VDDA VDDA sg13_lv_pmos w=1.92u l=0.13u ng=1
 XS3_8 FP NT3 DU3_8 VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-
-* wire estimates
-CWNT0 NT0 VSS 5f
-CWNT1 NT1 VSS 5f
-CWNT2 NT2 VSS 5f
-CWNT3 NT3 VSS 5f
 .ends trim
