@@ -8,7 +8,7 @@ CORNER ?= tt
 BENCHES := conv_gain s11 lo_feedthrough ripple_rf ripple_if noise bias_enable bias_startup \
            replica_loop gm_ac lo_only power_down trim_search
 
-.PHONY: all gain test pytest signoff venv tools clean $(addprefix bench-,$(BENCHES)) \
+.PHONY: all gain test pytest signoff venv tools clean layout $(addprefix bench-,$(BENCHES)) \
         mismatch300
 
 all: gain
@@ -26,6 +26,16 @@ tools:
 	@for tool in ngspice signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing PDK: $$PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
+
+# drawn core
+LAYOUT_GDS := build/gds/core.gds
+CORE_SCHEMATIC := ip/core.spice ip/gm.spice ip/quad.spice ip/trim.spice
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/core.py $(CORE_SCHEMATIC)
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 # main job: conversion gain at the typical corner
 gain: venv tools

@@ -1,0 +1,613 @@
+# Micobal core layout: transconductor, quad and trim drawn from the kit's PCells
+import os
+import re
+import sys
+
+import pya
+
+SCHEMATIC = ['ip/core.spice', 'ip/gm.spice', 'ip/quad.spice', 'ip/trim.spice']
+GDS = 'build/gds/core.gds'
+TOP = 'core'
+
+PORTS = 'RF LOP LON VLO IFP IFN T0 T1 T2 T3 VCAS IBN IBP VDD VDDA VSS'.split()
+PROBES = 'SA SB SD TA TB FP VBP GP GN'.split()
+
+
+# Placement
+#
+# Rows are listed from the bottom of the cell up and are centred on the core's
+# axis (x = 0).  A pattern is either a string of legend letters, one slot per
+# letter, or a list of instance names separated by spaces.  A legend entry names
+# a unit group by its schematic prefix (block/XMN takes gm/XMN1, gm/XMN2, ...
+# in order) or a list of groups placed side by side (a trim unit and its
+# switch).  'x' is a dummy of the row's first group with every terminal on the
+# row's rail.  A suffix ':r' turns a resistor on its side.
+#
+# Row options: flip draws the row upside down (its tracks face up), top lists
+# the nets that a resistor takes to its upper track, span lists the nets whose
+# tracks reach every spine of that net, mirror mirrors the right half's caps.
+
+class Row:
+    def __init__(self, name, pattern, flip=False, top=(), span=(), mirror=False, **legend):
+        self.name = name
+        self.pattern = pattern
+        self.flip = flip
+        self.top = set(top)
+        self.span = set(span)
+        self.mirror = mirror
+        self.legend = legend
+
+
+TRIM = {b: ['trim/XU%d_' % b, 'trim/XS%d_' % b] for b in range(4)}
+
+ROWS = [
+    Row('caps_gm', 'gm/XCM gm/XCP gm/XCN'),
+    Row('res_gm', 'gm/XRGN gm/XRGP gm/XRT:r', top=('gm/GN', 'gm/GP')),
+    Row('misc_p', 'trim/XIP0 trim/XIP1 gm/XQ1 gm/XQ3 gm/XQ5 gm/XS3_1 gm/XS4_1 gm/XK2 trim/XIP2 trim/XIP3'),
+    Row('trim', 'x323132303231323x', **{'x': TRIM[3][0], '0': TRIM[0], '1': TRIM[1], '2': TRIM[2], '3': TRIM[3]}),
+    Row('mp', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMP', B='gm/XMPR'),
+    Row('misc_n', 'trim/XIN0 trim/XIN1 gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 gm/XK1 gm/XK3 gm/XK4 trim/XIN2 trim/XIN3'),
+    Row('mr1', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
+    Row('mr2', 'x' + 'BABBABBABAB' + 'B' + 'BABABBABBAB' + 'x', A='gm/XMRF', B='gm/XMRM'),
+    Row('mr3', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
+    Row('sense_r', 'x' + 'abba' + 'c' + 'abba' + 'cc' + 'abba' + 'c' + 'abba' + 'x',
+        top=('VSS',), a='gm/XRSAR', b='gm/XRSDR', c='gm/XRSDF'),
+    Row('sense1', 'x' + 'abccba' * 4 + 'x', top=('VSS',), a='gm/XRSA', b='gm/XRSB', c='gm/XRSD'),
+    Row('sense2', 'x' + 'abccba' * 4 + 'x', top=('VSS',), a='gm/XRSA', b='gm/XRSB', c='gm/XRSD'),
+    Row('md1', 'x' + 'ABBA' * 8 + 'x', A='gm/XMD', B='gm/XMM'),
+    Row('md2', 'x' + 'ABBA' * 8 + 'x', A='gm/XMD', B='gm/XMM'),
+    Row('mn1', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMN', B='gm/XMNR'),
+    Row('mn2', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMN', B='gm/XMNR'),
+    Row('casc', 'x' + 'frrqqdddd' + 'a' * 8 + 'b' * 8 + 'ddddqqrrf' + 'x',
+        a='gm/XMCA', b='gm/XMCB', d='gm/XMCD', q='gm/XMCAR', r='gm/XMCDR', f='gm/XMCDF'),
+    Row('quad_lo', 'x' + 'c' * 8 + 'd' * 8 + 'x', flip=True, c='quad/XS3_', d='quad/XS4_'),
+    Row('quad_hi', 'x' + 'a' * 8 + 'b' * 8 + 'x', a='quad/XS1_', b='quad/XS2_'),
+    Row('res_quad', 'quad/XRLP quad/XRGP quad/XRGN quad/XRLN', top=('VDD', 'VLO'), span=('GP', 'GN')),
+    Row('caps_quad', 'quad/XCSP quad/XCCP quad/XCCN quad/XCSN', mirror=True),
+]
+
+# Spines are vertical Metal3 wires at fixed x (um).  Nets not listed get one
+# near the middle of their terminals.  'edge' puts one at each side of the cell.
+# GP and GN cross in the quad, so each has a spine on both sides of the axis.
+SPINES = {
+    'TA': [-6], 'TB': [6],
+    'IFP': [-3], 'IFN': [3],
+    'GP': [-10, 12], 'GN': [10, -12],
+    'VSS': 'edge', 'VDDA': 'edge',
+}
+
+# Drawing rules (nm)
+DBU = 0.001
+TRACK_W = 300
+TRACK_PITCH = 600
+STUB_W = 260
+VIA = 190
+SPINE_W = 400
+SPINE_PITCH = 1000
+GAP = {'nmos': 600, 'pmos': 600, 'rppd': 600, 'cmim': 2500}
+MARGIN = 400
+
+L = {}
+LAYERS = {
+    'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'm1': (8, 0), 'v1': (19, 0), 'm2': (10, 0),
+    'v2': (29, 0), 'm3': (30, 0), 'v3': (49, 0), 'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0),
+    'tv1': (125, 0), 'tm1': (126, 0), 'nwell': (31, 0), 'psd': (14, 0),
+}
+
+
+# Schematic
+
+def fail(message):
+    # klayout -r swallows SystemExit and returns 0, which would hide a broken layout from make
+    sys.stderr.write('core.py: %s\n' % message)
+    sys.stderr.flush()
+    os._exit(1)
+
+
+def read_spice(paths):
+    subckts = {}
+    for path in paths:
+        lines = []
+        for raw in open(path):
+            line = raw.split(';')[0].rstrip()
+            if not line.strip() or line.lstrip().startswith('*'):
+                continue
+            if line.startswith('+'):
+                lines[-1] += ' ' + line[1:]
+            else:
+                lines.append(line)
+        body = None
+        for line in lines:
+            words = line.split()
+            key = words[0].lower()
+            if key == '.subckt':
+                body = subckts[words[1]] = (words[2:], [])
+            elif key == '.ends':
+                body = None
+            elif body is not None:
+                if key[0] != 'x':
+                    fail('%s: the layout draws no element %s' % (path, words[0]))
+                nodes = [w for w in words[1:] if '=' not in w]
+                params = dict(w.split('=', 1) for w in words[1:] if '=' in w)
+                body[1].append((words[0], nodes[:-1], nodes[-1], params))
+    return subckts
+
+
+def flatten(subckts, top):
+    ports, body = subckts[top]
+    devices = {}
+    for name, nodes, model, params in body:
+        inner_ports, inner = subckts[model]
+        block = model
+        mapping = dict(zip(inner_ports, nodes))
+        for inst, inst_nodes, inst_model, inst_params in inner:
+            if inst_model in subckts:
+                fail('only two levels are drawn: %s/%s' % (block, inst))
+            nets = [mapping.get(n, '%s/%s' % (block, n)) for n in inst_nodes]
+            devices['%s/%s' % (block, inst)] = (inst_model, nets, inst_params)
+    return devices
+
+
+# Geometry helpers
+
+def um(value):
+    return int(round(value / DBU / 5)) * 5
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(L[layer]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def via(cell, layer, x, y):
+    box(cell, layer, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+
+def shapes_of(cell, layer):
+    found = set()
+    it = cell.begin_shapes_rec(L[layer])
+    while not it.at_end():
+        if not it.shape().is_text():
+            b = it.shape().bbox().transformed(it.trans())
+            found.add((b.left, b.bottom, b.right, b.top))
+        it.next()
+    return sorted(found)
+
+
+def value(text):
+    scale = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3}
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+# Elements
+#
+# An element is a placed PCell with its extra shapes and terminals.  A terminal
+# is (net, x, y, side): a stub leaves the element at (x, y) downwards ('bottom')
+# or upwards ('top') on Metal1, or on Metal4 for a cap.
+
+class Element:
+    pass
+
+
+PCELLS = {}
+
+
+def pcell(layout, name, params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in PCELLS:
+        PCELLS[key] = layout.create_cell(name, 'SG13_dev', params)
+    return PCELLS[key]
+
+
+def make_mos(layout, name, kind, nets, params):
+    drain, gate, source, _ = nets
+    cell = pcell(layout, kind, {'w': params['w'], 'l': params['l'], 'ng': int(params.get('ng', 1))})
+    activ = [b for b in shapes_of(cell, 'activ')]
+    x0 = min(b[0] for b in activ)
+    x1 = max(b[2] for b in activ)
+    bottom = min(b[1] for b in activ)
+    top = max(b[3] for b in activ)
+    stripes = sorted({(b[0], b[2]) for b in shapes_of(cell, 'm1')})
+    fingers = sorted({(b[0], b[2]) for b in shapes_of(cell, 'poly')})
+    e = Element()
+    e.name, e.kind, e.cell, e.nets = name, kind, cell, nets
+    e.x0, e.x1, e.bottom = x0, x1, bottom
+    e.terms = []
+    for i, (s0, s1) in enumerate(stripes):
+        e.terms.append((source if i % 2 == 0 else drain, (s0 + s1) // 2, bottom, 'bottom'))
+
+    # gate bar and strap above the active area
+    g0, g1 = fingers[0][0], fingers[-1][1]
+    if g1 - g0 < 440:
+        middle = (g0 + g1) // 2
+        g0, g1 = middle - 220, middle + 220
+    bar = top + 180
+    e.extra = [('poly', g0, bar, g1, bar + 440), ('m1', g0, bar + 90, g1, bar + 350)]
+    n = max(1, (g1 - g0 - 140 + 180) // 340)
+    start = (g0 + g1) // 2 - (n * 340 - 180) // 2
+    for k in range(n):
+        cx = start + k * 340
+        e.extra.append(('cont', cx, bar + 140, cx + 160, bar + 300))
+    e.terms.append((gate, (g0 + g1) // 2, bar + 350, 'top'))
+    e.top = bar + 440
+    e.activ = (x0, bottom, x1, top)
+    return e
+
+
+def make_res(layout, name, nets, params, rotate, top_nets):
+    cell = pcell(layout, 'rppd', {'w': params['w'], 'l': params['l']})
+    low, high = shapes_of(cell, 'm1')[0], shapes_of(cell, 'm1')[-1]
+    bb = cell.bbox()
+    e = Element()
+    e.name, e.kind, e.cell, e.nets = name, 'rppd', cell, nets
+    e.extra = []
+    x = (low[0] + low[2]) // 2
+    if rotate:
+        # R90 takes (x, y) to (-y, x): both bars end up side by side, reached from below
+        e.trans = pya.Trans(pya.Trans.R90)
+        e.x0, e.x1, e.bottom, e.top = -bb.top, -bb.bottom, bb.left, bb.right
+        e.terms = [(nets[0], -(low[1] + low[3]) // 2, low[0], 'bottom'),
+                   (nets[1], -(high[1] + high[3]) // 2, high[0], 'bottom')]
+    elif nets[0] in top_nets:
+        e.trans = pya.Trans(pya.Trans.R180)
+        e.x0, e.x1, e.bottom, e.top = -bb.right, -bb.left, -bb.top, -bb.bottom
+        e.terms = [(nets[0], -x, -low[1], 'top'), (nets[1], -x, -high[3], 'bottom')]
+    else:
+        e.trans = pya.Trans()
+        e.x0, e.x1, e.bottom, e.top = bb.left, bb.right, bb.bottom, bb.top
+        e.terms = [(nets[0], x, low[1], 'bottom'), (nets[1], x, high[3], 'top')]
+    return e
+
+
+def make_cap(layout, name, nets, params, mirror):
+    w, l = um(value(params['w']) * 1e6), um(value(params['l']) * 1e6)
+    cell = pcell(layout, 'cmim', {'w': params['w'], 'l': params['l']})
+    e = Element()
+    e.name, e.kind, e.cell, e.nets = name, 'cmim', cell, nets
+    e.x0, e.x1, e.top = -600, w + 600, l + 600
+    e.bottom = -4600
+    # bottom plate tab on Metal5, top plate tab on TopMetal1 down to a Metal5 island
+    plate = 1400
+    island = w - 1500
+    e.extra = [
+        ('m5', plate - 500, -2400, plate + 500, -500),
+        ('tm1', island - 900, -4500, island + 900, 2000),
+        ('m5', island - 900, -4500, island + 900, -2600),
+        ('tv1', island - 210, -3760, island + 210, -3340),
+        ('v4', plate - 95, -2200, plate + 95, -2010),
+        ('v4', island - 95, -4300, island + 95, -4110),
+    ]
+    e.terms = [(nets[0], island, -4205, 'bottom'), (nets[1], plate, -2105, 'bottom')]
+    e.mirror = mirror
+    return e
+
+
+def make_element(layout, name, devices, dummy_of=None, rail=None, rotate=False, mirror=False, top_nets=()):
+    model, nets, params = devices[dummy_of or name]
+    if dummy_of:
+        nets = [rail] * len(nets)
+    if model in ('sg13_lv_nmos', 'sg13_lv_pmos'):
+        return make_mos(layout, name, model[-4:], nets, params)
+    if model == 'rppd':
+        return make_res(layout, name, nets, params, rotate, top_nets)
+    if model == 'cap_cmim':
+        return make_cap(layout, name, nets, params, mirror)
+    fail('no PCell for %s (%s)' % (name, model))
+
+
+# Rows
+
+def expand(row, devices, used):
+    """Slots of a row as (instance or None, dummy group, rotate)."""
+    def take(prefix):
+        pattern = re.compile(re.escape(prefix) + r'\d*$')
+        free = sorted((n for n in devices if pattern.match(n) and n not in used),
+                      key=lambda n: int(re.sub(r'.*?(\d*)$', r'0\1', n)))
+        if not free:
+            fail('row %s: no unit left for %s' % (row.name, prefix))
+        used.add(free[0])
+        return free[0]
+
+    slots = []
+    if ' ' in row.pattern or '/' in row.pattern:
+        for token in row.pattern.split():
+            name, _, flag = token.partition(':')
+            slots.append((take(name), None, flag == 'r'))
+        return slots
+    dummy = row.legend.get('x') or row.legend[row.pattern.strip('x')[0]]
+    dummy = dummy[0] if isinstance(dummy, list) else dummy
+    for letter in row.pattern:
+        if letter == 'x':
+            slots.append((None, dummy, False))
+            continue
+        groups = row.legend[letter]
+        for prefix in (groups if isinstance(groups, list) else [groups]):
+            slots.append((take(prefix), None, False))
+    return slots
+
+
+class Built:
+    pass
+
+
+def build_row(layout, row, devices, used):
+    slots = expand(row, devices, used)
+    elements = []
+    for name, dummy, rotate in slots:
+        if name is None:
+            sample = next(n for n in sorted(devices) if re.match(re.escape(dummy) + r'\d*$', n))
+            rail = 'VDDA' if devices[sample][0] == 'sg13_lv_pmos' else 'VSS'
+            e = make_element(layout, 'dummy', devices, dummy_of=sample, rail=rail)
+        else:
+            e = make_element(layout, name, devices, rotate=rotate, mirror=row.mirror, top_nets=row.top)
+        elements.append(e)
+    kinds = {e.kind for e in elements}
+    if len(kinds) != 1:
+        fail('row %s mixes %s' % (row.name, kinds))
+    kind = kinds.pop()
+
+    # x positions, centred on the axis
+    width = sum(e.x1 - e.x0 for e in elements) + GAP[kind] * (len(elements) - 1)
+    x = -width // 2
+    for e in elements:
+        e.dx = x - e.x0
+        x += e.x1 - e.x0 + GAP[kind]
+    half = [e for e in elements if e.dx + (e.x0 + e.x1) // 2 > 0]
+    for e in elements:
+        e.flipped = row.mirror and e in half and kind == 'cmim'
+
+    terms = []
+    for e in elements:
+        for net, tx, ty, side in e.terms:
+            if e.flipped:
+                tx = (e.x0 + e.x1) - tx
+            terms.append((net, tx + e.dx, ty, side, e))
+    b = Built()
+    b.row, b.kind, b.elements, b.terms = row, kind, elements, terms
+    b.nets = {(t[0], t[3]) for t in terms}
+    b.bottom = min(e.bottom for e in elements)
+    b.top = max(e.top for e in elements)
+    b.x0 = min(e.x0 + e.dx for e in elements)
+    b.x1 = max(e.x1 + e.dx for e in elements)
+    return b
+
+
+def channel_nets(b):
+    channels = {'bottom': {}, 'top': {}}
+    for net, x, y, side, e in b.terms:
+        channels[side].setdefault(net, []).append(x)
+    if b.kind in ('nmos', 'pmos'):
+        channels['tap'] = {('VSS' if b.kind == 'nmos' else 'VDDA'): [b.x0, b.x1]}
+    return channels
+
+
+def pack(intervals, pairs):
+    """Left-edge packing of (net, x0, x1) into tracks; paired nets share a track when they can."""
+    items = []
+    done = set()
+    for net, x0, x1 in sorted(intervals, key=lambda t: t[1]):
+        if net in done:
+            continue
+        group = [(net, x0, x1)]
+        partner = pairs.get(net)
+        other = [t for t in intervals if t[0] == partner]
+        if other and (other[0][1] > x1 + 600 or other[0][2] < x0 - 600):
+            group.append(other[0])
+            done.add(partner)
+        done.add(net)
+        items.append(group)
+    tracks = []
+    for group in items:
+        for track in tracks:
+            if all(g[1] > t[2] + 600 or g[2] < t[1] - 600 for g in group for t in track):
+                track.extend(group)
+                break
+        else:
+            tracks.append(list(group))
+    return tracks
+
+
+def draw_row(layout, top, b, spines, offset):
+    cell = layout.create_cell('row_' + b.row.name)
+    channels = channel_nets(b)
+    pairs = {}
+    for p, q in (('TA', 'TB'), ('GP', 'GN'), ('IFP', 'IFN'), ('gm/DN', 'gm/DM')):
+        pairs[p], pairs[q] = q, p
+
+    def extent(net, xs):
+        xs = list(xs)
+        if net in spines:
+            if net in b.row.span or net in ('VSS', 'VDDA'):
+                xs += spines[net]
+            else:
+                middle = sum(xs) / len(xs)
+                xs.append(min(spines[net], key=lambda s: abs(s - middle)))
+        return net, min(xs) - 300, max(xs) + 300
+
+    plans = {side: pack([extent(n, xs) for n, xs in channels[side].items()], pairs)
+             for side in ('bottom', 'top')}
+
+    # vertical stack: bottom tracks, elements, top tracks, tap
+    tracks = []
+    y = MARGIN + TRACK_W // 2
+    for track in plans['bottom']:
+        for net, x0, x1 in track:
+            tracks.append(('bottom', net, x0, x1, y))
+        y += TRACK_PITCH
+    base = y - TRACK_PITCH + TRACK_W // 2 + MARGIN + 200 - b.bottom
+    if not plans['bottom']:
+        base = MARGIN - b.bottom
+    y = base + b.top + MARGIN + TRACK_W // 2
+    for track in plans['top']:
+        for net, x0, x1 in track:
+            tracks.append(('top', net, x0, x1, y))
+        y += TRACK_PITCH
+    height = y - TRACK_PITCH + TRACK_W // 2 + MARGIN if plans['top'] else base + b.top + MARGIN
+    if 'tap' in channels:
+        net = list(channels['tap'])[0]
+        _, x0, x1 = extent(net, channels['tap'][net])
+        tap_y = height + 200
+        tracks.append(('tap', net, x0, x1, tap_y + 500))
+        height = tap_y + 1000 + MARGIN
+        draw_tap(layout, cell, b, tap_y)
+
+    # elements and their stubs
+    for e in b.elements:
+        trans = getattr(e, 'trans', pya.Trans())
+        if e.flipped:
+            trans = pya.Trans(pya.Trans.M90, e.x0 + e.x1, 0) * trans
+        cell.insert(pya.CellInstArray(e.cell.cell_index(), pya.Trans(e.dx, base) * trans))
+        for layer, x0, y0, x1, y1 in e.extra:
+            if e.flipped:
+                x0, x1 = e.x0 + e.x1 - x1, e.x0 + e.x1 - x0
+            box(cell, layer, x0 + e.dx, y0 + base, x1 + e.dx, y1 + base)
+    for net, x, y, side, e in b.terms:
+        ty = next(t[4] for t in tracks if t[0] == side and t[1] == net)
+        ty0 = y + base
+        if e.kind == 'cmim':
+            box(cell, 'm4', x - 150, ty - 200, x + 150, ty0 + 150)
+            via(cell, 'v3', x, ty)
+            box(cell, 'm3', x - 200, ty - 200, x + 200, ty + 200)
+            via(cell, 'v2', x, ty)
+        else:
+            if side == 'bottom':
+                box(cell, 'm1', x - STUB_W // 2, ty - VIA // 2 - 60, x + STUB_W // 2, ty0)
+            else:
+                box(cell, 'm1', x - STUB_W // 2, ty0, x + STUB_W // 2, ty + VIA // 2 + 60)
+            via(cell, 'v1', x, ty)
+    for side, net, x0, x1, y in tracks:
+        box(cell, 'm2', x0, y - TRACK_W // 2, x1, y + TRACK_W // 2)
+
+    if b.kind == 'pmos':
+        tap_top = height - MARGIN
+        left = min(e.activ[0] + e.dx for e in b.elements)
+        right = max(e.activ[2] + e.dx for e in b.elements)
+        low = min(e.activ[1] for e in b.elements) + base
+        high = max(e.activ[3] for e in b.elements) + base
+        box(cell, 'nwell', min(left, b.x0) - 310, low - 310, max(right, b.x1) + 310, tap_top + 310)
+        box(cell, 'psd', left - 180, low - 300, right + 180, high + 300)
+
+    trans = pya.Trans(0, offset) if not b.row.flip else pya.Trans(pya.Trans.M0, 0, offset + height)
+    top.insert(pya.CellInstArray(cell.cell_index(), trans))
+    placed = []
+    for side, net, x0, x1, y in tracks:
+        placed.append((net, x0, x1, trans.trans(pya.Point(0, y)).y))
+    return height, placed
+
+
+def draw_tap(layout, cell, b, y):
+    length = um(round((b.x1 - b.x0) * DBU, 2))
+    if b.kind == 'nmos':
+        tap = pcell(layout, 'ptap1', {'w': '%gu' % (length * DBU), 'l': '1u'})
+        cell.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(b.x0, y)))
+    else:
+        tap = pcell(layout, 'ntap1', {'w': '1u', 'l': '%gu' % (length * DBU)})
+        cell.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Trans.R270, b.x0, y + 1000)))
+    for x in range(b.x0 + 600, b.x1 - 400, 1000):
+        via(cell, 'v1', x, y + 500)
+
+
+# Spines
+
+def place_spines(built, devices):
+    fixed = {}
+    xmax = max(b.x1 for b in built)
+    xmin = min(b.x0 for b in built)
+    edge = {'VSS': [xmin - 2000, xmax + 2000], 'VDDA': [xmin - 3000, xmax + 3000]}
+    for net, xs in SPINES.items():
+        fixed[net] = edge[net] if xs == 'edge' else [um(x) for x in xs]
+
+    count = {}
+    centre = {}
+    for b in built:
+        for side, nets in channel_nets(b).items():
+            for net, xs in nets.items():
+                count[net] = count.get(net, 0) + 1
+                centre.setdefault(net, []).extend(xs)
+    taken = [x for xs in fixed.values() for x in xs]
+    for b in built:
+        if b.kind == 'cmim':
+            taken += [t[1] for t in b.terms]
+    spines = dict(fixed)
+    for net in sorted(count, key=lambda n: -count[n]):
+        if net in spines or count[net] < 2:
+            continue
+        middle = um(sum(centre[net]) / len(centre[net]) * DBU)
+        middle -= middle % SPINE_PITCH
+        for step in range(400):
+            x = middle + SPINE_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
+            if all(abs(x - t) >= SPINE_PITCH for t in taken):
+                break
+        spines[net] = [x]
+        taken.append(x)
+    return spines
+
+
+def draw_spines(top, spines, placed):
+    for net, xs in spines.items():
+        ys = [y for n, x0, x1, y in placed if n == net]
+        if len(ys) < 1:
+            continue
+        for x in xs:
+            on = [y for n, x0, x1, y in placed if n == net and x0 < x < x1]
+            if not on:
+                continue
+            box(top, 'm3', x - SPINE_W // 2, min(on) - 300, x + SPINE_W // 2, max(on) + 300)
+            for y in on:
+                via(top, 'v2', x, y)
+
+
+def label(top, spines, placed):
+    for net in PORTS + PROBES:
+        on = [(x0, x1, y) for n, x0, x1, y in placed if n == net]
+        if not on:
+            fail('net %s is not drawn' % net)
+        if net in spines:
+            x = [x for x in spines[net] if any(a < x < c for a, c, _ in on)][0]
+            y = sorted(y for _, _, y in on)[len(on) // 2]
+            layer = (30, 2) if net in PORTS else (30, 25)
+            shape = pya.Box(x - SPINE_W // 2, y - 150, x + SPINE_W // 2, y + 150)
+        else:
+            x0, x1, y = on[0]
+            x = (x0 + x1) // 2
+            layer = (10, 2) if net in PORTS else (10, 25)
+            shape = pya.Box(x - 150, y - TRACK_W // 2, x + 150, y + TRACK_W // 2)
+        index = top.layout().layer(pya.LayerInfo(*layer))
+        if layer[1] == 2:
+            top.shapes(index).insert(shape)
+        top.shapes(index).insert(pya.Text(net, pya.Trans(x, y)))
+
+
+def main():
+    devices = flatten(read_spice(SCHEMATIC), TOP)
+    layout = pya.Layout()
+    layout.dbu = DBU
+    layout.technology_name = 'sg13g2'
+    for name, info in LAYERS.items():
+        L[name] = layout.layer(*info)
+    top = layout.create_cell(TOP)
+
+    used = set()
+    built = [build_row(layout, row, devices, used) for row in ROWS]
+    missing = sorted(set(devices) - used)
+    if missing:
+        fail('not placed: ' + ' '.join(missing))
+
+    spines = place_spines(built, devices)
+    placed = []
+    y = 0
+    for b in built:
+        height, tracks = draw_row(layout, top, b, spines, y)
+        placed += tracks
+        y += height
+    draw_spines(top, spines, placed)
+    label(top, spines, placed)
+
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    layout.write(GDS)
+    bbox = top.dbbox()
+    print('core: %.1f x %.1f um, %.0f um2, %d devices' % (bbox.width(), bbox.height(), bbox.width() * bbox.height(), len(devices)))
+
+
+main()
