@@ -73,17 +73,24 @@ SPINES = {
     'TA': [-6], 'TB': [6],
     'IFP': [-3], 'IFN': [3],
     'GP': [-10, 12], 'GN': [10, -12],
+    'gm/DN': [-20], 'gm/DM': [20],
     'VSS': 'edge', 'VDDA': 'edge',
 }
+
+# Wider tracks and spines for the supplies and the branch currents (nm)
+SUPPLIES = ('VSS', 'VDDA', 'VDD')
+BRANCHES = ('TA', 'TB', 'IFP', 'IFN', 'FP', 'SA', 'SB', 'SD', 'gm/DN', 'gm/DM', 'gm/DD')
 
 # Drawing rules (nm)
 DBU = 0.001
 TRACK_W = 300
-TRACK_PITCH = 600
+TRACK_SPACE = 300
 STUB_W = 260
 VIA = 190
+VIA_PITCH = 410
 SPINE_W = 400
-SPINE_PITCH = 1000
+SPINE_PITCH = 1200
+EDGE_SPINE_W = 3000
 GAP = {'nmos': 600, 'pmos': 600, 'rppd': 600, 'cmim': 2500}
 MARGIN = 400
 
@@ -160,6 +167,24 @@ def box(cell, layer, x0, y0, x1, y1):
 
 def via(cell, layer, x, y):
     box(cell, layer, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+
+def via_array(cell, layer, x0, y0, x1, y1):
+    """As many vias as fit in a crossing, 0.1 um inside its edges."""
+    nx = max(1, (x1 - x0 - 200 - VIA) // VIA_PITCH + 1)
+    ny = max(1, (y1 - y0 - 100 - VIA) // VIA_PITCH + 1)
+    for i in range(nx):
+        for j in range(ny):
+            via(cell, layer, (x0 + x1) // 2 + (2 * i - nx + 1) * VIA_PITCH // 2,
+                (y0 + y1) // 2 + (2 * j - ny + 1) * VIA_PITCH // 2)
+
+
+def track_width(net):
+    return 1000 if net in SUPPLIES else 700 if net in BRANCHES else TRACK_W
+
+
+def spine_width(net):
+    return EDGE_SPINE_W if SPINES.get(net) == 'edge' else 800 if net in BRANCHES else SPINE_W
 
 
 def shapes_of(cell, layer):
@@ -373,12 +398,21 @@ def build_row(layout, row, devices, used):
     return b
 
 
+def rail(b):
+    return {'nmos': 'VSS', 'pmos': 'VDDA'}.get(b.kind)
+
+
+def term_side(b, net, side):
+    """Gates on the row's rail go straight to the tap track."""
+    return 'tap' if side == 'top' and net == rail(b) else side
+
+
 def channel_nets(b):
     channels = {'bottom': {}, 'top': {}}
+    if rail(b):
+        channels['tap'] = {rail(b): [b.x0, b.x1]}
     for net, x, y, side, e in b.terms:
-        channels[side].setdefault(net, []).append(x)
-    if b.kind in ('nmos', 'pmos'):
-        channels['tap'] = {('VSS' if b.kind == 'nmos' else 'VDDA'): [b.x0, b.x1]}
+        channels[term_side(b, net, side)].setdefault(net, []).append(x)
     return channels
 
 
@@ -392,7 +426,7 @@ def pack(intervals, pairs):
         group = [(net, x0, x1)]
         partner = pairs.get(net)
         other = [t for t in intervals if t[0] == partner]
-        if other and (other[0][1] > x1 + 600 or other[0][2] < x0 - 600):
+        if other and (other[0][1] > x1 + TRACK_SPACE or other[0][2] < x0 - TRACK_SPACE):
             group.append(other[0])
             done.add(partner)
         done.add(net)
@@ -400,7 +434,7 @@ def pack(intervals, pairs):
     tracks = []
     for group in items:
         for track in tracks:
-            if all(g[1] > t[2] + 600 or g[2] < t[1] - 600 for g in group for t in track):
+            if all(g[1] > t[2] + TRACK_SPACE or g[2] < t[1] - TRACK_SPACE for g in group for t in track):
                 track.extend(group)
                 break
         else:
@@ -408,7 +442,7 @@ def pack(intervals, pairs):
     return tracks
 
 
-def draw_row(layout, top, b, spines, offset):
+def draw_row(layout, top, b, spines, offset, below):
     cell = layout.create_cell('row_' + b.row.name)
     channels = channel_nets(b)
     pairs = {}
@@ -417,38 +451,52 @@ def draw_row(layout, top, b, spines, offset):
 
     def extent(net, xs):
         xs = list(xs)
+        low, high = min(xs) - 200, max(xs) + 200
+        if high - low < 800:
+            low, high = (low + high) // 2 - 400, (low + high) // 2 + 400
         if net in spines:
-            if net in b.row.span or net in ('VSS', 'VDDA'):
-                xs += spines[net]
-            else:
+            reach = spines[net]
+            if net not in b.row.span and SPINES.get(net) != 'edge':
                 middle = sum(xs) / len(xs)
-                xs.append(min(spines[net], key=lambda s: abs(s - middle)))
-        return net, min(xs) - 300, max(xs) + 300
+                reach = [min(reach, key=lambda s: abs(s - middle))]
+            half = spine_width(net) // 2 + 100
+            low = min([low] + [s - half for s in reach])
+            high = max([high] + [s + half for s in reach])
+        return net, low, high
 
     plans = {side: pack([extent(n, xs) for n, xs in channels[side].items()], pairs)
              for side in ('bottom', 'top')}
 
     # vertical stack: bottom tracks, elements, top tracks, tap
     tracks = []
-    y = MARGIN + TRACK_W // 2
-    for track in plans['bottom']:
-        for net, x0, x1 in track:
-            tracks.append(('bottom', net, x0, x1, y))
-        y += TRACK_PITCH
-    base = y - TRACK_PITCH + TRACK_W // 2 + MARGIN + 200 - b.bottom
-    if not plans['bottom']:
-        base = MARGIN - b.bottom
-    y = base + b.top + MARGIN + TRACK_W // 2
-    for track in plans['top']:
-        for net, x0, x1 in track:
-            tracks.append(('top', net, x0, x1, y))
-        y += TRACK_PITCH
-    height = y - TRACK_PITCH + TRACK_W // 2 + MARGIN if plans['top'] else base + b.top + MARGIN
+
+    def stack(plan, y):
+        for track in plan:
+            width = max(track_width(net) for net, _, _ in track)
+            y += width // 2
+            for net, x0, x1 in track:
+                tracks.append((side, net, x0, x1, y, track_width(net)))
+            y += (width + 1) // 2 + TRACK_SPACE
+        return y
+
+    # PMOS rows get a second tap under their tracks, because LU.a wants a well tie within 20 um
+    y = MARGIN
+    if b.kind == 'pmos' and below != 'pmos':
+        net = rail(b)
+        _, x0, x1 = extent(net, [b.x0, b.x1])
+        tracks.append(('tap_low', net, x0, x1, y + 500, track_width(net)))
+        draw_tap(layout, cell, b, y)
+        y += 1000 + MARGIN
+    side = 'bottom'
+    y = stack(plans['bottom'], y)
+    base = y - TRACK_SPACE + MARGIN + 200 - b.bottom
+    side = 'top'
+    height = stack(plans['top'], base + b.top + MARGIN) - TRACK_SPACE + MARGIN
     if 'tap' in channels:
         net = list(channels['tap'])[0]
         _, x0, x1 = extent(net, channels['tap'][net])
         tap_y = height + 200
-        tracks.append(('tap', net, x0, x1, tap_y + 500))
+        tracks.append(('tap', net, x0, x1, tap_y + 500, track_width(net)))
         height = tap_y + 1000 + MARGIN
         draw_tap(layout, cell, b, tap_y)
 
@@ -463,6 +511,7 @@ def draw_row(layout, top, b, spines, offset):
                 x0, x1 = e.x0 + e.x1 - x1, e.x0 + e.x1 - x0
             box(cell, layer, x0 + e.dx, y0 + base, x1 + e.dx, y1 + base)
     for net, x, y, side, e in b.terms:
+        side = term_side(b, net, side)
         ty = next(t[4] for t in tracks if t[0] == side and t[1] == net)
         ty0 = y + base
         if e.kind == 'cmim':
@@ -475,9 +524,10 @@ def draw_row(layout, top, b, spines, offset):
                 box(cell, 'm1', x - STUB_W // 2, ty - VIA // 2 - 60, x + STUB_W // 2, ty0)
             else:
                 box(cell, 'm1', x - STUB_W // 2, ty0, x + STUB_W // 2, ty + VIA // 2 + 60)
-            via(cell, 'v1', x, ty)
-    for side, net, x0, x1, y in tracks:
-        box(cell, 'm2', x0, y - TRACK_W // 2, x1, y + TRACK_W // 2)
+            if side != 'tap':
+                via(cell, 'v1', x, ty)
+    for side, net, x0, x1, y, width in tracks:
+        box(cell, 'm2', x0, y - width // 2, x1, y + width // 2)
 
     if b.kind == 'pmos':
         tap_top = height - MARGIN
@@ -485,25 +535,29 @@ def draw_row(layout, top, b, spines, offset):
         right = max(e.activ[2] + e.dx for e in b.elements)
         low = min(e.activ[1] for e in b.elements) + base
         high = max(e.activ[3] for e in b.elements) + base
-        box(cell, 'nwell', min(left, b.x0) - 310, low - 310, max(right, b.x1) + 310, tap_top + 310)
+        box(cell, 'nwell', min(left, b.x0) - 310, 0, max(right, b.x1) + 310, height)
         box(cell, 'psd', left - 180, low - 300, right + 180, high + 300)
 
     trans = pya.Trans(0, offset) if not b.row.flip else pya.Trans(pya.Trans.M0, 0, offset + height)
     top.insert(pya.CellInstArray(cell.cell_index(), trans))
     placed = []
-    for side, net, x0, x1, y in tracks:
-        placed.append((net, x0, x1, trans.trans(pya.Point(0, y)).y))
+    for side, net, x0, x1, y, width in tracks:
+        placed.append((net, x0, x1, trans.trans(pya.Point(0, y)).y, width))
     return height, placed
 
 
 def draw_tap(layout, cell, b, y):
-    length = um(round((b.x1 - b.x0) * DBU, 2))
     if b.kind == 'nmos':
+        length = um(round((b.x1 - b.x0) * DBU, 2))
         tap = pcell(layout, 'ptap1', {'w': '%gu' % (length * DBU), 'l': '1u'})
         cell.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(b.x0, y)))
     else:
-        tap = pcell(layout, 'ntap1', {'w': '1u', 'l': '%gu' % (length * DBU)})
-        cell.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Trans.R270, b.x0, y + 1000)))
+        # ntap1 brings its own nBuLay, which leaves NBL.b notches against the nBuLay that
+        # the deck derives from a wide NWell, so the well tie is drawn from plain layers
+        box(cell, 'activ', b.x0, y + 200, b.x1, y + 800)
+        box(cell, 'm1', b.x0 + 100, y + 300, b.x1 - 100, y + 700)
+        for x in range(b.x0 + 200, b.x1 - 360, 400):
+            box(cell, 'cont', x, y + 420, x + 160, y + 580)
     for x in range(b.x0 + 600, b.x1 - 400, 1000):
         via(cell, 'v1', x, y + 500)
 
@@ -514,7 +568,7 @@ def place_spines(built, devices):
     fixed = {}
     xmax = max(b.x1 for b in built)
     xmin = min(b.x0 for b in built)
-    edge = {'VSS': [xmin - 2000, xmax + 2000], 'VDDA': [xmin - 3000, xmax + 3000]}
+    edge = {'VSS': [xmin - 3000, xmax + 3000], 'VDDA': [xmin - 6500, xmax + 6500]}
     for net, xs in SPINES.items():
         fixed[net] = edge[net] if xs == 'edge' else [um(x) for x in xs]
 
@@ -546,28 +600,29 @@ def place_spines(built, devices):
 
 def draw_spines(top, spines, placed):
     for net, xs in spines.items():
-        ys = [y for n, x0, x1, y in placed if n == net]
-        if len(ys) < 1:
-            continue
+        half = spine_width(net) // 2
         for x in xs:
-            on = [y for n, x0, x1, y in placed if n == net and x0 < x < x1]
+            on = [(y, width) for n, x0, x1, y, width in placed if n == net and x0 < x - half and x + half < x1]
             if not on:
                 continue
-            box(top, 'm3', x - SPINE_W // 2, min(on) - 300, x + SPINE_W // 2, max(on) + 300)
-            for y in on:
-                via(top, 'v2', x, y)
+            low = min(y - width // 2 for y, width in on)
+            high = max(y + width // 2 for y, width in on)
+            box(top, 'm3', x - half, low, x + half, high)
+            for y, width in on:
+                via_array(top, 'v2', x - half, y - width // 2, x + half, y + width // 2)
 
 
 def label(top, spines, placed):
     for net in PORTS + PROBES:
-        on = [(x0, x1, y) for n, x0, x1, y in placed if n == net]
+        on = [(x0, x1, y) for n, x0, x1, y, _ in placed if n == net]
         if not on:
             fail('net %s is not drawn' % net)
         if net in spines:
             x = [x for x in spines[net] if any(a < x < c for a, c, _ in on)][0]
+            half = spine_width(net) // 2
             y = sorted(y for _, _, y in on)[len(on) // 2]
             layer = (30, 2) if net in PORTS else (30, 25)
-            shape = pya.Box(x - SPINE_W // 2, y - 150, x + SPINE_W // 2, y + 150)
+            shape = pya.Box(x - half, y - 150, x + half, y + 150)
         else:
             x0, x1, y = on[0]
             x = (x0 + x1) // 2
@@ -580,6 +635,8 @@ def label(top, spines, placed):
 
 
 def main():
+    if os.path.exists(GDS):
+        os.remove(GDS)
     devices = flatten(read_spice(SCHEMATIC), TOP)
     layout = pya.Layout()
     layout.dbu = DBU
@@ -597,8 +654,10 @@ def main():
     spines = place_spines(built, devices)
     placed = []
     y = 0
+    below = None
     for b in built:
-        height, tracks = draw_row(layout, top, b, spines, y)
+        height, tracks = draw_row(layout, top, b, spines, y, below)
+        below = b.kind
         placed += tracks
         y += height
     draw_spines(top, spines, placed)
