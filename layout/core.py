@@ -43,8 +43,11 @@ TRIM = {b: ['trim/XU%d_' % b, 'trim/XS%d_' % b] for b in range(4)}
 ROWS = [
     Row('caps_gm', 'gm/XCM gm/XCP gm/XCN'),
     Row('res_gm', 'gm/XRGN gm/XRGP gm/XRT:r', top=('gm/GN', 'gm/GP')),
-    Row('misc_p', 'trim/XIP0 trim/XIP1 gm/XQ1 gm/XQ3 gm/XQ5 gm/XS3_1 gm/XS4_1 gm/XK2 trim/XIP2 trim/XIP3'),
-    Row('trim', 'x323132303231323x', **{'x': TRIM[3][0], '0': TRIM[0], '1': TRIM[1], '2': TRIM[2], '3': TRIM[3]}),
+    Row('servo_p', 'gm/XS3_1 gm/XS4_1'),
+    Row('trim', 'ABCDx323132303231323xEFGH',
+        **{'x': TRIM[3][0], '0': TRIM[0], '1': TRIM[1], '2': TRIM[2], '3': TRIM[3],
+           'A': 'trim/XIP0', 'B': 'trim/XIP1', 'C': 'gm/XQ1', 'D': 'gm/XQ3',
+           'E': 'gm/XQ5', 'F': 'gm/XK2', 'G': 'trim/XIP2', 'H': 'trim/XIP3'}),
     Row('mp', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMP', B='gm/XMPR'),
     Row('misc_n', 'trim/XIN0 trim/XIN1 gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 gm/XK1 gm/XK3 gm/XK4 trim/XIN2 trim/XIN3'),
     Row('mr1', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
@@ -62,8 +65,8 @@ ROWS = [
         a='gm/XMCA', b='gm/XMCB', d='gm/XMCD', q='gm/XMCAR', r='gm/XMCDR', f='gm/XMCDF'),
     Row('quad_lo', 'x' + 'c' * 8 + 'd' * 8 + 'x', flip=True, c='quad/XS3_', d='quad/XS4_'),
     Row('quad_hi', 'x' + 'a' * 8 + 'b' * 8 + 'x', a='quad/XS1_', b='quad/XS2_'),
-    Row('res_quad', 'quad/XRLP quad/XRGP quad/XRGN quad/XRLN', top=('VDD', 'VLO'), span=('GP', 'GN')),
-    Row('caps_quad', 'quad/XCSP quad/XCCP quad/XCCN quad/XCSN', mirror=True),
+    Row('quad_passive', 'quad/XCSP quad/XCCP quad/XRLP quad/XRGP quad/XRGN quad/XRLN quad/XCCN quad/XCSN',
+        top=('VDD', 'VLO'), span=('GP', 'GN'), mirror=True),
 ]
 
 # Spines are vertical Metal3 wires at fixed x (um).  Nets not listed get one
@@ -368,19 +371,19 @@ def build_row(layout, row, devices, used):
             e = make_element(layout, name, devices, rotate=rotate, mirror=row.mirror, top_nets=row.top)
         elements.append(e)
     kinds = {e.kind for e in elements}
-    if len(kinds) != 1:
+    if len(kinds) != 1 and kinds != {'rppd', 'cmim'}:
         fail('row %s mixes %s' % (row.name, kinds))
-    kind = kinds.pop()
+    kind = 'cmim' if 'cmim' in kinds else kinds.pop()
 
     # x positions, centred on the axis
-    width = sum(e.x1 - e.x0 for e in elements) + GAP[kind] * (len(elements) - 1)
+    gaps = [max(GAP[a.kind], GAP[c.kind]) for a, c in zip(elements, elements[1:])]
+    width = sum(e.x1 - e.x0 for e in elements) + sum(gaps)
     x = -width // 2
-    for e in elements:
+    for e, gap in zip(elements, gaps + [0]):
         e.dx = x - e.x0
-        x += e.x1 - e.x0 + GAP[kind]
-    half = [e for e in elements if e.dx + (e.x0 + e.x1) // 2 > 0]
+        x += e.x1 - e.x0 + gap
     for e in elements:
-        e.flipped = row.mirror and e in half and kind == 'cmim'
+        e.flipped = row.mirror and e.kind == 'cmim' and e.dx + (e.x0 + e.x1) // 2 > 0
 
     terms = []
     for e in elements:
@@ -568,7 +571,7 @@ def place_spines(built, devices):
     fixed = {}
     xmax = max(b.x1 for b in built)
     xmin = min(b.x0 for b in built)
-    edge = {'VSS': [xmin - 3000, xmax + 3000], 'VDDA': [xmin - 6500, xmax + 6500]}
+    edge = {'VSS': [xmin + 1500, xmax - 1500], 'VDDA': [xmin + 5500, xmax - 5500]}
     for net, xs in SPINES.items():
         fixed[net] = edge[net] if xs == 'edge' else [um(x) for x in xs]
 
@@ -579,10 +582,9 @@ def place_spines(built, devices):
             for net, xs in nets.items():
                 count[net] = count.get(net, 0) + 1
                 centre.setdefault(net, []).extend(xs)
-    taken = [x for xs in fixed.values() for x in xs]
+    taken = [x + d for xs in fixed.values() for x in xs for d in (-1000, 0, 1000)]
     for b in built:
-        if b.kind == 'cmim':
-            taken += [t[1] for t in b.terms]
+        taken += [t[1] for t in b.terms if t[4].kind == 'cmim']
     spines = dict(fixed)
     for net in sorted(count, key=lambda n: -count[n]):
         if net in spines or count[net] < 2:
