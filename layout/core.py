@@ -65,8 +65,8 @@ ROWS = [
         a='gm/XMCA', b='gm/XMCB', d='gm/XMCD', q='gm/XMCAR', r='gm/XMCDR', f='gm/XMCDF'),
     Row('quad_lo', 'x' + 'c' * 8 + 'd' * 8 + 'x', flip=True, c='quad/XS3_', d='quad/XS4_'),
     Row('quad_hi', 'x' + 'a' * 8 + 'b' * 8 + 'x', a='quad/XS1_', b='quad/XS2_'),
-    Row('quad_passive', 'quad/XCSP quad/XCCP quad/XRLP quad/XRGP quad/XRGN quad/XRLN quad/XCCN quad/XCSN',
-        top=('VDD', 'VLO'), span=('GP', 'GN'), mirror=True),
+    Row('res_quad', 'quad/XRLP quad/XRGP quad/XRGN quad/XRLN', top=('VDD', 'VLO'), span=('GP', 'GN')),
+    Row('caps_quad', 'quad/XCSP quad/XCCP quad/XCCN quad/XCSN', mirror=True),
 ]
 
 # Spines are vertical Metal3 wires at fixed x (um).  Nets not listed get one
