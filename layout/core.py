@@ -49,19 +49,19 @@ ROWS = [
            'A': 'trim/XIP0', 'B': 'trim/XIP1', 'C': 'gm/XQ1', 'D': 'gm/XQ3',
            'E': 'gm/XQ5', 'F': 'gm/XK2', 'G': 'trim/XIP2', 'H': 'trim/XIP3'}),
     Row('mp', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMP', B='gm/XMPR'),
-    Row('misc_n', 'trim/XIN0 trim/XIN1 gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 gm/XK1 gm/XK3 gm/XK4 trim/XIN2 trim/XIN3'),
-    Row('mr1', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
-    Row('mr2', 'x' + 'BABBABBABAB' + 'B' + 'BABABBABBAB' + 'x', A='gm/XMRF', B='gm/XMRM'),
-    Row('mr3', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
-    Row('sense_r', 'x' + 'abba' + 'c' + 'abba' + 'cc' + 'abba' + 'c' + 'abba' + 'x',
+    Row('control_n', 'trim/XIN0 trim/XIN1 gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 gm/XK1 gm/XK3 gm/XK4 trim/XIN2 trim/XIN3'),
+    Row('sink1', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
+    Row('sink2', 'x' + 'BABBABBABAB' + 'B' + 'BABABBABBAB' + 'x', A='gm/XMRF', B='gm/XMRM'),
+    Row('sink3', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
+    Row('sense_replica', 'x' + 'abba' + 'c' + 'abba' + 'cc' + 'abba' + 'c' + 'abba' + 'x',
         top=('VSS',), a='gm/XRSAR', b='gm/XRSDR', c='gm/XRSDF'),
     Row('sense1', 'x' + 'abccba' * 4 + 'x', top=('VSS',), a='gm/XRSA', b='gm/XRSB', c='gm/XRSD'),
     Row('sense2', 'x' + 'abccba' * 4 + 'x', top=('VSS',), a='gm/XRSA', b='gm/XRSB', c='gm/XRSD'),
-    Row('md1', 'x' + 'ABBA' * 8 + 'x', A='gm/XMD', B='gm/XMM'),
-    Row('md2', 'x' + 'ABBA' * 8 + 'x', A='gm/XMD', B='gm/XMM'),
-    Row('mn1', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMN', B='gm/XMNR'),
-    Row('mn2', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMN', B='gm/XMNR'),
-    Row('casc', 'x' + 'frrqqdddd' + 'a' * 8 + 'b' * 8 + 'ddddqqrrf' + 'x',
+    Row('mirror1', 'x' + 'ABBA' * 8 + 'x', A='gm/XMD', B='gm/XMM'),
+    Row('mirror2', 'x' + 'ABBA' * 8 + 'x', A='gm/XMD', B='gm/XMM'),
+    Row('input1', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMN', B='gm/XMNR'),
+    Row('input2', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMN', B='gm/XMNR'),
+    Row('cascode', 'x' + 'frrqqdddd' + 'a' * 8 + 'b' * 8 + 'ddddqqrrf' + 'x',
         a='gm/XMCA', b='gm/XMCB', d='gm/XMCD', q='gm/XMCAR', r='gm/XMCDR', f='gm/XMCDF'),
     Row('quad_lo', 'x' + 'c' * 8 + 'd' * 8 + 'x', flip=True, c='quad/XS3_', d='quad/XS4_'),
     Row('quad_hi', 'x' + 'a' * 8 + 'b' * 8 + 'x', a='quad/XS1_', b='quad/XS2_'),
@@ -229,7 +229,9 @@ def pcell(layout, name, params):
 
 
 def make_mos(layout, name, kind, nets, params):
-    drain, gate, source, _ = nets
+    drain, gate, source, bulk = nets
+    if bulk != {'nmos': 'VSS', 'pmos': 'VDDA'}[kind]:
+        fail('%s: the rows tie NMOS bulks to VSS and PMOS bulks to VDDA, not %s' % (name, bulk))
     cell = pcell(layout, kind, {'w': params['w'], 'l': params['l'], 'ng': int(params.get('ng', 1))})
     activ = [b for b in shapes_of(cell, 'activ')]
     x0 = min(b[0] for b in activ)
@@ -288,7 +290,7 @@ def make_res(layout, name, nets, params, rotate, top_nets):
     return e
 
 
-def make_cap(layout, name, nets, params, mirror):
+def make_cap(layout, name, nets, params):
     w, l = um(value(params['w']) * 1e6), um(value(params['l']) * 1e6)
     cell = pcell(layout, 'cmim', {'w': params['w'], 'l': params['l']})
     e = Element()
@@ -307,11 +309,10 @@ def make_cap(layout, name, nets, params, mirror):
         ('v4', island - 95, -4300, island + 95, -4110),
     ]
     e.terms = [(nets[0], island, -4205, 'bottom'), (nets[1], plate, -2105, 'bottom')]
-    e.mirror = mirror
     return e
 
 
-def make_element(layout, name, devices, dummy_of=None, rail=None, rotate=False, mirror=False, top_nets=()):
+def make_element(layout, name, devices, dummy_of=None, rail=None, rotate=False, top_nets=()):
     model, nets, params = devices[dummy_of or name]
     if dummy_of:
         nets = [rail] * len(nets)
@@ -320,7 +321,7 @@ def make_element(layout, name, devices, dummy_of=None, rail=None, rotate=False, 
     if model == 'rppd':
         return make_res(layout, name, nets, params, rotate, top_nets)
     if model == 'cap_cmim':
-        return make_cap(layout, name, nets, params, mirror)
+        return make_cap(layout, name, nets, params)
     fail('no PCell for %s (%s)' % (name, model))
 
 
@@ -368,7 +369,7 @@ def build_row(layout, row, devices, used):
             rail = 'VDDA' if devices[sample][0] == 'sg13_lv_pmos' else 'VSS'
             e = make_element(layout, 'dummy', devices, dummy_of=sample, rail=rail)
         else:
-            e = make_element(layout, name, devices, rotate=rotate, mirror=row.mirror, top_nets=row.top)
+            e = make_element(layout, name, devices, rotate=rotate, top_nets=row.top)
         elements.append(e)
     kinds = {e.kind for e in elements}
     if len(kinds) != 1 and kinds != {'rppd', 'cmim'}:
@@ -393,7 +394,6 @@ def build_row(layout, row, devices, used):
             terms.append((net, tx + e.dx, ty, side, e))
     b = Built()
     b.row, b.kind, b.elements, b.terms = row, kind, elements, terms
-    b.nets = {(t[0], t[3]) for t in terms}
     b.bottom = min(e.bottom for e in elements)
     b.top = max(e.top for e in elements)
     b.x0 = min(e.x0 + e.dx for e in elements)
@@ -533,7 +533,6 @@ def draw_row(layout, top, b, spines, offset, below):
         box(cell, 'm2', x0, y - width // 2, x1, y + width // 2)
 
     if b.kind == 'pmos':
-        tap_top = height - MARGIN
         left = min(e.activ[0] + e.dx for e in b.elements)
         right = max(e.activ[2] + e.dx for e in b.elements)
         low = min(e.activ[1] for e in b.elements) + base
@@ -567,13 +566,34 @@ def draw_tap(layout, cell, b, y):
 
 # Spines
 
-def place_spines(built, devices):
+def place_spines(built):
+    rows = {}
+    for index, b in enumerate(built):
+        for nets in channel_nets(b).values():
+            for net in nets:
+                rows.setdefault(net, []).append(index)
+
+    # cap stubs climb through Metal3, so no spine may pass over one in the rows that it spans
+    def clear(net, x):
+        return all(abs(x - t[1]) >= spine_width(net) // 2 + 600
+                   for b in built[min(rows[net]):max(rows[net]) + 1] for t in b.terms if t[4].kind == 'cmim')
+
     fixed = {}
     xmax = max(b.x1 for b in built)
     xmin = min(b.x0 for b in built)
     edge = {'VSS': [xmin + 1500, xmax - 1500], 'VDDA': [xmin + 5500, xmax - 5500]}
     for net, xs in SPINES.items():
-        fixed[net] = edge[net] if xs == 'edge' else [um(x) for x in xs]
+        if xs == 'edge':
+            fixed[net] = []
+            for x, inward in zip(edge[net], (500, -500)):
+                others = [x for xs in fixed.values() for x in xs]
+                while not clear(net, x) or any(abs(x - other) < EDGE_SPINE_W + 500 for other in others):
+                    x += inward
+                fixed[net].append(x)
+        else:
+            fixed[net] = [um(x) for x in xs]
+            if not all(clear(net, x) for x in fixed[net]):
+                fail('a spine of %s runs over a cap stub' % net)
 
     count = {}
     centre = {}
@@ -583,8 +603,6 @@ def place_spines(built, devices):
                 count[net] = count.get(net, 0) + 1
                 centre.setdefault(net, []).extend(xs)
     taken = [x + d for xs in fixed.values() for x in xs for d in (-1000, 0, 1000)]
-    for b in built:
-        taken += [t[1] for t in b.terms if t[4].kind == 'cmim']
     spines = dict(fixed)
     for net in sorted(count, key=lambda n: -count[n]):
         if net in spines or count[net] < 2:
@@ -593,8 +611,10 @@ def place_spines(built, devices):
         middle -= middle % SPINE_PITCH
         for step in range(400):
             x = middle + SPINE_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
-            if all(abs(x - t) >= SPINE_PITCH for t in taken):
+            if all(abs(x - t) >= SPINE_PITCH for t in taken) and clear(net, x):
                 break
+        else:
+            fail('no room for the spine of %s' % net)
         spines[net] = [x]
         taken.append(x)
     return spines
@@ -653,7 +673,7 @@ def main():
     if missing:
         fail('not placed: ' + ' '.join(missing))
 
-    spines = place_spines(built, devices)
+    spines = place_spines(built)
     placed = []
     y = 0
     below = None
