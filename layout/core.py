@@ -232,7 +232,7 @@ def make_mos(layout, name, kind, nets, params):
     drain, gate, source, bulk = nets
     if bulk != {'nmos': 'VSS', 'pmos': 'VDDA'}[kind]:
         fail('%s: the rows tie NMOS bulks to VSS and PMOS bulks to VDDA, not %s' % (name, bulk))
-    cell = pcell(layout, kind, {'w': params['w'], 'l': params['l'], 'ng': int(params.get('ng', 1))})
+    cell = pcell(layout, kind, {'w': params['w'], 'l': params['l'], 'ng': params.get('ng', '1')})
     activ = [b for b in shapes_of(cell, 'activ')]
     x0 = min(b[0] for b in activ)
     x1 = max(b[2] for b in activ)
