@@ -20,4 +20,4 @@ Codes chosen, from 0000 to 1111:
 | fast | 4 | 2 | 7 | 17 | 18 | 24 | 32 | 41 | 44 | 33 | 35 | 16 | 13 | 8 | 4 | 2 |
 | slow_cold | 6 | 4 | 13 | 14 | 15 | 35 | 34 | 32 | 41 | 29 | 22 | 24 | 12 | 11 | 6 | 2 |
 
-The share of samples on a range end was 0.3% at tt, none at slow, 2.0% at fast and 2.7% at slow_cold. At slow_cold the sigma is the smallest, yet most samples end on a range end, because the trim units are mirrored from the same bias as the branches, whose current falls by about a third there, so the LSB and the range shrink with it. At fast the sigma is the largest (23.7 uA) and the range covers about 2.6 sigma on each side. These runs were made at revision b44838a with `-j 3`, one corner after another, on 2026-12-23.
+The share of samples on a range end was 0.3% at tt, none at slow, 2.0% at fast and 2.7% at slow_cold. At slow_cold the sigma is the smallest, yet most samples end on a range end, because the trim units are mirrored from the same bias as the branches, whose current falls there, so the LSB and the range shrink with it (the trim table of sample 1 gives an LSB of 4.7 uA at slow_cold against 8.0 uA at tt, 7.8 uA at slow and 7.8 uA at fast). At fast the sigma is the largest (23.7 uA) and the range covers about 2.6 sigma on each side. These runs were made at revision b44838a with `-j 3`, one corner after another, on 2026-12-23.
