@@ -39,6 +39,8 @@ def subcircuits(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
+            if current is not None:
+                raise ValueError(f"subcircuit {current[0]} has no .ends before {words[1]}")
             ports = [w.lower() for w in words[2:] if "=" not in w]
             current = (words[1].lower(), ports, [])
         elif keyword == ".ends":
@@ -82,3 +84,20 @@ def devices(library, cell, path, nets):
         elif model in library:
             found.extend(devices(library, model, f"{path}.{name}", [net(c) for c in connections]))
     return found
+
+
+def on_diffusion(found, net):
+    """Devices with one diffusion on net, whichever of drain and source it is.
+
+    A device with both diffusions on net carries no current into it and is left out.
+    """
+    return [d for d in found if (d.drain == net) != (d.source == net)]
+
+
+def channel_current(device):
+    """ngspice vector of a MOS's channel current.
+
+    The kit's PSP reports ids positive whichever way round drain and source
+    are connected, so the sum over a group is the current it carries.
+    """
+    return f"@n.{device.path}.n{device.model}[ids]"
