@@ -10,7 +10,6 @@ MM beside the sensed imbalance, which suits long mismatch runs.
 """
 
 import math
-import re
 import sys
 
 from . import deck, frontend, netlist, raw, spectrum, trim
@@ -24,7 +23,13 @@ TAIL_HZ = 2 * LO_HZ
 # Eight IF periods: a well-trimmed LO tone is 50 dB under the IF, and at 20 ns
 # the slow settling of the tail balance still moved it by 0.5 dB per window.
 RUN_S = 8 * WINDOW_S
-SAVED = "v(ifp) v(ifn) v(x1.xcore.sa) v(x1.xcore.sb) v(x1.xcore.ta) v(x1.xcore.tb) v(x1.rfout) v(x1.xcore.fp)"
+
+# A 2.5 ps limit left a 46.8 dB rejection 0.07 dB from its 1 ps value; 5 ps moved it 0.3 dB.
+STEP_S = 2.5e-12
+
+# what each mode reads from the transient
+SAVED = "v(ifp) v(ifn) v(x1.xcore.sa) v(x1.xcore.sb)"
+SAVED_LO_ONLY = SAVED + " v(x1.xcore.ta) v(x1.xcore.tb) v(x1.rfout) v(x1.xcore.fp)"
 
 
 def search(session, corner, also=None):
@@ -53,25 +58,40 @@ def simulate(corner, rf_on):
         frontend.set_code(session, code, corner.vdd)
         session.command("op")
         point = session.values(frontend.SA, frontend.SB, frontend.VDDA, frontend.FP)
-        session.command(f"tran 1p {RUN_S:.6g} 0 1p")
-        session.command(f"write lo_feedthrough.raw {SAVED}")
+        saved = SAVED if rf_on else SAVED_LO_ONLY
+        session.command(f"save {saved}")
+        session.command(f"tran 1p {RUN_S:.6g} 0 {STEP_S:.6g}")
+        session.command(f"write lo_feedthrough.raw {saved}")
     return table, code, point, raw.read(corner.workdir / "lo_feedthrough.raw")
 
 
+def sense_units(cells_text):
+    """MN's and MM's units, as the MOS devices with a diffusion on SA and on SB.
+
+    An extracted core renames its devices and may swap drain and source, but
+    keeps the labelled nets, so the units are found by what they connect to.
+    """
+    found = frontend.devices(cells_text)
+    nets = {"mn": frontend.SA_NET, "mm": frontend.SB_NET}
+    units = {group: netlist.on_diffusion(found, net) for group, net in nets.items()}
+    for group, net in nets.items():
+        if not units[group]:
+            raise SimulationError(f"no MOS with a diffusion on {net}: the drain-current check has no units")
+    both = {d.path for d in units["mn"]} & {d.path for d in units["mm"]}
+    if both:
+        raise SimulationError(f"{sorted(both)[0]} joins SA to SB: the units of MN and MM cannot be told apart")
+    return units
+
+
 def drain_currents(corner):
-    """ngspice vectors of the drain currents of MN's and MM's units (schematic names)."""
-    library = netlist.subcircuits(corner.netlist.read_text())
-    if "gm" not in library:
-        raise SimulationError("cell gm not in the netlist; this check needs the schematic")
-    ports = library["core"][0]
-    units = netlist.devices(library, "core", "x1.xcore", [f"x1.{port}" for port in ports])
-    vectors = {}
-    for group in ("xmn", "xmm"):
-        chosen = [d for d in units if re.fullmatch(rf"x1\.xcore\.xgm\.{group}\d+", d.path)]
-        vectors[group] = [f"@n.{d.path}.n{d.model}[ids]" for d in chosen]
-    if not vectors["xmn"] or len(vectors["xmn"]) != len(vectors["xmm"]):
-        raise SimulationError("MN and MM units not found by name; this check needs the schematic")
-    return vectors
+    """ngspice vectors of the channel currents of MN's and MM's units."""
+    units = sense_units(corner.netlist.read_text())
+    return {group: [netlist.channel_current(d) for d in chosen] for group, chosen in units.items()}
+
+
+def drain_difference(currents, vectors):
+    """Current of MN less that of MM, from the printed unit currents."""
+    return sum(currents[v] for v in vectors["mn"]) - sum(currents[v] for v in vectors["mm"])
 
 
 def search_only(corner):
@@ -79,13 +99,12 @@ def search_only(corner):
     path = deck.write(corner, "* Micobal trim search", frontend.body(rf_on=0, lo_amp=0))
     vectors = drain_currents(corner)
 
-    def drain_difference(session):
-        currents = session.many(vectors["xmn"] + vectors["xmm"])
-        return sum(currents[v] for v in vectors["xmn"]) - sum(currents[v] for v in vectors["xmm"])
+    def at_point(session):
+        return drain_difference(session.many(vectors["mn"] + vectors["mm"]), vectors)
 
     with Session(corner.workdir) as session:
         session.source(path.name)
-        sensed, code, true = search(session, corner, drain_difference)
+        sensed, code, true = search(session, corner, at_point)
     ohm = sense_ohm(corner.res)
     true_code = trim.choose_code(true)
     figures = {
@@ -97,6 +116,8 @@ def search_only(corner):
         "residual_ua": 1e6 * true[code],
         "residual_abs_ua": 1e6 * abs(true[code]),
         "sensed_residual_ua": 1e6 * sensed[code] / ohm,
+        "mn_units": len(vectors["mn"]),
+        "mm_units": len(vectors["mm"]),
     }
     with open(corner.workdir / "trim_table.txt", "w") as table_file:
         table_file.write("code  sensed_uA  drain_uA\n")
@@ -153,6 +174,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (SimulationError, raw.RawFileError, spectrum.NoValue) as error:
+    except (SimulationError, raw.RawFileError, spectrum.NoValue, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

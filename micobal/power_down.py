@@ -9,18 +9,15 @@ import sys
 
 import numpy as np
 
-from . import deck, frontend, netlist, raw
-from .deck import ROOT
+from . import deck, frontend, raw
 from .ngspice import Session, SimulationError
 
-TOP_NETS = ["rfin", "lop", "lon", "ifp", "ifn", "t3", "t2", "t1", "t0", "en", "vdd", "0"]
 BLOCKS = ("x1.xcore.",)
 LO_START_S = 2e-6
 
 
-def stressed_devices(corner):
-    library = netlist.subcircuits(corner.netlist.read_text() + (ROOT / "ip" / "frontend.spice").read_text())
-    found = netlist.devices(library, "frontend", "x1", TOP_NETS)
+def stressed_devices(cells_text):
+    found = frontend.devices(cells_text)
     chosen = [device for device in found if device.path.startswith(BLOCKS)]
     if not chosen:
         raise SimulationError("no quad, transconductor or trim device found in the netlist")
@@ -29,14 +26,16 @@ def stressed_devices(corner):
 
 def main():
     corner = deck.Corner()
-    chosen = stressed_devices(corner)
+    chosen = stressed_devices(corner.netlist.read_text())
     nets = sorted({n for d in chosen for n in (d.drain, d.gate, d.source, d.bulk)} - {"0"})
     body = frontend.body(rf_on=0, en_start=0, lo_delay_s=LO_START_S)
     path = deck.write(corner, "* Micobal gate stress while powered down", body)
     with Session(corner.workdir) as session:
         session.source(path.name)
+        saved = " ".join(f"v({n})" for n in nets)
+        session.command(f"save {saved}")
         session.command(f"tran 1n {LO_START_S + 10e-9:.6g} 0 1n")
-        session.command("write power_down.raw " + " ".join(f"v({n})" for n in nets))
+        session.command(f"write power_down.raw {saved}")
 
     vectors = raw.read(corner.workdir / "power_down.raw")
     zero = np.zeros_like(raw.vector(vectors, "time"))
