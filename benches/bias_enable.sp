@@ -10,6 +10,7 @@ op
 write bias_enable_op.raw i(vsupply) v(x1.xcore.sa) v(x1.xcore.sb) v(x1.vlo) v(x1.vcas)
 alterparam en_start=0
 reset
+save v(en) i(vsupply) v(x1.xcore.sa) v(x1.xcore.sb) v(x1.vlo) v(x1.vcas)
 tran 100p 3u 0 1n
 write bias_enable.raw v(en) i(vsupply) v(x1.xcore.sa) v(x1.xcore.sb) v(x1.vlo) v(x1.vcas)
 .endc

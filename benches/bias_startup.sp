@@ -10,6 +10,7 @@ let supply_op = -i(vsupply)
 set supply_op = "$&supply_op"
 alterparam vdd_start=0
 reset
+save i(vsupply)
 tran 1n 15u 0 5n
 meas tran supply_end avg i(vsupply) from=14u to=15u
 let ratio = -supply_end/$supply_op

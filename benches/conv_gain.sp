@@ -4,8 +4,10 @@ Micobal conversion gain at -40 dBm, code 1000
 .include ../ip/frontend.spice
 .include fixture.spice
 
+* The IF settles within two IF periods, so four leave the last two to agree.
 .control
-tran 1p 20n 0 1p
+save v(ifp) v(ifn) v(vdd) i(vsupply) v(x1.xcore.gp)
+tran 1p 13.34n 0 2.5p
 write conv_gain.raw v(ifp) v(ifn) v(vdd) i(vsupply) v(x1.xcore.gp)
 .endc
 .end

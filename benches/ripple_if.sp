@@ -4,8 +4,10 @@ Micobal 300 MHz supply ripple at the IF, LO running, RFIN terminated, code 1000
 .include ../ip/frontend.spice
 .include fixture.spice
 
+* The 300 MHz residual settles with the tail balance, so the run keeps six IF periods.
 .control
-tran 1p 20n 0 1p
+save v(ifp) v(ifn)
+tran 1p 20n 0 2.5p
 write ripple_if.raw v(ifp) v(ifn)
 .endc
 .end

@@ -6,12 +6,14 @@ Micobal 2.4 GHz supply ripple against a -30 dBm tone, LO running, code 1000
 
 * first the wanted tone, then 10 mV peak on VDD with RFIN terminated
 .control
-tran 1p 20n 0 1p
+save v(ifp) v(ifn)
+tran 1p 13.34n 0 2.5p
 write ripple_signal.raw v(ifp) v(ifn)
 alterparam rf_on=0
 alterparam ripple_v=0.01
 reset
-tran 1p 20n 0 1p
+save v(ifp) v(ifn)
+tran 1p 13.34n 0 2.5p
 write ripple_supply.raw v(ifp) v(ifn)
 .endc
 .end
