@@ -5,11 +5,12 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/micobal.toml
 CORNER ?= tt
+CROSSINGS := ss_cold,ff_hot_low,ff_wcs,ss_bcs
 BENCHES := conv_gain s11 lo_feedthrough ripple_rf ripple_if noise bias_enable bias_startup \
            replica_loop gm_ac lo_only power_down trim_search
 
 .PHONY: all gain test pytest signoff venv tools clean $(addprefix bench-,$(BENCHES)) \
-        mismatch300
+        mismatch300 crossings flat-core
 
 all: gain
 
@@ -47,8 +48,21 @@ $(addprefix bench-,$(BENCHES)): bench-%: venv tools
 # sweeps too long for CI; their summaries are kept in doc/runs/
 mismatch300: venv tools
 	mkdir -p doc/runs
-	signoff sim $(CONFIG) trim_search --corner $(CORNER) --samples 300 --out build/signoff/mismatch300_$(CORNER) \
+	signoff sim $(CONFIG) trim_search --corner $(CORNER) --samples 300 -j 2 --out build/signoff/mismatch300_$(CORNER) \
 	  > doc/runs/mismatch300_$(CORNER).txt; status=$$?; cat doc/runs/mismatch300_$(CORNER).txt; exit $$status
+
+# each block's shortest bench at the crossings of crossings/micobal.toml;
+# the figures are kept in doc/runs/crossings.md
+crossings: venv tools
+	signoff sim crossings/micobal.toml s11 gm_ac conv_gain bias_startup bias_enable \
+	  --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings
+	signoff sim crossings/micobal.toml trim_search --corner $(CROSSINGS) --samples 1 -j 2 \
+	  --out build/signoff/crossings_trim
+
+# every bench at tt on a flat copy of the schematic core, named as an extraction names it
+flat-core: venv tools
+	$(PYTHON) tests/flatten.py build/flat/core.spice
+	signoff sim tests/flat_core.toml $(BENCHES) --corner tt -j 2 --out build/signoff/flat_core
 
 clean:
 	rm -rf build
