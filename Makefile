@@ -56,13 +56,14 @@ mismatch300: venv tools
 crossings: venv tools
 	signoff sim crossings/micobal.toml s11 gm_ac conv_gain bias_startup bias_enable \
 	  --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings
-	signoff sim crossings/micobal.toml trim_search --corner $(CROSSINGS) --samples 1 -j 2 \
+	signoff sim crossings/micobal.toml trim_search --corner $(CROSSINGS) --samples 2 -j 2 \
 	  --out build/signoff/crossings_trim
 
 # every bench at tt on a flat copy of the schematic core, named as an extraction names it
 flat-core: venv tools
 	$(PYTHON) tests/flatten.py build/flat/core.spice
 	signoff sim tests/flat_core.toml $(BENCHES) --corner tt -j 2 --out build/signoff/flat_core
+	signoff sim tests/flat_core.toml $(BENCHES) --corner tt --schematic -j 2 --out build/signoff/flat_core_schematic
 
 clean:
 	rm -rf build

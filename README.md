@@ -63,9 +63,11 @@ the plan, and in a few samples the sensed code is one off the code of least
 drain-current difference. Both are on the pending list with their reasons,
 and so is every part of the specification that is not built yet (the
 Verilog-A model, the drawn and extracted core, the datasheet, the planted
-faults, the crossing runs and the 300-seed run). The verdict is therefore
+faults and the 300-seed run). The verdict is therefore
 SIGNOFF OPEN. The run took 27 minutes on 8 cores, of which the 32 trimmed
-LO-feedthrough transients took two thirds.
+LO-feedthrough transients took two thirds. The crossings of process against
+supply, temperature and passives meet every row on the schematic, and their
+figures are in `doc/runs/crossings.md`.
 
 The transconductance is 9.3 mS at tt instead of the 13 mS of the plan, with
 the tail currents 140 degrees apart (`make bench-gm_ac`, schematic), so the
@@ -87,6 +89,12 @@ tests and the whole sign-off run.
 Both create a Python environment in `build/venv` from `requirements.txt`
 (numpy, scipy, spicelib and pytest). `make bench-NAME CORNER=slow`
 runs one bench at one corner, and `bash .ci/run` is what CI runs.
+Three longer runs stay outside CI. `make crossings` runs each block's
+shortest bench at the crossings of `crossings/micobal.toml`,
+`make mismatch300 CORNER=tt` runs the trim search on 300 seeds and keeps its
+summary in `doc/runs/`, and `make flat-core` runs every bench at tt twice, on
+the schematic and on a flat copy of the core that is named the way an
+extraction names it (`tests/flatten.py`).
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
 kit under `$PDK_ROOT` (its OSDI models), Python 3.11 with venv, and
@@ -104,8 +112,9 @@ prints.
 | `benches/` | Plain ngspice decks and the shared fixture (`fixture.spice`) |
 | `micobal/` | Measurement code and the command benches (trim search, noise estimate, loop gain, gate stress) |
 | `signoff/` | `micobal.toml` with the benches and our own rows, the locked limits, and `pending` |
-| `tests/` | pytest tests of the measurement code; inputs we wrote are in `tests/cases/` |
-| `doc/` | The design review table and the design failures met so far |
+| `tests/` | pytest tests of the measurement code and of each bench's netlist handling; inputs we wrote are in `tests/cases/` |
+| `crossings/` | The configuration of the crossing runs, with its own corners |
+| `doc/` | The design review table, the design failures met so far, and the records of long runs in `doc/runs/` |
 
 ## Measurements
 
@@ -124,3 +133,26 @@ periodic noise analysis. It takes the tail-current noise from `.noise` at
 2.4 GHz with the quad in place and the load noise from `.noise` at 300 MHz,
 and applies the ideal switching gain 2/pi with equal gain in both sidebands.
 Switch noise and harmonic folding are left out.
+
+## Run time
+
+Every transient runs with a maximum step of 2.5 ps and saves only the vectors
+that its measurement reads. Against a 1 ps run the step moved LO rejection by
+0.07 dB at 46.8 dB (lo_feedthrough, slow, sample 2) and by 0.005 dB at
+27.4 dB (sample 1), and a 5 ps step moved the first by 0.32 dB. The
+conversion gain and the 2.4 GHz ripple settle within two IF periods, so their
+runs end after four (13.3 ns) and move by less than 0.01 dB. The LO
+feedthrough runs keep eight IF periods and the 300 MHz ripple run keeps six,
+because both residuals settle with the tail balance (the LO tone still moved
+0.07 dB between 20 ns and 26.7 ns).
+
+| Bench | Runs in sign-off | Seconds a run, 1 ps | Seconds a run, 2.5 ps |
+|---|---|---|---|
+| lo_feedthrough | 32 | 182 | 86 |
+| lo_only | no row | 259 | 82 |
+| conv_gain | 4 | 134 | 44 |
+| ripple_rf | 4 | 260 | 82 |
+| ripple_if | 8 | 123 to 163 | 57 |
+
+The times are wall seconds of single runs at slow on a shared machine with
+its load near 14, from `python -m micobal.times`.
