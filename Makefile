@@ -4,12 +4,14 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/micobal.toml
+CORE_CONFIG := signoff/micobal_core.toml
 CORNER ?= tt
+CROSSINGS := ss_cold,ff_hot_low,ff_wcs,ss_bcs
 BENCHES := conv_gain s11 lo_feedthrough ripple_rf ripple_if noise bias_enable bias_startup \
            replica_loop gm_ac lo_only power_down trim_search
 
-.PHONY: all gain test pytest signoff venv tools clean layout $(addprefix bench-,$(BENCHES)) \
-        mismatch300
+.PHONY: all gain test pytest signoff venv tools clean layout picture $(addprefix bench-,$(BENCHES)) \
+        mismatch300 crossings flat-core
 
 all: gain
 
@@ -47,8 +49,13 @@ test: pytest signoff
 pytest: venv tools
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv tools
-	signoff run $(CONFIG)
+# both configurations, the core's drawn from source first
+signoff: venv tools layout
+	status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE_CONFIG) || status=1; exit $$status
+
+# picture of the drawn core for the docs (committed, made by layout/picture.py)
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_GDS) -rd png=doc/core_layout.png -rd width=400
 
 # one bench at one corner, e.g. make bench-s11 CORNER=slow
 $(addprefix bench-,$(BENCHES)): bench-%: venv tools
@@ -57,8 +64,24 @@ $(addprefix bench-,$(BENCHES)): bench-%: venv tools
 # sweeps too long for CI; their summaries are kept in doc/runs/
 mismatch300: venv tools
 	mkdir -p doc/runs
-	signoff sim $(CONFIG) trim_search --corner $(CORNER) --samples 300 --out build/signoff/mismatch300_$(CORNER) \
-	  > doc/runs/mismatch300_$(CORNER).txt; status=$$?; cat doc/runs/mismatch300_$(CORNER).txt; exit $$status
+	signoff sim $(CONFIG) trim_search --corner $(CORNER) --samples 300 -j 2 --out build/signoff/mismatch300_$(CORNER) \
+	  > doc/runs/mismatch300_$(CORNER).txt; status=$$?; \
+	$(PYTHON) -m micobal.mismatch build/signoff/mismatch300_$(CORNER) >> doc/runs/mismatch300_$(CORNER).txt || status=1; \
+	cat doc/runs/mismatch300_$(CORNER).txt; exit $$status
+
+# each block's shortest bench at the crossings of crossings/micobal.toml;
+# the figures are kept in doc/runs/crossings.md
+crossings: venv tools
+	signoff sim crossings/micobal.toml s11 gm_ac conv_gain bias_startup bias_enable \
+	  --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings
+	signoff sim crossings/micobal.toml trim_search --corner $(CROSSINGS) --samples 2 -j 2 \
+	  --out build/signoff/crossings_trim
+
+# every bench at tt on a flat copy of the schematic core, named as an extraction names it
+flat-core: venv tools
+	$(PYTHON) tests/flatten.py build/flat/core.spice
+	signoff sim tests/flat_core.toml $(BENCHES) --corner tt -j 2 --out build/signoff/flat_core
+	signoff sim tests/flat_core.toml $(BENCHES) --corner tt --schematic -j 2 --out build/signoff/flat_core_schematic
 
 clean:
 	rm -rf build
