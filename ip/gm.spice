@@ -50,23 +50,24 @@ XMCA5 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCA6 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCA7 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCA8 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
-* SA sense, 16 units of 320 ohm
-XRSA1 SA VSS VSS rppd w=3u l=3.43u
-XRSA2 SA VSS VSS rppd w=3u l=3.43u
-XRSA3 SA VSS VSS rppd w=3u l=3.43u
-XRSA4 SA VSS VSS rppd w=3u l=3.43u
-XRSA5 SA VSS VSS rppd w=3u l=3.43u
-XRSA6 SA VSS VSS rppd w=3u l=3.43u
-XRSA7 SA VSS VSS rppd w=3u l=3.43u
-XRSA8 SA VSS VSS rppd w=3u l=3.43u
-XRSA9 SA VSS VSS rppd w=3u l=3.43u
-XRSA10 SA VSS VSS rppd w=3u l=3.43u
-XRSA11 SA VSS VSS rppd w=3u l=3.43u
-XRSA12 SA VSS VSS rppd w=3u l=3.43u
-XRSA13 SA VSS VSS rppd w=3u l=3.43u
-XRSA14 SA VSS VSS rppd w=3u l=3.43u
-XRSA15 SA VSS VSS rppd w=3u l=3.43u
-XRSA16 SA VSS VSS rppd w=3u l=3.43u
+* SA degeneration and sense, 16 units of 1.6 kohm
+* 100 ohm drops 60 mV at 600 uA and divides the device mismatch by 1 + gm R, about 1.8. XCSA shorts it at 2.4 GHz.
+XRSA1 SA VSS VSS rppd w=2u l=12.07u
+XRSA2 SA VSS VSS rppd w=2u l=12.07u
+XRSA3 SA VSS VSS rppd w=2u l=12.07u
+XRSA4 SA VSS VSS rppd w=2u l=12.07u
+XRSA5 SA VSS VSS rppd w=2u l=12.07u
+XRSA6 SA VSS VSS rppd w=2u l=12.07u
+XRSA7 SA VSS VSS rppd w=2u l=12.07u
+XRSA8 SA VSS VSS rppd w=2u l=12.07u
+XRSA9 SA VSS VSS rppd w=2u l=12.07u
+XRSA10 SA VSS VSS rppd w=2u l=12.07u
+XRSA11 SA VSS VSS rppd w=2u l=12.07u
+XRSA12 SA VSS VSS rppd w=2u l=12.07u
+XRSA13 SA VSS VSS rppd w=2u l=12.07u
+XRSA14 SA VSS VSS rppd w=2u l=12.07u
+XRSA15 SA VSS VSS rppd w=2u l=12.07u
+XRSA16 SA VSS VSS rppd w=2u l=12.07u
 
 * MN replica at 1:2 on IBN, same units as MN and MCA
 XMNR1 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
@@ -89,34 +90,52 @@ XMCAR1 IBN VCAS DNR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCAR2 IBN VCAS DNR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCAR3 IBN VCAS DNR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCAR4 IBN VCAS DNR VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XRSAR1 SAR VSS VSS rppd w=3u l=3.43u
-XRSAR2 SAR VSS VSS rppd w=3u l=3.43u
-XRSAR3 SAR VSS VSS rppd w=3u l=3.43u
-XRSAR4 SAR VSS VSS rppd w=3u l=3.43u
-XRSAR5 SAR VSS VSS rppd w=3u l=3.43u
-XRSAR6 SAR VSS VSS rppd w=3u l=3.43u
-XRSAR7 SAR VSS VSS rppd w=3u l=3.43u
-XRSAR8 SAR VSS VSS rppd w=3u l=3.43u
+XRSAR1 SAR VSS VSS rppd w=2u l=12.07u
+XRSAR2 SAR VSS VSS rppd w=2u l=12.07u
+XRSAR3 SAR VSS VSS rppd w=2u l=12.07u
+XRSAR4 SAR VSS VSS rppd w=2u l=12.07u
+XRSAR5 SAR VSS VSS rppd w=2u l=12.07u
+XRSAR6 SAR VSS VSS rppd w=2u l=12.07u
+XRSAR7 SAR VSS VSS rppd w=2u l=12.07u
+XRSAR8 SAR VSS VSS rppd w=2u l=12.07u
 
 * MP, 16 units of 7u
-XMP1 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP2 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP3 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP4 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP5 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP6 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP7 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP8 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP9 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP10 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP11 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP12 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP13 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP14 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP15 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMP16 FP GP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP1 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP2 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP3 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP4 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP5 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP6 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP7 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP8 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP9 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP10 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP11 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP12 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP13 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP14 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP15 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMP16 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+* MP degeneration, 16 units of 3.2 kohm to VDDA
+* 200 ohm drops 110 mV at 540 uA, where MP has 0.3 V of drain headroom to spare.
+XRSP1 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP2 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP3 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP4 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP5 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP6 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP7 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP8 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP9 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP10 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP11 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP12 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP13 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP14 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP15 VDDA SP VSS rppd w=1.5u l=18.27u
+XRSP16 VDDA SP VSS rppd w=1.5u l=18.27u
 
-* MD through its cascode, same units as MN
+* MD through its cascode, same units as MN and the same degeneration
 XMD1 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
 XMD2 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
 XMD3 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
@@ -157,22 +176,22 @@ XMCD5 FP VCAS DD VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCD6 FP VCAS DD VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCD7 FP VCAS DD VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCD8 FP VCAS DD VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XRSD1 SD VSS VSS rppd w=3u l=3.43u
-XRSD2 SD VSS VSS rppd w=3u l=3.43u
-XRSD3 SD VSS VSS rppd w=3u l=3.43u
-XRSD4 SD VSS VSS rppd w=3u l=3.43u
-XRSD5 SD VSS VSS rppd w=3u l=3.43u
-XRSD6 SD VSS VSS rppd w=3u l=3.43u
-XRSD7 SD VSS VSS rppd w=3u l=3.43u
-XRSD8 SD VSS VSS rppd w=3u l=3.43u
-XRSD9 SD VSS VSS rppd w=3u l=3.43u
-XRSD10 SD VSS VSS rppd w=3u l=3.43u
-XRSD11 SD VSS VSS rppd w=3u l=3.43u
-XRSD12 SD VSS VSS rppd w=3u l=3.43u
-XRSD13 SD VSS VSS rppd w=3u l=3.43u
-XRSD14 SD VSS VSS rppd w=3u l=3.43u
-XRSD15 SD VSS VSS rppd w=3u l=3.43u
-XRSD16 SD VSS VSS rppd w=3u l=3.43u
+XRSD1 SD VSS VSS rppd w=2u l=12.07u
+XRSD2 SD VSS VSS rppd w=2u l=12.07u
+XRSD3 SD VSS VSS rppd w=2u l=12.07u
+XRSD4 SD VSS VSS rppd w=2u l=12.07u
+XRSD5 SD VSS VSS rppd w=2u l=12.07u
+XRSD6 SD VSS VSS rppd w=2u l=12.07u
+XRSD7 SD VSS VSS rppd w=2u l=12.07u
+XRSD8 SD VSS VSS rppd w=2u l=12.07u
+XRSD9 SD VSS VSS rppd w=2u l=12.07u
+XRSD10 SD VSS VSS rppd w=2u l=12.07u
+XRSD11 SD VSS VSS rppd w=2u l=12.07u
+XRSD12 SD VSS VSS rppd w=2u l=12.07u
+XRSD13 SD VSS VSS rppd w=2u l=12.07u
+XRSD14 SD VSS VSS rppd w=2u l=12.07u
+XRSD15 SD VSS VSS rppd w=2u l=12.07u
+XRSD16 SD VSS VSS rppd w=2u l=12.07u
 
 * MM and MCB, copies of MD and MCA
 XMM1 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
@@ -215,33 +234,41 @@ XMCB5 TB VCAS DM VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCB6 TB VCAS DM VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCB7 TB VCAS DM VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCB8 TB VCAS DM VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XRSB1 SB VSS VSS rppd w=3u l=3.43u
-XRSB2 SB VSS VSS rppd w=3u l=3.43u
-XRSB3 SB VSS VSS rppd w=3u l=3.43u
-XRSB4 SB VSS VSS rppd w=3u l=3.43u
-XRSB5 SB VSS VSS rppd w=3u l=3.43u
-XRSB6 SB VSS VSS rppd w=3u l=3.43u
-XRSB7 SB VSS VSS rppd w=3u l=3.43u
-XRSB8 SB VSS VSS rppd w=3u l=3.43u
-XRSB9 SB VSS VSS rppd w=3u l=3.43u
-XRSB10 SB VSS VSS rppd w=3u l=3.43u
-XRSB11 SB VSS VSS rppd w=3u l=3.43u
-XRSB12 SB VSS VSS rppd w=3u l=3.43u
-XRSB13 SB VSS VSS rppd w=3u l=3.43u
-XRSB14 SB VSS VSS rppd w=3u l=3.43u
-XRSB15 SB VSS VSS rppd w=3u l=3.43u
-XRSB16 SB VSS VSS rppd w=3u l=3.43u
+XRSB1 SB VSS VSS rppd w=2u l=12.07u
+XRSB2 SB VSS VSS rppd w=2u l=12.07u
+XRSB3 SB VSS VSS rppd w=2u l=12.07u
+XRSB4 SB VSS VSS rppd w=2u l=12.07u
+XRSB5 SB VSS VSS rppd w=2u l=12.07u
+XRSB6 SB VSS VSS rppd w=2u l=12.07u
+XRSB7 SB VSS VSS rppd w=2u l=12.07u
+XRSB8 SB VSS VSS rppd w=2u l=12.07u
+XRSB9 SB VSS VSS rppd w=2u l=12.07u
+XRSB10 SB VSS VSS rppd w=2u l=12.07u
+XRSB11 SB VSS VSS rppd w=2u l=12.07u
+XRSB12 SB VSS VSS rppd w=2u l=12.07u
+XRSB13 SB VSS VSS rppd w=2u l=12.07u
+XRSB14 SB VSS VSS rppd w=2u l=12.07u
+XRSB15 SB VSS VSS rppd w=2u l=12.07u
+XRSB16 SB VSS VSS rppd w=2u l=12.07u
 
-* MP replica at 1:2
+* MP replica at 1:2, degeneration at 1:2
 * The servo holds FPR at FP, so the replica sees the drain voltage of MP whatever the trim code is.
-XMPR1 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMPR2 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMPR3 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMPR4 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMPR5 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMPR6 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMPR7 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XMPR8 FPR VBP VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMPR1 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMPR2 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMPR3 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMPR4 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMPR5 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMPR6 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMPR7 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMPR8 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XRSPR1 VDDA SPR VSS rppd w=1.5u l=18.27u
+XRSPR2 VDDA SPR VSS rppd w=1.5u l=18.27u
+XRSPR3 VDDA SPR VSS rppd w=1.5u l=18.27u
+XRSPR4 VDDA SPR VSS rppd w=1.5u l=18.27u
+XRSPR5 VDDA SPR VSS rppd w=1.5u l=18.27u
+XRSPR6 VDDA SPR VSS rppd w=1.5u l=18.27u
+XRSPR7 VDDA SPR VSS rppd w=1.5u l=18.27u
+XRSPR8 VDDA SPR VSS rppd w=1.5u l=18.27u
 
 * IBP reference and replica sink, 24:47 units of 1.67u x 2u
 * Long units keep the 2:1 sink accurate. The ratio is 47/24 rather than 2 to centre the untrimmed imbalance at code 1000.
@@ -343,7 +370,8 @@ XRT ST VSS VSS rppd w=1u l=44u
 XS3_1 SD1 SD1 VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1
 XS4_1 VBP SD1 VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1
 * Miller capacitor across MPR
-XCM VBP FPR cap_cmim w=30u l=30u
+* 3.2 pF, because degeneration lowers the gm of MPR and with it the second pole. The lower unity gain keeps 70 degrees at fast.
+XCM VBP FPR cap_cmim w=46u l=46u
 
 * shutdown pull-up on VBP
 XQ1 OFFN VSS VDDA VDDA sg13_lv_pmos w=0.5u l=10u ng=1
@@ -360,6 +388,13 @@ XK1 KICK FPR VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ; detector, trips near 0.4 V ag
 XK2 KICK VSS VDDA VDDA sg13_lv_pmos w=0.3u l=10u ng=1 ; weak load, under 1 uA when FPR is up
 XK3 VBP KICK KM VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; pull-down, tens of uA while kicking
 XK4 KM OFFP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; only while IBP is present
+
+* source bypass
+* 5.4 pF is 12 ohm at 2.4 GHz, so the RF transconductance keeps all but 1% and gains about 6 degrees of lead.
+XCSA SA VSS cap_cmim w=60u l=60u
+XCSB SB VSS cap_cmim w=60u l=60u
+XCSD SD VSS cap_cmim w=60u l=60u
+XCSP VDDA SP cap_cmim w=60u l=60u
 
 * wire estimates
 CWTA TA VSS 20f
@@ -381,6 +416,8 @@ CWDDR DDR VSS 5f
 CWSDR SDR VSS 5f
 CWDDF DDF VSS 5f
 CWSDF SDF VSS 5f
+CWSP SP VSS 5f
+CWSPR SPR VSS 5f
 CWSD1 SD1 VSS 5f
 CWST ST VSS 5f
 CWOFFN OFFN VSS 5f
