@@ -50,24 +50,25 @@ XMCA5 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCA6 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCA7 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCA8 TA VCAS DN VSS sg13_lv_nmos w=8u l=0.13u ng=2
-* SA degeneration and sense, 16 units of 1.6 kohm
-* 100 ohm drops 60 mV at 600 uA and divides the device mismatch by 1 + gm R, about 1.8. XCSA shorts it at 2.4 GHz.
-XRSA1 SA VSS VSS rppd w=2u l=12.07u
-XRSA2 SA VSS VSS rppd w=2u l=12.07u
-XRSA3 SA VSS VSS rppd w=2u l=12.07u
-XRSA4 SA VSS VSS rppd w=2u l=12.07u
-XRSA5 SA VSS VSS rppd w=2u l=12.07u
-XRSA6 SA VSS VSS rppd w=2u l=12.07u
-XRSA7 SA VSS VSS rppd w=2u l=12.07u
-XRSA8 SA VSS VSS rppd w=2u l=12.07u
-XRSA9 SA VSS VSS rppd w=2u l=12.07u
-XRSA10 SA VSS VSS rppd w=2u l=12.07u
-XRSA11 SA VSS VSS rppd w=2u l=12.07u
-XRSA12 SA VSS VSS rppd w=2u l=12.07u
-XRSA13 SA VSS VSS rppd w=2u l=12.07u
-XRSA14 SA VSS VSS rppd w=2u l=12.07u
-XRSA15 SA VSS VSS rppd w=2u l=12.07u
-XRSA16 SA VSS VSS rppd w=2u l=12.07u
+* SA degeneration and sense, 16 units of 1.92 kohm
+* 120 ohm drops 72 mV at 600 uA and divides the device mismatch by 1 + gm R, about 2. XCSA shorts it at 2.4 GHz.
+* Units of 3u keep the SA to SB mismatch near 0.1%, so the search picks the right code near ties.
+XRSA1 SA VSS VSS rppd w=3u l=21.95u
+XRSA2 SA VSS VSS rppd w=3u l=21.95u
+XRSA3 SA VSS VSS rppd w=3u l=21.95u
+XRSA4 SA VSS VSS rppd w=3u l=21.95u
+XRSA5 SA VSS VSS rppd w=3u l=21.95u
+XRSA6 SA VSS VSS rppd w=3u l=21.95u
+XRSA7 SA VSS VSS rppd w=3u l=21.95u
+XRSA8 SA VSS VSS rppd w=3u l=21.95u
+XRSA9 SA VSS VSS rppd w=3u l=21.95u
+XRSA10 SA VSS VSS rppd w=3u l=21.95u
+XRSA11 SA VSS VSS rppd w=3u l=21.95u
+XRSA12 SA VSS VSS rppd w=3u l=21.95u
+XRSA13 SA VSS VSS rppd w=3u l=21.95u
+XRSA14 SA VSS VSS rppd w=3u l=21.95u
+XRSA15 SA VSS VSS rppd w=3u l=21.95u
+XRSA16 SA VSS VSS rppd w=3u l=21.95u
 
 * MN replica at 1:2 on IBN, same units as MN and MCA
 XMNR1 DNR IBN SAR VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
@@ -90,14 +91,14 @@ XMCAR1 IBN VCAS DNR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCAR2 IBN VCAS DNR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCAR3 IBN VCAS DNR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCAR4 IBN VCAS DNR VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XRSAR1 SAR VSS VSS rppd w=2u l=12.07u
-XRSAR2 SAR VSS VSS rppd w=2u l=12.07u
-XRSAR3 SAR VSS VSS rppd w=2u l=12.07u
-XRSAR4 SAR VSS VSS rppd w=2u l=12.07u
-XRSAR5 SAR VSS VSS rppd w=2u l=12.07u
-XRSAR6 SAR VSS VSS rppd w=2u l=12.07u
-XRSAR7 SAR VSS VSS rppd w=2u l=12.07u
-XRSAR8 SAR VSS VSS rppd w=2u l=12.07u
+XRSAR1 SAR VSS VSS rppd w=3u l=21.95u
+XRSAR2 SAR VSS VSS rppd w=3u l=21.95u
+XRSAR3 SAR VSS VSS rppd w=3u l=21.95u
+XRSAR4 SAR VSS VSS rppd w=3u l=21.95u
+XRSAR5 SAR VSS VSS rppd w=3u l=21.95u
+XRSAR6 SAR VSS VSS rppd w=3u l=21.95u
+XRSAR7 SAR VSS VSS rppd w=3u l=21.95u
+XRSAR8 SAR VSS VSS rppd w=3u l=21.95u
 
 * MP, 16 units of 7u
 XMP1 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
@@ -116,24 +117,24 @@ XMP13 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMP14 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMP15 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMP16 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-* MP degeneration, 16 units of 3.2 kohm to VDDA
-* 200 ohm drops 110 mV at 540 uA, where MP has 0.3 V of drain headroom to spare.
-XRSP1 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP2 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP3 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP4 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP5 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP6 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP7 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP8 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP9 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP10 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP11 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP12 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP13 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP14 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP15 VDDA SP VSS rppd w=1.5u l=18.27u
-XRSP16 VDDA SP VSS rppd w=1.5u l=18.27u
+* MP degeneration, 16 units of 1.6 kohm to VDDA
+* 100 ohm gives MP about the same gm R as MN, so the two rectify the -40 dBm RF into equal tail shifts.
+XRSP1 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP2 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP3 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP4 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP5 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP6 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP7 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP8 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP9 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP10 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP11 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP12 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP13 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP14 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP15 VDDA SP VSS rppd w=1.5u l=9.00u
+XRSP16 VDDA SP VSS rppd w=1.5u l=9.00u
 
 * MD through its cascode, same units as MN and the same degeneration
 XMD1 DD FP SD VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
@@ -176,22 +177,22 @@ XMCD5 FP VCAS DD VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCD6 FP VCAS DD VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCD7 FP VCAS DD VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCD8 FP VCAS DD VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XRSD1 SD VSS VSS rppd w=2u l=12.07u
-XRSD2 SD VSS VSS rppd w=2u l=12.07u
-XRSD3 SD VSS VSS rppd w=2u l=12.07u
-XRSD4 SD VSS VSS rppd w=2u l=12.07u
-XRSD5 SD VSS VSS rppd w=2u l=12.07u
-XRSD6 SD VSS VSS rppd w=2u l=12.07u
-XRSD7 SD VSS VSS rppd w=2u l=12.07u
-XRSD8 SD VSS VSS rppd w=2u l=12.07u
-XRSD9 SD VSS VSS rppd w=2u l=12.07u
-XRSD10 SD VSS VSS rppd w=2u l=12.07u
-XRSD11 SD VSS VSS rppd w=2u l=12.07u
-XRSD12 SD VSS VSS rppd w=2u l=12.07u
-XRSD13 SD VSS VSS rppd w=2u l=12.07u
-XRSD14 SD VSS VSS rppd w=2u l=12.07u
-XRSD15 SD VSS VSS rppd w=2u l=12.07u
-XRSD16 SD VSS VSS rppd w=2u l=12.07u
+XRSD1 SD VSS VSS rppd w=3u l=21.95u
+XRSD2 SD VSS VSS rppd w=3u l=21.95u
+XRSD3 SD VSS VSS rppd w=3u l=21.95u
+XRSD4 SD VSS VSS rppd w=3u l=21.95u
+XRSD5 SD VSS VSS rppd w=3u l=21.95u
+XRSD6 SD VSS VSS rppd w=3u l=21.95u
+XRSD7 SD VSS VSS rppd w=3u l=21.95u
+XRSD8 SD VSS VSS rppd w=3u l=21.95u
+XRSD9 SD VSS VSS rppd w=3u l=21.95u
+XRSD10 SD VSS VSS rppd w=3u l=21.95u
+XRSD11 SD VSS VSS rppd w=3u l=21.95u
+XRSD12 SD VSS VSS rppd w=3u l=21.95u
+XRSD13 SD VSS VSS rppd w=3u l=21.95u
+XRSD14 SD VSS VSS rppd w=3u l=21.95u
+XRSD15 SD VSS VSS rppd w=3u l=21.95u
+XRSD16 SD VSS VSS rppd w=3u l=21.95u
 
 * MM and MCB, copies of MD and MCA
 XMM1 DM FP SB VSS sg13_lv_nmos w=2.5u l=0.16u ng=2
@@ -234,22 +235,22 @@ XMCB5 TB VCAS DM VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCB6 TB VCAS DM VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCB7 TB VCAS DM VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMCB8 TB VCAS DM VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XRSB1 SB VSS VSS rppd w=2u l=12.07u
-XRSB2 SB VSS VSS rppd w=2u l=12.07u
-XRSB3 SB VSS VSS rppd w=2u l=12.07u
-XRSB4 SB VSS VSS rppd w=2u l=12.07u
-XRSB5 SB VSS VSS rppd w=2u l=12.07u
-XRSB6 SB VSS VSS rppd w=2u l=12.07u
-XRSB7 SB VSS VSS rppd w=2u l=12.07u
-XRSB8 SB VSS VSS rppd w=2u l=12.07u
-XRSB9 SB VSS VSS rppd w=2u l=12.07u
-XRSB10 SB VSS VSS rppd w=2u l=12.07u
-XRSB11 SB VSS VSS rppd w=2u l=12.07u
-XRSB12 SB VSS VSS rppd w=2u l=12.07u
-XRSB13 SB VSS VSS rppd w=2u l=12.07u
-XRSB14 SB VSS VSS rppd w=2u l=12.07u
-XRSB15 SB VSS VSS rppd w=2u l=12.07u
-XRSB16 SB VSS VSS rppd w=2u l=12.07u
+XRSB1 SB VSS VSS rppd w=3u l=21.95u
+XRSB2 SB VSS VSS rppd w=3u l=21.95u
+XRSB3 SB VSS VSS rppd w=3u l=21.95u
+XRSB4 SB VSS VSS rppd w=3u l=21.95u
+XRSB5 SB VSS VSS rppd w=3u l=21.95u
+XRSB6 SB VSS VSS rppd w=3u l=21.95u
+XRSB7 SB VSS VSS rppd w=3u l=21.95u
+XRSB8 SB VSS VSS rppd w=3u l=21.95u
+XRSB9 SB VSS VSS rppd w=3u l=21.95u
+XRSB10 SB VSS VSS rppd w=3u l=21.95u
+XRSB11 SB VSS VSS rppd w=3u l=21.95u
+XRSB12 SB VSS VSS rppd w=3u l=21.95u
+XRSB13 SB VSS VSS rppd w=3u l=21.95u
+XRSB14 SB VSS VSS rppd w=3u l=21.95u
+XRSB15 SB VSS VSS rppd w=3u l=21.95u
+XRSB16 SB VSS VSS rppd w=3u l=21.95u
 
 * MP replica at 1:2, degeneration at 1:2
 * The servo holds FPR at FP, so the replica sees the drain voltage of MP whatever the trim code is.
@@ -261,14 +262,14 @@ XMPR5 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMPR6 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMPR7 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMPR8 FPR VBP SPR VDDA sg13_lv_pmos w=7u l=0.13u ng=2
-XRSPR1 VDDA SPR VSS rppd w=1.5u l=18.27u
-XRSPR2 VDDA SPR VSS rppd w=1.5u l=18.27u
-XRSPR3 VDDA SPR VSS rppd w=1.5u l=18.27u
-XRSPR4 VDDA SPR VSS rppd w=1.5u l=18.27u
-XRSPR5 VDDA SPR VSS rppd w=1.5u l=18.27u
-XRSPR6 VDDA SPR VSS rppd w=1.5u l=18.27u
-XRSPR7 VDDA SPR VSS rppd w=1.5u l=18.27u
-XRSPR8 VDDA SPR VSS rppd w=1.5u l=18.27u
+XRSPR1 VDDA SPR VSS rppd w=1.5u l=9.00u
+XRSPR2 VDDA SPR VSS rppd w=1.5u l=9.00u
+XRSPR3 VDDA SPR VSS rppd w=1.5u l=9.00u
+XRSPR4 VDDA SPR VSS rppd w=1.5u l=9.00u
+XRSPR5 VDDA SPR VSS rppd w=1.5u l=9.00u
+XRSPR6 VDDA SPR VSS rppd w=1.5u l=9.00u
+XRSPR7 VDDA SPR VSS rppd w=1.5u l=9.00u
+XRSPR8 VDDA SPR VSS rppd w=1.5u l=9.00u
 
 * IBP reference and replica sink, 24:47 units of 1.67u x 2u
 * Long units keep the 2:1 sink accurate. The ratio is 47/24 rather than 2 to centre the untrimmed imbalance at code 1000.

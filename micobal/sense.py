@@ -9,7 +9,7 @@ import math
 
 SHEET_SCALE = {"typ": 1.0, "bcs": 234.0 / 260.0, "wcs": 286.0 / 260.0}
 
-SENSE_OHM_TYP = 100.0     # SA and SB, sixteen rppd units in parallel
+SENSE_OHM_TYP = 120.0     # SA and SB, sixteen rppd units in parallel
 LOAD_OHM_TYP = 500.0      # each quad load
 LOAD_FARAD = 0.5e-12 + 20e-15  # IF pin load and its wire estimate
 
