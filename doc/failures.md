@@ -145,3 +145,37 @@ balance found there moves by about 1 uA once the LO runs (`imbalance_ua`
 against `imbalance_lo_running_ua` in `lo_feedthrough`). No fix was made. The
 VLO source keeps only 16 mV of saturation margin at slow, and the bias draws
 about 250 uA of its own at tt against the 150 uA of the plan.
+
+## Degenerated sources against the random imbalance
+
+Attempt 4 put matched rppd under every matched source and shorted the
+resistors at 2.4 GHz with 5.4 pF of cmim each (SA, SB, SD to VSS, MP's
+sources to VDDA), so the DC current sees the degeneration and the RF
+transconductance does not. The replicas and trim units got scaled copies.
+With 100 ohm under MN, MM and MD and 200 ohm under MP, `trim_search` with 32
+samples at tt gave 12.8 uA sigma against 21.5 uA for the first cut on the same
+seeds, and `gm_ac` gave 9.59 mS and 142 degrees (9.31 mS and 140 degrees
+before). The servo lost phase margin (61.6 degrees at fast in
+`replica_loop`) because MPR's lower gm pulls the second pole down; the Miller
+capacitor was raised from 30 um to 46 um square, which gave 70.1 degrees at
+fast.
+
+That version moved the balance by +1.2 to +1.6 uA once the LO ran (four
+samples of `lo_feedthrough` at tt, 34.2 dB worst). A nominal run without
+mismatch showed that the shift does not come from the cascodes. At the search
+MCA and MCB are in triode, and MN and MM both lose 10.1 uA against their
+references, which cancels. With the LO running and the RF source off, the
+balance moves by under 0.1 uA. With -40 dBm of RF, MN rectifies 3.0 uA into
+tail A and MP 1.9 uA into tail B, because each device gets about 40 mV of RF
+on its gate and the DC part is reduced by its own 1 + gm R. MP's resistor was
+therefore cut to 100 ohm and MN's raised to 120 ohm, which left a nominal shift
+of +0.08 uA (100 and 100 ohm gave +0.36 uA). The sigma stayed at 12.8 uA.
+
+## Shorter mirror devices for the fold pole
+
+MD and MM at L = 0.13 um (2.03 um units, the same W/L) gave 9.78 mS and 146.5
+degrees in `gm_ac` at tt, and 1.6 um units gave 9.82 mS and 148.4 degrees.
+It was not taken. MM then has 5 to 10 mV more saturation voltage than MN and
+sits at the edge of triode at the search at slow_cold, so the two no longer
+lose the same current there. The mismatch of MD and MM also grows by about
+1.2 times, and the gain in Gm is only 0.2 dB.
