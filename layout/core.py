@@ -41,14 +41,19 @@ class Row:
 TRIM = {b: ['trim/XU%d_' % b, 'trim/XS%d_' % b] for b in range(4)}
 
 ROWS = [
+    Row('caps_sense1', 'gm/XCSA gm/XCSB'),
+    Row('caps_sense2', 'gm/XCSD gm/XCSP'),
     Row('caps_gm', 'gm/XCM gm/XCP gm/XCN'),
     Row('res_gm', 'gm/XRGN gm/XRGP gm/XRT:r', top=('gm/GN', 'gm/GP')),
     Row('servo_p', 'gm/XS3_1 gm/XS4_1'),
+    Row('trim_res', 'x323132303231323x', top=('VDDA',),
+        **{str(b): 'trim/XR%d_' % b for b in range(4)}),
     Row('trim', 'ABCDx323132303231323xEFGH',
         **{'x': TRIM[3][0], '0': TRIM[0], '1': TRIM[1], '2': TRIM[2], '3': TRIM[3],
            'A': 'trim/XIP0', 'B': 'trim/XIP1', 'C': 'gm/XQ1', 'D': 'gm/XQ3',
            'E': 'gm/XQ5', 'F': 'gm/XK2', 'G': 'trim/XIP2', 'H': 'trim/XIP3'}),
     Row('mp', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMP', B='gm/XMPR'),
+    Row('sense_p', 'x' + 'abaaba' * 4 + 'x', top=('VDDA',), a='gm/XRSP', b='gm/XRSPR'),
     Row('control_n', 'trim/XIN0 trim/XIN1 gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 gm/XK1 gm/XK3 gm/XK4 trim/XIN2 trim/XIN3'),
     Row('sink1', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
     Row('sink2', 'x' + 'BABBABBABAB' + 'B' + 'BABABBABBAB' + 'x', A='gm/XMRF', B='gm/XMRM'),
