@@ -14,23 +14,36 @@ def run_seconds(folder):
     return max(stamps) - min(stamps) if len(stamps) >= 2 else 0.0
 
 
-def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python -m micobal.times build/signoff/CONFIG", file=sys.stderr)
-        return 2
-    spec = Path(arguments[0]) / "spec"
+def bench_times(folder):
+    spec = Path(folder) / "spec"
     if not spec.is_dir():
-        print(f"error: no run folders under {spec}", file=sys.stderr)
-        return 1
-    total = 0.0
-    print(f"{'bench':<16} {'runs':>5} {'seconds':>9} {'longest run':>12}")
+        raise FileNotFoundError(f"no run folders under {spec}")
+    times = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        runs = [run_seconds(folder) for folder in bench.iterdir() if folder.is_dir()]
-        if not runs:
-            continue
-        total += sum(runs)
-        print(f"{bench.name:<16} {len(runs):>5} {sum(runs):>9.1f} {max(runs):>12.1f}")
-    print(f"{'all benches':<16} {'':>5} {total:>9.1f}")
+        runs = [run_seconds(run) for run in bench.iterdir() if run.is_dir()]
+        if runs:
+            times[bench.name] = runs
+    return times
+
+
+def main(arguments):
+    if not arguments:
+        print("usage: python -m micobal.times build/signoff/CONFIG [...]", file=sys.stderr)
+        return 2
+    total = 0.0
+    print(f"{'bench':<28} {'runs':>5} {'seconds':>9} {'longest run':>12}")
+    for folder in arguments:
+        try:
+            times = bench_times(folder)
+        except FileNotFoundError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        for bench, runs in times.items():
+            total += sum(runs)
+            name = f"{Path(folder).name}/{bench}"
+            print(f"{name:<28} {len(runs):>5} {sum(runs):>9.1f} {max(runs):>12.1f}")
+    # one ngspice thread a run, so the sum of the runs' times is core time
+    print(f"{'all benches':<28} {'':>5} {total:>9.1f}   ({total / 60:.1f} core-minutes)")
     return 0
 
 
