@@ -179,3 +179,39 @@ It was not taken. MM then has 5 to 10 mV more saturation voltage than MN and
 sits at the edge of triode at the search at slow_cold, so the two no longer
 lose the same current there. The mismatch of MD and MM also grows by about
 1.2 times, and the gain in Gm is only 0.2 dB.
+
+## Layout traps of the drawn core
+
+These were met while drawing the core with `layout/core.py` and checking it
+with `signoff extract` and `signoff run signoff/micobal_core.toml --only
+drc,lvs,pex`. Each is fixed in the script.
+
+| Check | What failed | Cause | Fix |
+|---|---|---|---|
+| build | make went on with an old GDS | `klayout -r` swallows SystemExit and returns 0 | the script deletes the old GDS first and leaves through `os._exit(1)` with its message on stderr |
+| LVS | the top plate of the servo's Miller cmim was open | the PCell insets its TopMetal1 plate by an amount that grows with size (0.22 um at 8 um, 0.51 um at 30 um) | the connecting tab overlaps the plate by 2 um |
+| DRC LU.a | a well tie more than 20 um from the 16 um servo PMOS | one tie row above the gate tracks | a second tie under the tracks of the lowest PMOS row of each stack |
+| DRC NW.b | wells of stacked PMOS rows 0.18 um apart | each row drew its own well | the NWell runs to the row edges, so stacked rows merge |
+| DRC NBL.b | notches in the nBuLay of a merged well | ntap1 draws its own nBuLay, even at 1 um wide | PMOS well ties are drawn from Activ, Cont and Metal1 inside the NWell, without pSD |
+| DRC V1.a, V1.b | dummy gate stubs put a via on the tap track over the tap's own vias | | rail gates join the tap's Metal1 directly |
+| DRC M2.d | a track of a one-terminal net 0.4 x 0.3 um | minimum area | tracks are at least 0.8 um long |
+| LVS | FPR and VDDA shorted to VSS | a spine crossed the Metal3 pad of a cap connection | spines are placed clear of cap connection points in the rows they span |
+| symmetry | TA and TB packed on different tracks | left-edge packing saw two extents 0.3 um apart as overlapping | TA/TB, GP/GN, IFP/IFN and DN/DM are packed as pairs |
+
+Two effects of the extraction are kept, not fixed. Magic lumps the diffusion
+of a whole rail into the source area of one shorted dummy, which only the
+dummies see. It also writes each two-finger unit as two one-finger devices,
+so an extracted run draws mismatch for each finger, and the 2 nm length draw
+of the kit then averages over twice as many instances as in the schematic.
+The extracted mismatch rows are therefore slightly optimistic in that term,
+and the schematic's 300-seed runs remain the reference for the trim range.
+
+## Core area after the degeneration
+
+The first drawn core was 103.6 x 298.8 um (30,953 um2). The degenerated
+transconductor added four 5.4 pF bypass cmim of 60 x 60 um, sense resistors
+six times longer (3 x 21.95 um a unit), sixteen source resistors under MP
+with eight under its replica, and a source resistor for each of the fifteen
+trim units. The core grew to 124.9 x 576.6 um (72,022 um2, `make layout`),
+about half of it in the bypass capacitors. No attempt has been made yet to
+place the capacitors over the device rows.
