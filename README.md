@@ -6,8 +6,15 @@ LNA drives a double-balanced mixer whose RF stage is a complementary
 NMOS-PMOS pair, so the switching quad gets a differential drive without a
 balun. The mixer converts 2.4 GHz to a 300 MHz IF with a 2.1 GHz LO. A
 four-bit trim balances the DC currents of the two quad tails, a beta
-multiplier with rppd biases everything, and the quad loads are rppd too, so
-the gain is set by a resistor ratio.
+multiplier with rppd biases everything, and the quad loads are rppd too.
+
+The conversion gain is not held by that resistor ratio over the corners. The
+LNA and the transconductor run in moderate inversion, where gm follows the
+bias current rather than 1/R, and the beta multiplier's current falls at
+slow_cold, so the supply current there is about half of that at tt and the
+gain spreads by about 4.5 dB between slow_cold and fast (see the results
+below). The trim LSB falls with the same current, since the trim units are
+mirrored from MP's bias.
 
 ```
  VDD --+-- Rf --+-- VDDA (filtered) -----------+-------------+----------------+
