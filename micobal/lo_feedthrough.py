@@ -85,7 +85,7 @@ def sense_units(cells_text):
 
 def drain_currents(corner):
     """ngspice vectors of the channel currents of MN's and MM's units."""
-    units = sense_units(corner.netlist.read_text())
+    units = sense_units(netlist.read(corner.netlist))
     return {group: [netlist.channel_current(d) for d in chosen] for group, chosen in units.items()}
 
 

@@ -3,6 +3,7 @@ hierarchy with their nets as ngspice names them after flattening."""
 
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -15,6 +16,29 @@ class Device:
     gate: str
     source: str
     bulk: str
+
+
+def read(path, depth=0):
+    """Text of a netlist file with each .include replaced by the file it names.
+
+    signoff inlines schematic cells but includes a given netlist by its path.
+    """
+    path = Path(path)
+    if depth > 8:
+        raise ValueError(f"{path}: includes nested too deep")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read the netlist ({error.strerror})") from None
+    lines = []
+    for line in text.splitlines():
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() in (".include", ".inc"):
+            name = Path(words[1].strip().strip("'\""))
+            lines.append(read(name if name.is_absolute() else path.parent / name, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def logical_lines(text):

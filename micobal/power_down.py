@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from . import deck, frontend, raw
+from . import deck, frontend, netlist, raw
 from .ngspice import Session, SimulationError
 
 BLOCKS = ("x1.xcore.",)
@@ -26,7 +26,7 @@ def stressed_devices(cells_text):
 
 def main():
     corner = deck.Corner()
-    chosen = stressed_devices(corner.netlist.read_text())
+    chosen = stressed_devices(netlist.read(corner.netlist))
     nets = sorted({n for d in chosen for n in (d.drain, d.gate, d.source, d.bulk)} - {"0"})
     body = frontend.body(rf_on=0, en_start=0, lo_delay_s=LO_START_S)
     path = deck.write(corner, "* Micobal gate stress while powered down", body)

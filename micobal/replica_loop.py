@@ -51,7 +51,7 @@ def split_net(text):
 
 def main():
     corner = deck.Corner()
-    text, cell, moved = split_net(corner.netlist.read_text())
+    text, cell, moved = split_net(netlist.read(corner.netlist))
     where = "x1.xcore.xgm" if cell == "gm" else "x1.xcore"
     probe, inject = f"v.{where}.vloop_probe", f"i.{where}.iloop_inject"
     cells = corner.workdir / "cells_loop.spice"

@@ -137,3 +137,28 @@ def test_schematic_blocks_of_a_deck_are_defined_beside_a_flat_core(flat, deck):
     used = {line.split()[-1].lower() for line in netlist.logical_lines(text)
             if line[0] in "xX" and "=" not in line.split()[-1]}
     assert used and used <= set(library), used - set(library)
+
+
+# netlists that signoff hands over by an include
+
+def test_included_core_is_read(tmp_path):
+    (tmp_path / "core").mkdir()
+    (tmp_path / "core" / "core.spice").write_text((CASES / "flat_sense.spice").read_text())
+    top = tmp_path / "cells.spice"
+    # signoff inlines the LNA's coil, so the only include left is the core's
+    top.write_text(cells('.include "core/core.spice"').replace(".include coil.spice", ""))
+    units = sense_units(netlist.read(top))
+    assert len(units["mn"]) == 2 and len(units["mm"]) == 3
+
+
+def test_missing_include_fails(tmp_path):
+    top = tmp_path / "cells.spice"
+    top.write_text(cells(".include absent.spice"))
+    with pytest.raises(ValueError):
+        netlist.read(top)
+
+
+def test_flat_copy_keeps_junctions_with_the_terminals():
+    line = next(line for line in flatten(schematic_text()).splitlines()
+                if line.split()[1] == "sa" and "ng=2" in line)
+    assert "as=4.75e-13" in line and "ad=8.5e-13" in line
