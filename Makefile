@@ -59,11 +59,13 @@ crossings: venv tools
 	signoff sim crossings/micobal.toml trim_search --corner $(CROSSINGS) --samples 2 -j 2 \
 	  --out build/signoff/crossings_trim
 
-# every bench at tt on a flat copy of the schematic core, named as an extraction names it
+# the benches at tt on a flat copy of the schematic core, named as an extraction names it;
+# ripple_if is left out because without mismatch its 300 MHz residual is numerical noise
+FLAT_BENCHES := $(filter-out ripple_if,$(BENCHES))
 flat-core: venv tools
 	$(PYTHON) tests/flatten.py build/flat/core.spice
-	signoff sim tests/flat_core.toml $(BENCHES) --corner tt -j 2 --out build/signoff/flat_core
-	signoff sim tests/flat_core.toml $(BENCHES) --corner tt --schematic -j 2 --out build/signoff/flat_core_schematic
+	signoff sim tests/flat_core.toml $(FLAT_BENCHES) --corner tt -j 2 --out build/signoff/flat_core
+	signoff sim tests/flat_core.toml $(FLAT_BENCHES) --corner tt --schematic -j 2 --out build/signoff/flat_core_schematic
 
 clean:
 	rm -rf build

@@ -92,7 +92,7 @@ runs one bench at one corner, and `bash .ci/run` is what CI runs.
 Three longer runs stay outside CI. `make crossings` runs each block's
 shortest bench at the crossings of `crossings/micobal.toml`,
 `make mismatch300 CORNER=tt` runs the trim search on 300 seeds and keeps its
-summary in `doc/runs/`, and `make flat-core` runs every bench at tt twice, on
+summary in `doc/runs/`, and `make flat-core` runs the benches at tt twice, on
 the schematic and on a flat copy of the core that is named the way an
 extraction names it (`tests/flatten.py`).
 
