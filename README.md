@@ -139,7 +139,10 @@ Switch noise and harmonic folding are left out.
 Every transient runs with a maximum step of 2.5 ps and saves only the vectors
 that its measurement reads. Against a 1 ps run the step moved LO rejection by
 0.07 dB at 46.8 dB (lo_feedthrough, slow, sample 2) and by 0.005 dB at
-27.4 dB (sample 1), and a 5 ps step moved the first by 0.32 dB. The
+27.4 dB (sample 1), and a 5 ps step moved the first by 0.32 dB. The 300 MHz
+ripple moved 0.005 dB at 42.1 dB (ripple_if, slow, sample 4), while at 61.8 dB
+(sample 1, 8 uV at the IF) it scatters over 0.5 dB between steps of 1 to
+2.5 ps with no trend, which is the numerical floor of that bench. The
 conversion gain and the 2.4 GHz ripple settle within two IF periods, so their
 runs end after four (13.3 ns) and move by less than 0.01 dB. The LO
 feedthrough runs keep eight IF periods and the 300 MHz ripple run keeps six,

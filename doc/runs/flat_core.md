@@ -30,4 +30,4 @@ mostly the 40 fF on each tail, which the extraction will put back. The noise
 and gm_ac benches give the same figures because they include the schematic
 blocks themselves. ripple_if is left out of the run, because without mismatch
 its 300 MHz residual is numerical noise and the tone measurement gives no
-value, on both forms.
+value.
