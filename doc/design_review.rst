@@ -172,4 +172,86 @@ A second reading of the plan added one case.
      - The core is drawn as one cell holding the transconductor, quad, trim
        and their joining wires, and DRC, LVS and extraction run on that cell.
        Every row that needs the extracted core uses its netlist.
-     - Not built yet: the layout of the core is pending.
+     - ``ip/core.spice`` and ``layout/core.py``. DRC, LVS and extraction of
+       the core in ``signoff/micobal_core.toml``. Every row of
+       ``signoff/micobal.toml`` simulates the extracted core (its layout
+       key), and row ``tail_wire_balance`` holds the extracted TA and TB
+       wires within 1 fF of each other, with a planted layout fault
+       (``tests/faults/layout_ta_spine.patch``) that it catches.
+
+Review of the first cut
+-----------------------
+
+The first circuit on transistors was read at its landing, and six more
+cases came out of it. The last column names the run that shows each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The untrimmed tail imbalance was 20.6 uA sigma at tt over 300 seeds
+       (23.7 uA at fast), so the trim covered only about 3 sigma, and
+       samples ended on a range end at fast and slow_cold.
+     - high
+     - Matched rppd degeneration under every matched source (120 ohm under
+       MN, MM and MD, 100 ohm under MP, scaled copies under the replicas
+       and trim units), each bypassed by 5.4 pF of cmim so the RF
+       transconductance is not degenerated.
+     - ``make mismatch300`` at all four corners on the first cut, recorded
+       in ``doc/runs/mismatch300.md``. On the rework, 32 seeds at tt gave
+       12.8 uA against 21.5 uA on the same seeds. The 300-seed runs of the
+       rework have not been made yet and stand in ``signoff/pending``. Row
+       ``trim_in_range`` in CI.
+   * - 18
+     - LO rejection after trim was 30.8 dB at slow on the schematic, short of
+       the 33 dB wanted before the drawn wires add their own imbalance.
+     - high
+     - The smaller random imbalance of finding 17 and the smaller shift of
+       finding 19 leave a smaller residual. Gm is still short of its
+       budget (``gm_ac``: 9.8 mS and 143 degrees at tt, 8.4 mS at slow,
+       10.9 mS at fast, 7.0 mS at slow_cold).
+     - Row ``lo_feedthrough`` on the extracted core, 8 samples at every
+       corner; bench ``gm_ac`` at every corner.
+   * - 19
+     - The balance found at the search moved by -1.5 to -2 uA once the LO
+       ran.
+     - medium
+     - A nominal run showed that the cascodes' triode region cancels between
+       MN and MM. The shift comes from the -40 dBm RF, which MN rectifies
+       into tail A and MP into tail B, each reduced by its own 1 + gm R.
+       The degeneration was split 120 ohm under MN and 100 ohm under MP to
+       balance the two, which left +0.08 uA without mismatch.
+     - ``imbalance_ua`` against ``imbalance_lo_running_ua`` in
+       ``lo_feedthrough`` over its 32 samples.
+   * - 20
+     - The supply current halves at slow_cold and the conversion gain
+       spreads by about 5 dB, while the README said that a resistor ratio
+       sets the gain.
+     - low
+     - The README states the spread and its cause (moderate inversion, bias
+       current falling at slow_cold). No bias change was made.
+     - Row ``gain`` at every corner; the README.
+   * - 21
+     - The schematic sign-off run took 170 core-minutes, and the extracted
+       core lengthens every transient.
+     - medium
+     - A 2.5 ps maximum step (within 0.07 dB of 1 ps on LO rejection),
+       conv_gain and ripple_rf cut to four IF periods, and only the vectors
+       read are saved.
+     - CI prints each bench's time and their sum in core-minutes.
+   * - 22
+     - Probes such as ``v(x1.xgm.sa)`` name nets that a flat extracted core
+       renames.
+     - medium
+     - Every probed net is a net of the core cell and a label in its top
+       cell. The trim search finds MN and MM by their diffusions on SA and
+       SB, and the loop break by the diffusions on VBP.
+     - Every bench runs on the extracted core in CI; ``make flat-core``
+       (``doc/runs/flat_core.md``) runs every bench on a flat copy and on the
+       schematic.
