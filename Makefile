@@ -64,7 +64,7 @@ $(addprefix bench-,$(BENCHES)): bench-%: venv tools
 # sweeps too long for CI; their summaries are kept in doc/runs/
 mismatch300: venv tools
 	mkdir -p doc/runs
-	signoff sim $(CONFIG) trim_search --corner $(CORNER) --samples 300 -j 2 --out build/signoff/mismatch300_$(CORNER) \
+	signoff sim $(CONFIG) trim_search --corner $(CORNER) --samples 300 -j 2 --schematic --out build/signoff/mismatch300_$(CORNER) \
 	  > doc/runs/mismatch300_$(CORNER).txt; status=$$?; \
 	$(PYTHON) -m micobal.mismatch build/signoff/mismatch300_$(CORNER) >> doc/runs/mismatch300_$(CORNER).txt || status=1; \
 	cat doc/runs/mismatch300_$(CORNER).txt; exit $$status
