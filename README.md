@@ -104,7 +104,8 @@ the schematic and on a flat copy of the core that is named the way an
 extraction names it (`tests/flatten.py`).
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
-kit under `$PDK_ROOT` (its OSDI models), Python 3.11 with venv, and
+kit under `$PDK_ROOT` (its OSDI models and KLayout PCells), KLayout, Magic
+and Netgen (signoff's DRC, extraction and LVS), Python 3.11 with venv, and
 `signoff`, the project's sign-off command, which runs every bench at every
 corner and sample and holds each figure to the specification. The last line
 of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -115,11 +116,12 @@ prints.
 
 | Path | Contents |
 |---|---|
-| `ip/` | One SPICE subcircuit a block: `lna`, `gm`, `trim`, `quad`, `bias`, the coil model and the top level `frontend` |
+| `ip/` | One SPICE subcircuit a block: `lna`, `gm`, `trim`, `quad`, `bias`, the coil model, the drawn cell `core` (gm, quad and trim) and the top level `frontend` |
+| `layout/` | `core.py`, the KLayout script that draws the core from the kit's PCells (`make layout`), and `picture.py`, which makes `doc/core_layout.png` (`make picture`) |
 | `benches/` | Plain ngspice decks and the shared fixture (`fixture.spice`) |
 | `micobal/` | Measurement code and the command benches (trim search, noise estimate, loop gain, gate stress) |
-| `signoff/` | `micobal.toml` with the benches and our own rows, the locked limits, and `pending` |
-| `tests/` | pytest tests of the measurement code and of each bench's netlist handling; inputs we wrote are in `tests/cases/` |
+| `signoff/` | `micobal.toml` with the benches and our own rows, `micobal_core.toml` for the drawn core (DRC, LVS, extraction, its gain and wire balance), the locked limits, and `pending` |
+| `tests/` | pytest tests of the measurement code and of each bench's netlist handling; inputs we wrote are in `tests/cases/`, the planted layout fault in `tests/faults/` |
 | `crossings/` | The configuration of the crossing runs, with its own corners |
 | `doc/` | The design review table, the design failures met so far, and the records of long runs in `doc/runs/` |
 
@@ -144,7 +146,8 @@ Switch noise and harmonic folding are left out.
 ## Run time
 
 Every transient runs with a maximum step of 2.5 ps and saves only the vectors
-that its measurement reads. Against a 1 ps run the step moved LO rejection by
+that its measurement reads. The step was checked on the first cut's schematic
+(revision 7f3454c). Against a 1 ps run the step moved LO rejection by
 0.07 dB at 46.8 dB (lo_feedthrough, slow, sample 2) and by 0.005 dB at
 27.4 dB (sample 1), and a 5 ps step moved the first by 0.32 dB. The 300 MHz
 ripple moved 0.005 dB at 42.1 dB (ripple_if, slow, sample 4), while at 61.8 dB
