@@ -1,6 +1,6 @@
 # Trim search over 300 seeds
 
-Each run is `make mismatch300 CORNER=...` (bench `trim_search`, 300 fixed seeds of the kit's mismatch draw, code search at the DC operating point) and its summary by `python -m micobal.mismatch build/signoff/mismatch300_CORNER`. All figures come from the schematic. The untrimmed imbalance is the drain-current difference of MN and MM at code 1000, and the residual is what the chosen code leaves, against the 6 uA of row trim_residual.
+Each run is `make mismatch300 CORNER=...` (bench `trim_search` on the schematic core, 300 fixed seeds of the kit's mismatch draw, code search at the DC operating point) and its summary by `python -m micobal.mismatch build/signoff/mismatch300_CORNER`. All figures come from the schematic. The untrimmed imbalance is the drain-current difference of MN and MM at code 1000, and the residual is what the chosen code leaves, against the 6 uA of row trim_residual.
 
 ## First cut (revision b44838a, before the transconductor rework)
 
