@@ -21,3 +21,17 @@ Codes chosen, from 0000 to 1111:
 | slow_cold | 6 | 4 | 13 | 14 | 15 | 35 | 34 | 32 | 41 | 29 | 22 | 24 | 12 | 11 | 6 | 2 |
 
 The share of samples on a range end was 0.3% at tt, none at slow, 2.0% at fast and 2.7% at slow_cold. At slow_cold the sigma is the smallest, yet most samples end on a range end, because the trim units are mirrored from the same bias as the branches, whose current falls there, so the LSB and the range shrink with it (the trim table of sample 1 gives an LSB of 4.7 uA at slow_cold against 8.0 uA at tt, 7.8 uA at slow and 7.8 uA at fast). At fast the sigma is the largest (23.7 uA) and the range covers about 2.6 sigma on each side. These runs were made at revision b44838a with `-j 3`, one corner after another, on 2026-12-23.
+
+## Reworked transconductor (revision 8eeba5c, tt only so far)
+
+The rework degenerates every matched source with matched rppd bypassed at 2.4 GHz (see the design failures). The run at tt was made with `make mismatch300 CORNER=tt` on 2026-12-23 while CI ran beside it. The runs at slow, fast and slow_cold on the rework have not been made yet.
+
+| Corner | Mean, uA | Sigma, uA | Least, uA | Greatest, uA | At 0000 or 1111 | Residual over 6 uA | Worst residual, uA | Sensed code off the true best |
+|---|---|---|---|---|---|---|---|---|
+| tt | -4.471 | 11.43 | -35.73 | 28.86 | 0 | 0 | 4.782 | 12 |
+
+| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 0 | 5 | 19 | 48 | 68 | 96 | 44 | 15 | 5 | 0 | 0 | 0 | 0 |
+
+At tt the sigma fell from 20.6 uA to 11.4 uA, and with the LSB still near 8 uA the range of about plus or minus 62 uA now covers more than 5 sigma on either side. The codes chosen run from 0100 to 1011, and no sample is left with more than 4.8 uA.
