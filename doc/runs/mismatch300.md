@@ -24,7 +24,7 @@ The share of samples on a range end was 0.3% at tt, none at slow, 2.0% at fast a
 
 ## Reworked transconductor (revision 8eeba5c, tt only so far)
 
-The rework degenerates every matched source with matched rppd bypassed at 2.4 GHz (see the design failures). The run at tt was made with `make mismatch300 CORNER=tt` on 2026-12-23 while CI ran beside it. The runs at slow, fast and slow_cold on the rework have not been made yet.
+The rework degenerates every matched source with matched rppd bypassed at 2.4 GHz (see the design failures). The run at tt was made on 2026-12-23 with the signoff command that `make mismatch300 CORNER=tt` runs, while CI ran beside it, and summarised as above. The runs at slow, fast and slow_cold on the rework have not been made yet.
 
 | Corner | Mean, uA | Sigma, uA | Least, uA | Greatest, uA | At 0000 or 1111 | Residual over 6 uA | Worst residual, uA | Sensed code off the true best |
 |---|---|---|---|---|---|---|---|---|
