@@ -215,3 +215,24 @@ with eight under its replica, and a source resistor for each of the fifteen
 trim units. The core grew to 124.9 x 576.6 um (72,022 um2, `make layout`),
 about half of it in the bypass capacitors. No attempt has been made yet to
 place the capacitors over the device rows.
+
+## LO rejection short of the 33 dB wanted on the schematic
+
+The plan asks for 33 dB of LO rejection after trim at every corner and sample
+on the schematic, to leave room for the drawn TA and TB wires. Three attempts
+are recorded. Attempt 1, the first cut's LNA de-Q at 250 ohm, gave 30.8 dB at
+slow (`lo_feedthrough`, 8 samples a corner, schematic). Attempt 2, the
+degenerated transconductor with 100 ohm under MN and 200 ohm under MP, gave
+34.2 dB at worst over four samples at tt, but its balance moved by +1.2 to
++1.6 uA once the LO ran, and the run was stopped there. Attempt 3, the
+present 120 ohm and 100 ohm, gave 32.7 dB at worst at tt on the schematic
+(sample 1, 3.5 uA left at the search, 8 samples). On the extracted core the
+CI run of this revision gave 37.0 dB at worst at tt, 30.7 dB at slow
+(sample 6, 4.5 uA left), 32.4 dB at fast and 37.7 dB at slow_cold, all above
+the specification's 30 dB. The residual does not explain the whole LO tone.
+In one sample of attempt 2, 1.7 uA should have given about 52 dB, yet it gave
+34.2 dB, so a second term (the 4.2 GHz tail swing through the switches, or the
+switches' own mismatch) sets a floor near 33 to 36 dB. The transconductance
+is still 9.8 mS against the 13 mS of the plan (`gm_ac` at tt, schematic
+blocks), so the IF tone that the rejection rides on is short as well. The
+33 dB target stays open in `signoff/pending`.
