@@ -12,7 +12,7 @@ The conversion gain is not held by that resistor ratio over the corners. The
 LNA and the transconductor run in moderate inversion, where gm follows the
 bias current rather than 1/R, and the beta multiplier's current falls at
 slow_cold, so the supply current there is about half of that at tt and the
-gain spreads by about 4.5 dB between slow_cold and fast (see the results
+gain spreads by about 5 dB between slow_cold and fast (see the results
 below). The trim LSB falls with the same current, since the trim units are
 mirrored from MP's bias.
 
@@ -40,48 +40,66 @@ and Deen, Sensors 15(5), 2015, Section 2) from 0.18 um at 1.5 V to SG13G2 at
 
 ## Results
 
-Every figure below comes from the schematic (the blocks with their wire-load
-estimates, no layout yet), from the sign-off run that `make test` makes of
-this revision on 2026-12-23. Rows with samples show the worst of eight
-mismatch samples. The noise figure is an estimate from `.noise`, not a
+The extracted column comes from the CI sign-off run of 2026-12-23 on this
+revision's circuit (`make test`), with the core drawn by `layout/core.py`,
+extracted with capacitance only and simulated with the LNA and bias in
+schematic. The schematic column is the first cut's sign-off run of the same
+day (revision b44838a, worst corner), before the transconductor rework and
+the layout. Rows with samples show the worst of eight mismatch samples. The
+noise figure is an estimate from `.noise` on the schematic blocks, not a
 measurement.
 
-| Row | Limit | tt | slow | fast | slow_cold |
-|---|---|---|---|---|---|
-| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 23.8 dB | 22.2 dB | 24.4 dB | 19.7 dB |
-| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -20.5 dB | -16.1 dB | -19.4 dB | -14.5 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | 32.8 dB | 30.8 dB | 31.3 dB | 32.1 dB |
-| 2.4 GHz supply ripple, before trim | at least 20 dB | 28.2 dB | 28.8 dB | 27.4 dB | 28.2 dB |
-| DSB noise figure (estimate) | at most 10 dB | 4.4 dB | 5.3 dB | 3.5 dB | 4.9 dB |
-| Supply power, LO drive excluded | at most 8 mW at tt | 5.88 mW | | | |
-| Bias settling after enable | at most 1 us | 0.45 us | 0.53 us | 0.38 us | 0.61 us |
-| Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 |
-| Replica servo phase margin | at least 60 deg | 73.7 deg | 76.4 deg | 70.3 deg | 73.7 deg |
-| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 42.4 dB | | | |
-| Model gain against transistors | at most 1 dB | not built | | | |
-| IIP3 on the model (stretch) | at least -20 dBm | not built | | | |
+| Row | Limit | Schematic, first cut | Extracted, tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|---|
+| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 19.7 dB | 23.5 dB | 21.8 dB | 24.2 dB | 19.0 dB |
+| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -14.5 dB | -20.9 dB | -16.5 dB | -19.1 dB | -14.7 dB |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 30.8 dB | 37.0 dB | 30.7 dB (7 samples) | 32.4 dB | 37.7 dB |
+| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.4 dB | 27.6 dB | 28.2 dB | 26.8 dB | 27.5 dB |
+| DSB noise figure (estimate, schematic blocks) | at most 10 dB | 5.3 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
+| Supply power, LO drive excluded | at most 8 mW at tt | 5.88 mW | 5.87 mW | | | |
+| Bias settling after enable | at most 1 us | 0.61 us | 0.46 us | 0.53 us | 0.38 us | 0.62 us |
+| Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| Replica servo phase margin | at least 60 deg | 70.3 deg | 75.0 deg | 77.9 deg | 71.8 deg | 73.7 deg |
+| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 42.4 dB | 42.3 dB | | | |
+| Model gain against transistors | at most 1 dB | not built | | | | |
+| IIP3 on the model (stretch) | at least -20 dBm | not built | | | | |
 
-Our own rows hold the gate stress while powered down (1.32 V at most against
-the kit's 1.6 V, at 1.32 V and both temperature ends) and the trim. The
-residual left after the search is at most 5.1 uA against 6 uA. Two trim rows
-are open. With seed 8 the search ends on code 0000 at fast and slow_cold,
-because the random tail imbalance is about 24 uA sigma against the 15 uA of
-the plan, and in a few samples the sensed code is one off the code of least
-drain-current difference. Both are on the pending list with their reasons,
-and so is every part of the specification that is not built yet (the
-Verilog-A model, the drawn and extracted core, the datasheet, the planted
-faults and the 300-seed run). The verdict is therefore
-SIGNOFF OPEN. The run took 27 minutes on 8 cores, of which the 32 trimmed
-LO-feedthrough transients took two thirds. The crossings of process against
-supply, temperature and passives meet every row on the schematic, and their
-figures are in `doc/runs/crossings.md`.
+Our own rows hold the gate stress while powered down (1.32 V against the
+kit's 1.6 V), the trim residual (4.95 uA at worst against 6 uA) and, in
+`signoff/micobal_core.toml`, the balance of the extracted TA and TB wires
+(46.8 fF and 47.1 fF, 0.22 fF apart against 1 fF). The core passes DRC with
+no error and LVS with a match there, and its conversion gain with the LNA and
+bias in schematic is the locked row gain_core.
 
-The transconductance is 9.3 mS at tt instead of the 13 mS of the plan, with
-the tail currents 140 degrees apart (`make bench-gm_ac`, schematic), so the
-LNA gives about 2.5 dB more than its 15 dB budget to keep the LO rejection
-above its limit. The design failures met so far, with their causes and fixes,
-are in `doc/failures.md`, and the review of the plan with the test of each
-finding is in `doc/design_review.rst`.
+One LO-feedthrough run, slow sample 2, stalled in its transient on the
+extracted core and gave no value, so that row and trim_in_range, which reads
+the same bench, stand open in `signoff/pending`. In one sample of 32 (tt,
+sample 1) the code sensed from V(SA) - V(SB) is one off the code of least
+drain-current difference. The Verilog-A model, the datasheet and the circuit
+faults are not built yet. The verdict is therefore SIGNOFF OPEN.
+
+The rework of the transconductor put matched, bypassed rppd under every
+matched source. Over 300 seeds at tt on the schematic the untrimmed tail
+imbalance fell from 20.6 uA to 11.4 uA sigma, and no sample ends on a range
+end (`doc/runs/mismatch300.md`). The transconductance is still 9.8 mS at tt
+against the 13 mS of the plan (`make bench-gm_ac`, schematic blocks), and
+the LO rejection reaches the 33 dB that the plan wants on the schematic in
+every sample but one (32.7 dB at tt, sample 1). The design failures met so
+far, with their causes and fixes, are in `doc/failures.md`, and the review of
+the plan with the test of each finding is in `doc/design_review.rst`.
+
+## Layout
+
+![Drawn core](doc/core_layout.png)
+
+The core (transconductor, quad and trim) is one cell of 124.9 x 576.6 um
+(72,022 um2, signoff's core.area_um2), drawn by `make layout` from the kit's
+PCells with one PCell for each schematic unit. Matched groups sit in
+interleaved rows with dummies at their ends, the switches form a
+cross-coupled array, and TA, TB, GP, GN, IFP and IFN are drawn as mirror
+images about the cell's axis. The four 5.4 pF bypass capacitors at the
+bottom take about a fifth of the area. The picture is made from the GDS by
+`make picture`.
 
 ## Running it
 
