@@ -82,9 +82,12 @@ The rework of the transconductor put matched, bypassed rppd under every
 matched source. Over 300 seeds at tt on the schematic the untrimmed tail
 imbalance fell from 20.6 uA to 11.4 uA sigma, and no sample ends on a range
 end (`doc/runs/mismatch300.md`). The transconductance is still 9.8 mS at tt
-against the 13 mS of the plan (`make bench-gm_ac`, schematic blocks), and
-the LO rejection reaches the 33 dB that the plan wants on the schematic in
-every sample but one (32.7 dB at tt, sample 1). The design failures met so
+against the 13 mS of the plan (`make bench-gm_ac`, schematic blocks). The
+plan wants 33 dB of LO rejection on the schematic. At tt seven of eight
+samples reach it on the schematic (32.7 dB in sample 1), the other corners
+were not run on the schematic after the rework, and on the extracted core
+slow and fast fall short of it (30.7 dB and 32.4 dB), so that target stays
+open. The design failures met so
 far, with their causes and fixes, are in `doc/failures.md`, and the review of
 the plan with the test of each finding is in `doc/design_review.rst`.
 
