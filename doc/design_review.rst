@@ -217,7 +217,9 @@ cases came out of it. The last column names the run that shows each fix.
        budget (``gm_ac``: 9.8 mS and 143 degrees at tt, 8.4 mS at slow,
        10.9 mS at fast, 7.0 mS at slow_cold).
      - Row ``lo_feedthrough`` on the extracted core, 8 samples at every
-       corner; bench ``gm_ac`` at every corner.
+       corner (worst 30.7 dB at slow, one sample stalled); bench ``gm_ac`` at
+       every corner. The 33 dB on the schematic is reached in 7 of 8
+       samples at tt and stays open in ``signoff/pending``.
    * - 19
      - The balance found at the search moved by -1.5 to -2 uA once the LO
        ran.
@@ -228,7 +230,9 @@ cases came out of it. The last column names the run that shows each fix.
        The degeneration was split 120 ohm under MN and 100 ohm under MP to
        balance the two, which left +0.08 uA without mismatch.
      - ``imbalance_ua`` against ``imbalance_lo_running_ua`` in
-       ``lo_feedthrough`` over its 32 samples.
+       ``lo_feedthrough``: a mean shift of -0.12 uA over the 31 samples of
+       the CI run of 2026-12-23 on the extracted core that gave a value
+       (-0.57 to +0.37 uA).
    * - 20
      - The supply current halves at slow_cold and the conversion gain
        spreads by about 5 dB, while the README said that a resistor ratio
@@ -244,7 +248,9 @@ cases came out of it. The last column names the run that shows each fix.
      - A 2.5 ps maximum step (within 0.07 dB of 1 ps on LO rejection),
        conv_gain and ripple_rf cut to four IF periods, and only the vectors
        read are saved.
-     - CI prints each bench's time and their sum in core-minutes.
+     - CI prints each bench's time and their sum in core-minutes. The CI
+       run of 2026-12-23 with the extracted core summed 348 core-minutes, over
+       the 200 allowed, so the case stays open in ``signoff/pending``.
    * - 22
      - Probes such as ``v(x1.xgm.sa)`` name nets that a flat extracted core
        renames.
