@@ -53,7 +53,7 @@ measurement.
 |---|---|---|---|---|---|---|
 | Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 19.7 dB | 23.5 dB | 21.8 dB | 24.2 dB | 19.0 dB |
 | S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -14.5 dB | -20.9 dB | -16.5 dB | -19.1 dB | -14.7 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | 30.8 dB | 37.0 dB | 30.7 dB (7 samples) | 32.4 dB | 37.7 dB |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 30.8 dB | 37.0 dB | 30.7 dB (7 samples) | 32.4 dB | 34.5 dB |
 | 2.4 GHz supply ripple, before trim | at least 20 dB | 27.4 dB | 27.6 dB | 28.2 dB | 26.8 dB | 27.5 dB |
 | DSB noise figure (estimate, schematic blocks) | at most 10 dB | 5.3 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
 | Supply power, LO drive excluded | at most 8 mW at tt | 5.88 mW | 5.87 mW | | | |

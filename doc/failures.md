@@ -228,7 +228,7 @@ degenerated transconductor with 100 ohm under MN and 200 ohm under MP, gave
 present 120 ohm and 100 ohm, gave 32.7 dB at worst at tt on the schematic
 (sample 1, 3.5 uA left at the search, 8 samples). On the extracted core the
 CI run of this revision gave 37.0 dB at worst at tt, 30.7 dB at slow
-(sample 6, 4.5 uA left), 32.4 dB at fast and 37.7 dB at slow_cold, all above
+(sample 6, 4.5 uA left), 32.4 dB at fast and 34.5 dB at slow_cold, all above
 the specification's 30 dB. The residual does not explain the whole LO tone.
 In one sample of attempt 2, 1.7 uA should have given about 52 dB, yet it gave
 34.2 dB, so a second term (the 4.2 GHz tail swing through the switches, or the
