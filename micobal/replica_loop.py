@@ -20,10 +20,13 @@ SWEEP = "ac dec 40 10k 20g"
 def split_net(text):
     """The netlist with every MOS diffusion on VBP moved to a probed net.
 
-    The servo's output devices are the only ones with a drain or source on
-    VBP (the trim units and MP's replica take it on their gates), so the break
-    needs no device names and serves the schematic's cell gm and the extracted
-    core alike. Returns the new text, the cell that was split and the count.
+    The devices with a drain or source on VBP are the servo's output pair, the
+    shutdown pull-up and the start-up kick's pull-down; the trim units and MP's
+    replica take VBP on their gates. The two helpers are off in the working
+    state, so moving them with the servo leaves the loop as it is, and the
+    break needs no device names. It serves the schematic's cell gm and the
+    extracted core alike. Returns the new text, the cell that was split and
+    the count.
     """
     library = netlist.subcircuits(text)
     cell = "gm" if "gm" in library else "core"
