@@ -248,9 +248,9 @@ cases came out of it. The last column names the run that shows each fix.
      - A 2.5 ps maximum step (within 0.07 dB of 1 ps on LO rejection),
        conv_gain and ripple_rf cut to four IF periods, and only the vectors
        read are saved.
-     - CI prints each bench's time and their sum in core-minutes. The CI
-       run of 2026-12-23 with the extracted core summed 348 core-minutes, over
-       the 200 allowed, so the case stays open in ``signoff/pending``.
+     - CI prints each bench's time and their sum in core-minutes. The last CI
+       run of 2026-12-23 with the extracted core summed 309.8 core-minutes,
+       over the 200 allowed, so the case stays open in ``signoff/pending``.
    * - 22
      - Probes such as ``v(x1.xgm.sa)`` name nets that a flat extracted core
        renames.

@@ -191,8 +191,8 @@ because both residuals settle with the tail balance (the LO tone still moved
 The times are wall seconds of single runs at slow on a shared machine with
 its load near 14, from `python -m micobal.times`, all on the schematic.
 
-With the core extracted, the CI run of 2026-12-23 summed 348 core-minutes of
-benches (242 of them in the 32 LO-feedthrough runs, up to 12.7 minutes a
-run), measured on 8 cores loaded with two more jobs. That is over the 200
-core-minutes that a 2-core machine can finish within CI's 120 minutes, and
-it is listed in `signoff/pending`.
+With the core extracted, the last CI run of 2026-12-23 summed 309.8
+core-minutes of benches (189 of them in the 32 LO-feedthrough runs, up to
+8.4 minutes a run) on an otherwise idle 8-core machine, and took 43 minutes.
+That is over the 200 core-minutes that a 2-core machine can finish within
+CI's 120 minutes, and it is listed in `signoff/pending`.
