@@ -23,14 +23,22 @@ class Corner:
         self.seed = os.environ.get("SIGNOFF_SEED", "")
 
 
-def write(corner, title, body, name="bench.cir"):
+# KLU factors the extracted core's matrix, dense with coupling capacitors,
+# about 30 times faster than the default sparse solver (44.9 s against 1.6 s
+# of a 6.7 ns transient at tt), which more than halves a transient's run time.
+KLU = ".options klu"
+
+
+def write(corner, title, body, name="bench.cir", klu=True):
     """Header, cells, top level and the bench's own circuit, in that order.
 
     The cells come first because ngspice keeps the first definition of a subcircuit.
+    klu=False keeps ngspice's default solver, which .noise needs.
     """
     text = "\n".join([
         title,
         f".include {corner.header}",
+        KLU if klu else "* default sparse solver",
         f".include {corner.netlist}",
         f".include {ROOT / 'ip' / 'frontend.spice'}",
         body.strip(),

@@ -63,7 +63,8 @@ Iinj 0 ifpq dc 0 ac 0
 
 def main():
     corner = deck.Corner()
-    path = deck.write(corner, "* Micobal noise figure estimate", CIRCUIT)
+    # KLU breaks .noise in ngspice 45, so this deck keeps the default solver.
+    path = deck.write(corner, "* Micobal noise figure estimate", CIRCUIT, klu=False)
     with Session(corner.workdir) as session:
         session.source(path.name)
         session.command("op")
