@@ -236,3 +236,20 @@ switches' own mismatch) sets a floor near 33 to 36 dB. The transconductance
 is still 9.8 mS against the 13 mS of the plan (`gm_ac` at tt, schematic
 blocks), so the IF tone that the rejection rides on is short as well. The
 33 dB target stays open in `signoff/pending`.
+
+## Extracted transients slow, and one that stalled
+
+With the core extracted, the CI run of 2026-12-23 summed 309.8 core-minutes
+of benches against 200, and `lo_feedthrough` at slow, sample 2, ran past its
+15-minute limit (18.5 minutes alone on an idle machine). A 6.7 ns transient at
+tt, run once with `rusage all` on the extracted core, spent 44.9 s of its
+89.7 s factoring the matrix and 37.9 s loading the devices: the coupling
+capacitors make the matrix much denser than the schematic's, and ngspice's
+default sparse solver factors it slowly. With `.options klu` in the deck the
+same run took 37.4 s (1.6 s of factoring) at the same 2,680 time points, and
+a whole `lo_feedthrough` run at tt fell from 4.8 to 2.5 minutes with the same
+figures (32.42 dB, imbalance -3.807 uA against -3.806 uA). With KLU all eight
+samples at slow finished within 3.3 minutes of one another, sample 2 among
+them at 37.92 dB, its value from the long run alone. Every deck now uses KLU
+except the noise estimate, because KLU breaks `.noise`. Why the default
+solver stalled on that one sample was not found.
