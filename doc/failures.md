@@ -248,8 +248,8 @@ capacitors make the matrix much denser than the schematic's, and ngspice's
 default sparse solver factors it slowly. With `.options klu` in the deck the
 same run took 37.4 s (1.6 s of factoring) at the same 2,680 time points, and
 a whole `lo_feedthrough` run at tt fell from 4.8 to 2.5 minutes with the same
-figures (32.42 dB, imbalance -3.807 uA against -3.806 uA). With KLU all eight
-samples at slow finished within 3.3 minutes of one another, sample 2 among
-them at 37.92 dB, its value from the long run alone. Every deck now uses KLU
+figures (32.42 dB, imbalance -3.807 uA against -3.806 uA). With KLU the eight
+samples at slow, run side by side, each finished in 184 to 196 s, sample 2
+among them at 37.92 dB, the value that the long run alone had given. Every deck now uses KLU
 except the noise estimate, because KLU breaks `.noise`. Why the default
 solver stalled on that one sample was not found.
