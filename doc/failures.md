@@ -84,6 +84,18 @@ than 0.1 uA there, which is enough when the LO tone is 50 dB under the IF.
 The trimmed benches (`lo_feedthrough`, `lo_only`) now run eight IF periods
 (26.7 ns) instead of six.
 
+On the reworked, extracted core a 26.7 ns run at tt without mismatch (KLU,
+2.5 ps, the window means of every bias node) shows where the late drift comes
+from. VCAS, kicked up by 3.7 mV in the first window, is back within 0.3 mV by
+the third, and VBP, VDDA and IBP are settled by the third. The last to settle
+are the AC-coupled gates: the quad gates GP and GN (kicked by +13.6 mV and
+-3.2 mV) and MN's gate, whose window means fall by a factor of about 2.4 a
+window (a time constant near 3.8 ns, the R(Cc + Cgg) of the gate networks).
+V(SA) - V(SB) follows MN's gate and still moves by 0.02 mV (0.16 uA) between
+10 ns and 26.7 ns, which moves a 32 dB LO tone by 0.16 dB. A shorter gate
+network would take more of the RF signal and add the resistors' noise, so the
+circuit was left as it is and the runs keep eight periods.
+
 ## LO rejection short at the slow corners
 
 `lo_feedthrough` with eight samples a corner gave 31.8 dB at worst at tt,
