@@ -62,3 +62,55 @@ specification. The margins that shrink most are these:
   there. The residual of 2.75 uA stays within the 6 uA of row trim_residual.
 - At ff_hot_low, sample 1, the search stays on the default code with 5.75 uA
   left, 0.25 uA inside the 6 uA of row trim_residual.
+
+## Revision d8626db, schematic, reworked transconductor
+
+The same two commands (`make crossings`), run on 2026-12-23 at revision
+d8626db: the degenerated transconductor of the rework, the core cell and the
+decks with KLU. The configuration lists the core without its layout, so every
+figure again comes from the schematic (the LNA and bias with their wire-load
+estimates, the core's blocks without theirs, which the drawn core replaced).
+The runs shared the machine with three 300-seed runs.
+
+| Block | Figure | Limit | ss_cold | ff_hot_low | ff_wcs | ss_bcs |
+|---|---|---|---|---|---|---|
+| LNA | s11.worst_db | at most -9 dB | -19.7 dB | -19.2 dB | -14.8 dB | -17.5 dB |
+| Transconductor | gm_ac.gm_ms | none (13 mS budget) | 7.41 mS | 9.97 mS | 9.60 mS | 10.1 mS |
+| Transconductor | gm_ac.phase_deg | none | 137.4 deg | 143.3 deg | 141.5 deg | 144.6 deg |
+| Quad | conv_gain.gain_db | at least 10 dB | 20.8 dB | 24.9 dB | 25.3 dB | 24.4 dB |
+| Quad | conv_gain.power_mw | at most 8 mW (tt only) | 3.30 mW | 6.36 mW | 5.75 mW | 6.04 mW |
+| Quad | conv_gain.gate_peak_v | 1.6 V for the kit | 1.23 V | 1.30 V | 1.35 V | 1.35 V |
+| Bias | bias_startup.current_ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 |
+| Bias | bias_startup.supply_ma | none | 3.03 mA | 5.85 mA | 4.76 mA | 5.01 mA |
+| Bias | bias_enable.settle_us | at most 1 us | 0.559 us | 0.410 us | 0.456 us | 0.448 us |
+
+The trim search, for samples 1 and 2 at each crossing:
+
+| Crossing | Sample | Untrimmed | Code | Code of least drain difference | Residual |
+|---|---|---|---|---|---|
+| ss_cold | 1 | -14.9 uA | 0101 | 0101 | 0.38 uA |
+| ss_cold | 2 | -14.2 uA | 0101 | 0101 | 1.38 uA |
+| ff_hot_low | 1 | -11.9 uA | 0111 | 0111 | -2.81 uA |
+| ff_hot_low | 2 | -5.88 uA | 0111 | 0111 | 3.67 uA |
+| ff_wcs | 1 | -13.0 uA | 0110 | 0110 | 1.78 uA |
+| ff_wcs | 2 | -8.60 uA | 0111 | 0111 | -1.15 uA |
+| ss_bcs | 1 | -14.4 uA | 0110 | 0110 | 1.79 uA |
+| ss_bcs | 2 | -12.6 uA | 0110 | 0110 | 4.13 uA |
+
+No block stops working at a crossing, and every figure meets its row of the
+specification. Against the first cut:
+
+- The transconductance rose by 0.1 to 0.8 mS at every crossing, and the
+  conversion gain by 0.7 to 1.3 dB. ss_cold is still the lowest at 7.4 mS
+  and 20.8 dB.
+- The sensed code now agrees with the code of least drain-current
+  difference in all eight searches (the first cut missed at ss_cold,
+  sample 1), and the largest residual is 4.13 uA (ss_bcs, sample 2) against
+  the 6 uA of row trim_residual.
+- Both samples now end 1 to 3 codes below the default code 1000 at every
+  crossing, with untrimmed imbalances of -5.9 to -14.9 uA. Two samples cannot
+  tell the mean; the 300-seed runs give it at each locked corner.
+- S11 at ff_wcs is unchanged at -14.8 dB, since the LNA was not changed.
+
+The drawn core was not run at the crossings: its conversion gain and trim
+search run on the extracted core at the four locked corners in CI.

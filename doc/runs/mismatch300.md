@@ -22,16 +22,45 @@ Codes chosen, from 0000 to 1111:
 
 The share of samples on a range end was 0.3% at tt, none at slow, 2.0% at fast and 2.7% at slow_cold. At slow_cold the sigma is the smallest, yet most samples end on a range end, because the trim units are mirrored from the same bias as the branches, whose current falls there, so the LSB and the range shrink with it (the trim table of sample 1 gives an LSB of 4.7 uA at slow_cold against 8.0 uA at tt, 7.8 uA at slow and 7.8 uA at fast). At fast the sigma is the largest (23.7 uA) and the range covers about 2.6 sigma on each side. These runs were made at revision b44838a with `-j 3`, one corner after another, on 2026-12-23.
 
-## Reworked transconductor (revision 8eeba5c, tt only so far)
+## Reworked transconductor (revision 8eeba5c at tt, d8626db at the other corners)
 
-The rework degenerates every matched source with matched rppd bypassed at 2.4 GHz (see the design failures). The run at tt was made on 2026-12-23 with the signoff command that `make mismatch300 CORNER=tt` runs, while CI ran beside it, and summarised as above. The runs at slow, fast and slow_cold on the rework have not been made yet.
+The rework degenerates every matched source with matched rppd bypassed at 2.4 GHz (see the design failures). The run at tt was made on 2026-12-23 with the signoff command that `make mismatch300 CORNER=tt` runs, while CI ran beside it, and summarised as above. The runs at slow, fast and slow_cold were made on 2026-12-23 at revision d8626db (the same circuit, with the decks on KLU), the three corners side by side with `-j 2` each, by `make mismatch300 CORNER=...`. Each exits non-zero because the row trim_sense is missed in some samples; their summaries were written all the same, and what each run printed is kept beside this record in `mismatch300_slow.txt`, `mismatch300_fast.txt` and `mismatch300_slow_cold.txt`.
 
 | Corner | Mean, uA | Sigma, uA | Least, uA | Greatest, uA | At 0000 or 1111 | Residual over 6 uA | Worst residual, uA | Sensed code off the true best |
 |---|---|---|---|---|---|---|---|---|
 | tt | -4.471 | 11.43 | -35.73 | 28.86 | 0 | 0 | 4.782 | 12 |
+| slow | -3.559 | 9.602 | -28.80 | 26.14 | 0 | 0 | 4.549 | 10 |
+| fast | -6.557 | 13.31 | -44.35 | 29.60 | 0 | 0 | 5.071 | 14 |
+| slow_cold | -4.951 | 9.047 | -27.27 | 23.06 | 0 | 0 | 3.432 | 14 |
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0 | 0 | 0 | 0 | 5 | 19 | 48 | 68 | 96 | 44 | 15 | 5 | 0 | 0 | 0 | 0 |
+| slow | 0 | 0 | 0 | 0 | 2 | 14 | 42 | 79 | 102 | 45 | 14 | 2 | 0 | 0 | 0 | 0 |
+| fast | 0 | 0 | 0 | 5 | 10 | 33 | 51 | 69 | 71 | 39 | 13 | 8 | 1 | 0 | 0 | 0 |
+| slow_cold | 0 | 0 | 4 | 7 | 18 | 37 | 54 | 56 | 66 | 32 | 15 | 9 | 0 | 2 | 0 | 0 |
 
 At tt the sigma fell from 20.6 uA to 11.4 uA, and with the LSB still near 8 uA the range of about plus or minus 62 uA now covers more than 5 sigma on either side. The codes chosen run from 0100 to 1011, and no sample is left with more than 4.8 uA.
+
+No sample of the rework ends on a range end at any corner, and no residual
+exceeds 6 uA (5.07 uA at worst, fast). The sigma is at most 13.3 uA (fast),
+under the plan's 15 uA at every corner. The range that the trim covers
+follows its LSB, the drain-difference step of one code averaged over codes
+0000 to 1111 of each sample's table: 7.85 uA at slow, 8.13 uA at fast and
+4.79 uA at slow_cold (means over the 300 seeds). From code 1000 the trim then
+reaches 8 LSB down and 7 LSB up:
+
+| Corner | LSB, uA | Reach below, uA | Reach above, uA | Sigmas below the mean | Sigmas above the mean |
+|---|---|---|---|---|---|
+| slow | 7.85 | -62.8 | 55.0 | 6.2 | 6.1 |
+| fast | 8.13 | -65.0 | 56.9 | 4.4 | 4.8 |
+| slow_cold | 4.79 | -38.3 | 33.5 | 3.7 | 4.2 |
+
+At slow_cold the trim covers 3.7 sigma below the mean, short of the 4 sigma
+that the review of the first cut asks for, because the trim units are
+mirrored from MP's bias and their current falls with it there. The lowest of
+the 300 seeds (-27.3 uA, code 0010) still leaves two codes of room. The case
+is listed in `signoff/pending` with this figure. The sensed code is one off
+the code of least drain-current difference in 10 to 14 samples of 300 at each
+corner, which is the open row trim_sense.
+
