@@ -183,6 +183,17 @@ on its gate and the DC part is reduced by its own 1 + gm R. MP's resistor was
 therefore cut to 100 ohm and MN's raised to 120 ohm, which left a nominal shift
 of +0.08 uA (100 and 100 ohm gave +0.36 uA). The sigma stayed at 12.8 uA.
 
+Over 300 seeds of this version on the schematic (`make mismatch300`, the
+record in `doc/runs/mismatch300.md`) the sigma is 11.4 uA at tt, 9.6 uA at
+slow, 13.3 uA at fast and 9.0 uA at slow_cold, and no seed ends on a range
+end. The trim reaches 4.4 sigma or more on either side of the mean at tt,
+slow and fast, but at slow_cold only 3.7 sigma below it: the LSB falls there
+to 4.8 uA, since the trim units are mirrored from MP's bias, whose current
+falls at the cold corner, while the mean of -5.0 uA takes one LSB of the
+range below. Centring the mean would give 4.0 sigma at best, so a wider reach
+at slow_cold needs trim units whose current does not fall with MP's. That is
+not built, and the case stays in `signoff/pending`.
+
 ## Shorter mirror devices for the fold pole
 
 MD and MM at L = 0.13 um (2.03 um units, the same W/L) gave 9.78 mS and 146.5
