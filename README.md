@@ -40,8 +40,8 @@ and Deen, Sensors 15(5), 2015, Section 2) from 0.18 um at 1.5 V to SG13G2 at
 
 ## Results
 
-The extracted column comes from the CI sign-off run of 2026-12-23 on this
-revision's circuit (`make test`), with the core drawn by `layout/core.py`,
+The extracted columns come from the CI sign-off run of 2026-12-23 on this
+revision's circuit (`make test` on a clean clone, with the decks on KLU), with the core drawn by `layout/core.py`,
 extracted with capacitance only and simulated with the LNA and bias in
 schematic. The schematic column is the first cut's sign-off run of the same
 day (revision b44838a, worst corner), before the transconductor rework and
@@ -53,7 +53,7 @@ measurement.
 |---|---|---|---|---|---|---|
 | Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 19.7 dB | 23.5 dB | 21.8 dB | 24.2 dB | 19.0 dB |
 | S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -14.5 dB | -20.9 dB | -16.5 dB | -19.1 dB | -14.7 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | 30.8 dB | 37.0 dB | 30.7 dB (7 samples) | 32.4 dB | 34.5 dB |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 30.8 dB | 37.0 dB | 30.7 dB | 32.4 dB | 34.5 dB |
 | 2.4 GHz supply ripple, before trim | at least 20 dB | 27.4 dB | 27.6 dB | 28.2 dB | 26.8 dB | 27.5 dB |
 | DSB noise figure (estimate, schematic blocks) | at most 10 dB | 5.3 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
 | Supply power, LO drive excluded | at most 8 mW at tt | 5.88 mW | 5.87 mW | | | |
@@ -71,17 +71,18 @@ kit's 1.6 V), the trim residual (4.95 uA at worst against 6 uA) and, in
 no error and LVS with a match there, and its conversion gain with the LNA and
 bias in schematic is the locked row gain_core.
 
-One LO-feedthrough run, slow sample 2, stalled in its transient on the
-extracted core and gave no value, so that row and trim_in_range, which reads
-the same bench, stand open in `signoff/pending`. In one sample of 32 (tt,
-sample 1) the code sensed from V(SA) - V(SB) is one off the code of least
-drain-current difference. The Verilog-A model, the datasheet and the circuit
+Every row is measured on the extracted core at all its corners and samples.
+In one sample of 32 (tt, sample 1) the code sensed from V(SA) - V(SB) is one
+off the code of least drain-current difference, which leaves row trim_sense
+open in `signoff/pending`. The Verilog-A model, the datasheet and the circuit
 faults are not built yet. The verdict is therefore SIGNOFF OPEN.
 
 The rework of the transconductor put matched, bypassed rppd under every
 matched source. Over 300 seeds at tt on the schematic the untrimmed tail
-imbalance fell from 20.6 uA to 11.4 uA sigma, and no sample ends on a range
-end (`doc/runs/mismatch300.md`). The transconductance is still 9.8 mS at tt
+imbalance fell from 20.6 uA to 11.4 uA sigma (9.6, 13.3 and 9.0 uA at slow,
+fast and slow_cold), and none of the 1,200 seeds ends on a range end
+(`doc/runs/mismatch300.md`). At slow_cold the trim's LSB falls to 4.8 uA, so
+it reaches only 3.7 sigma below the mean there, which stays open. The transconductance is still 9.8 mS at tt
 against the 13 mS of the plan (`make bench-gm_ac`, schematic blocks). The
 plan wants 33 dB of LO rejection on the schematic. At tt seven of eight
 samples reach it on the schematic (32.7 dB in sample 1), the other corners
@@ -191,8 +192,20 @@ because both residuals settle with the tail balance (the LO tone still moved
 The times are wall seconds of single runs at slow on a shared machine with
 its load near 14, from `python -m micobal.times`, all on the schematic.
 
-With the core extracted, the last CI run of 2026-12-23 summed 309.8
-core-minutes of benches (189 of them in the 32 LO-feedthrough runs, up to
-8.4 minutes a run) on an otherwise idle 8-core machine, and took 43 minutes.
-That is over the 200 core-minutes that a 2-core machine can finish within
-CI's 120 minutes, and it is listed in `signoff/pending`.
+With the core extracted, a CI run of 2026-12-23 summed 309.8 core-minutes of
+benches (189 of them in the 32 LO-feedthrough runs) and took 43 minutes. The
+coupling capacitors of the extraction make the circuit matrix dense, and
+ngspice's default sparse solver spent half of each transient factoring it.
+Every deck but the noise estimate (KLU breaks `.noise`) now sets
+`.options klu`, which left the figures unchanged (32.42 dB and -3.807 uA
+against -3.806 uA in one LO-feedthrough run at tt) and halved the run. The
+CI run of 2026-12-23 on a clean clone with KLU summed 128.6 core-minutes
+(79 of them in the 32 LO-feedthrough runs, at most 2.9 minutes a run) and
+took 17 minutes on 8 cores, within the 200 core-minutes that a 2-core
+machine finishes inside CI's 120 minutes.
+
+The trimmed runs keep eight IF periods because the tail balance settles with
+the AC-coupled gates: on the extracted core at tt, VCAS recovers from the LO
+start within three windows, while MN's gate network and the quad gates
+settle with about 3.8 ns and still move the balance by 0.16 uA between 10 ns
+and 26.7 ns (see the design failures).
