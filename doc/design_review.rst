@@ -233,8 +233,8 @@ cases came out of it. The last column names the run that shows each fix.
        The degeneration was split 120 ohm under MN and 100 ohm under MP to
        balance the two, which left +0.08 uA without mismatch.
      - ``imbalance_ua`` against ``imbalance_lo_running_ua`` in
-       ``lo_feedthrough``: a mean shift of -0.13 uA over the 31 samples of
-       the CI run of 2026-12-23 on the extracted core that gave a value
+       ``lo_feedthrough``: a mean shift of -0.11 uA over the 32 samples of
+       the clean-clone CI run of 2026-12-23 on the extracted core with KLU
        (-0.57 to +0.37 uA).
    * - 20
      - The supply current halves at slow_cold and the conversion gain
