@@ -82,7 +82,8 @@ matched source. Over 300 seeds at tt on the schematic the untrimmed tail
 imbalance fell from 20.6 uA to 11.4 uA sigma (9.6, 13.3 and 9.0 uA at slow,
 fast and slow_cold), and none of the 1,200 seeds ends on a range end
 (`doc/runs/mismatch300.md`). At slow_cold the trim's LSB falls to 4.8 uA, so
-it reaches only 3.7 sigma below the mean there, which stays open. The transconductance is still 9.8 mS at tt
+it reaches only 3.7 sigma below the mean there, which stays open. The
+transconductance is still 9.8 mS at tt
 against the 13 mS of the plan (`make bench-gm_ac`, schematic blocks). The
 plan wants 33 dB of LO rejection on the schematic. At tt seven of eight
 samples reach it on the schematic (32.7 dB in sample 1), the other corners
