@@ -257,8 +257,8 @@ cases came out of it. The last column names the run that shows each fix.
        gates (about 3.8 ns) keep the trimmed runs at eight.
      - CI prints each bench's time and their sum in core-minutes. With the
        extracted core a CI run of 2026-12-23 summed 309.8 core-minutes on the
-       default solver; the CI run of 2026-12-23 on a clean clone with KLU
-       summed 128.6 core-minutes.
+       default solver; two CI runs of 2026-12-23 on clean clones with KLU
+       summed 128.6 and 166.9 core-minutes, with the same figures.
    * - 22
      - Probes such as ``v(x1.xgm.sa)`` name nets that a flat extracted core
        renames.

@@ -202,8 +202,12 @@ Every deck but the noise estimate (KLU breaks `.noise`) now sets
 against -3.806 uA in one LO-feedthrough run at tt) and halved the run. The
 CI run of 2026-12-23 on a clean clone with KLU summed 128.6 core-minutes
 (79 of them in the 32 LO-feedthrough runs, at most 2.9 minutes a run) and
-took 17 minutes on 8 cores, within the 200 core-minutes that a 2-core
-machine finishes inside CI's 120 minutes.
+took 17 minutes on 8 cores. A second clean-clone CI run later that day, at
+revision d9a66f1 with the same circuit and decks, gave the same figures but
+summed 166.9 core-minutes (108 in the LO-feedthrough runs, at most 3.8
+minutes a run) and took 22 minutes, every bench about 30% slower on the same
+otherwise idle machine. Both are within the 200 core-minutes that a 2-core
+machine finishes inside CI's 120 minutes, the second with 33 to spare.
 
 The trimmed runs keep eight IF periods because the tail balance settles with
 the AC-coupled gates: on the extracted core at tt, VCAS recovers from the LO
