@@ -41,8 +41,8 @@ def if_differential(vectors):
     return raw.vector(vectors, "v(ifp)") - raw.vector(vectors, "v(ifn)")
 
 
-def conv_gain(folder, prf_dbm=-40.0):
-    vectors = raw.read(folder / "conv_gain.raw")
+def conv_gain(folder, prf_dbm=-40.0, name="conv_gain.raw"):
+    vectors = raw.read(folder / name)
     time = raw.vector(vectors, "time")
     output = spectrum.tone(time, if_differential(vectors), IF_HZ)
     available = spectrum.dbm_to_emf(prf_dbm) / 2.0
