@@ -106,10 +106,11 @@ def test_trim_nonlinearity_of_a_line_a_bent_step_and_reversed_bits():
     case = load_case("model_fits.toml", "trim")
     line = {code: case["untrimmed"] - case["lsb"] * code for code in range(16)}
     assert fit.trim_nonlinearity(line) == pytest.approx(0.0, abs=1e-9)
-    bent = dict(line, **{5: line[5] + case["lsb"]})
+    bent = dict(line)
+    bent[5] += case["lsb"]
     assert fit.trim_nonlinearity(bent) == pytest.approx(1.0, rel=1e-9)
     reversed_bits = {code: line[int(f"{code:04b}"[::-1], 2)] for code in range(16)}
-    assert fit.trim_nonlinearity(reversed_bits) == pytest.approx(7.0, rel=1e-9)
+    assert fit.trim_nonlinearity(reversed_bits) == pytest.approx(9.0, rel=1e-9)
 
 
 def test_cycle_average_of_an_even_quantity():
