@@ -10,7 +10,7 @@ CROSSINGS := ss_cold,ff_hot_low,ff_wcs,ss_bcs
 BENCHES := conv_gain s11 lo_feedthrough ripple_rf ripple_if noise bias_enable bias_startup \
            replica_loop gm_ac lo_only power_down trim_search model
 
-.PHONY: all gain test pytest signoff venv tools clean layout picture model $(addprefix bench-,$(BENCHES)) \
+.PHONY: all gain test pytest signoff venv tools clean layout picture model model-sweeps $(addprefix bench-,$(BENCHES)) \
         mismatch300 crossings flat-core
 
 all: gain
@@ -79,6 +79,12 @@ mismatch300: venv tools model
 	  > doc/runs/mismatch300_$(CORNER).txt; status=$$?; \
 	$(PYTHON) -m micobal.mismatch build/signoff/mismatch300_$(CORNER) >> doc/runs/mismatch300_$(CORNER).txt || status=1; \
 	cat doc/runs/mismatch300_$(CORNER).txt; exit $$status
+
+# sweeps on the model at every corner, with the parameters that the model bench fits there;
+# the summary and points are kept in doc/runs/
+model-sweeps: venv tools layout model
+	signoff sim $(CONFIG) model --corner tt,slow,fast,slow_cold -j 4 --out build/signoff/model_sweeps
+	$(PYTHON) -m micobal.sweeps build/signoff/model_sweeps doc/runs
 
 # each block's shortest bench at the crossings of crossings/micobal.toml;
 # the figures are kept in doc/runs/crossings.md

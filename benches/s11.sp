@@ -11,5 +11,7 @@ let s11 = 2*v(rfin) - 1
 let s11_db = db(s11)
 let worst = vecmax(s11_db)
 echo "worst_db = $&worst"
+* the curve for the datasheet
+wrdata s11_curve.txt s11_db
 .endc
 .end
