@@ -10,7 +10,7 @@ CROSSINGS := ss_cold,ff_hot_low,ff_wcs,ss_bcs
 BENCHES := conv_gain s11 lo_feedthrough ripple_rf ripple_if noise bias_enable bias_startup \
            replica_loop gm_ac lo_only power_down trim_search model
 
-.PHONY: all gain test pytest signoff venv tools clean layout picture model model-sweeps $(addprefix bench-,$(BENCHES)) \
+.PHONY: all gain test pytest signoff venv tools clean layout picture model model-sweeps curves $(addprefix bench-,$(BENCHES)) \
         mismatch300 crossings flat-core
 
 all: gain
@@ -85,6 +85,11 @@ mismatch300: venv tools model
 model-sweeps: venv tools layout model
 	signoff sim $(CONFIG) model --corner tt,slow,fast,slow_cold -j 4 --out build/signoff/model_sweeps
 	$(PYTHON) -m micobal.sweeps build/signoff/model_sweeps doc/runs
+
+# the datasheet's curves (doc/curve_*.png) from the records in doc/runs/; the records
+# of sign-off runs are gathered first by python -m micobal.curves collect (see the datasheet)
+curves: venv
+	$(PYTHON) -m micobal.curves draw
 
 # each block's shortest bench at the crossings of crossings/micobal.toml;
 # the figures are kept in doc/runs/crossings.md

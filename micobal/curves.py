@@ -1,7 +1,8 @@
 """The datasheet's curves, from recorded runs.
 
-python -m micobal.curves collect SIGNOFF_RUN S11_RUN [MISMATCH_RUN ...]
+python -m micobal.curves collect "WHICH RUN" SIGNOFF_RUN S11_RUN [MISMATCH_RUN ...]
     writes doc/runs/signoff_points.csv from a sign-off run folder (build/signoff/micobal),
+    named in its header as WHICH RUN (for example "the CI run at revision d9a66f1"),
     doc/runs/s11_curves.csv from a run of bench s11 at the four corners (the same
     sign-off run will do), and doc/runs/mismatch300_seeds.csv from the folders of
     make mismatch300
@@ -45,7 +46,7 @@ def read_csv(path):
     return rows
 
 
-def collect(signoff_run, s11_run, mismatch_runs):
+def collect(label, signoff_run, s11_run, mismatch_runs):
     signoff_run, s11_run = Path(signoff_run), Path(s11_run)
     values = signoff_run / "spec" / "values.csv"
     if not values.is_file():
@@ -55,7 +56,7 @@ def collect(signoff_run, s11_run, mismatch_runs):
     if not kept:
         raise CurveError(f"{values}: none of the rows {', '.join(ROWS)}")
     with open(RUNS / "signoff_points.csv", "w", newline="") as handle:
-        handle.write(header(f"row figures of the sign-off run {signoff_run}"))
+        handle.write(header(f"row figures of {label}"))
         writer = csv.writer(handle)
         writer.writerow(["row", "corner", "sample", "value", "netlist"])
         for row in kept:
@@ -84,7 +85,7 @@ def collect(signoff_run, s11_run, mismatch_runs):
             writer.writerow(["corner", "sample", "untrimmed_ua", "code"])
             for folder in mismatch_runs:
                 corner = Path(folder).name.removeprefix("mismatch300_")
-                for sample, figures in read_runs(folder):
+                for sample, figures in enumerate(read_runs(folder), start=1):
                     writer.writerow([corner, sample, figures["untrimmed_ua"], int(figures["code"])])
 
 
@@ -130,7 +131,7 @@ def draw():
     for corner, rows in by_corner(sweeps["transistor_gain"], "corner").items():
         left.plot([float(r["x"]) for r in rows], [float(r["a"]) for r in rows], "o", color=COLOURS[corner],
                   markerfacecolor="none")
-    left.set(xlabel="RF power (dBm)", ylabel="Conversion gain (dB)",
+    left.set(ylim=(0, 30), xlabel="RF power (dBm)", ylabel="Conversion gain (dB)",
              title="Gain: model (lines), transistors (circles)")
     left.legend()
     tones = [r for r in sweeps["two_tone"] if r["corner"] == "tt"]
@@ -190,8 +191,8 @@ def draw():
 
 def main(arguments):
     try:
-        if arguments[:1] == ["collect"] and len(arguments) >= 3:
-            collect(arguments[1], arguments[2], arguments[3:])
+        if arguments[:1] == ["collect"] and len(arguments) >= 4:
+            collect(arguments[1], arguments[2], arguments[3], arguments[4:])
         elif arguments == ["draw"]:
             for name in draw():
                 print(f"wrote doc/{name}")

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import behaviour, raw, spectrum
+from . import behaviour, raw, spectrum, trim
 from .deck import ROOT
 from .ngspice import SimulationError
 from .post import IF_HZ, LO_HZ, if_differential
@@ -67,6 +67,16 @@ def signal_tone(folder, parameters, vdd, temp, prf_dbm):
     return spectrum.tone(raw.vector(vectors, "time"), if_differential(vectors), IF_HZ)
 
 
+def lo_rejection(folder, parameters, vdd, temp):
+    """IF tone over LO tone at -40 dBm with the trim at the code that the search chose."""
+    code = int(round(parameters["code_trimmed"]))
+    bits = dict(zip(("t3", "t2", "t1", "t0"), trim.code_bits(code)))
+    text = behaviour.deck(parameters, vdd, temp, prf_dbm=-40.0, **bits)
+    vectors = behaviour.transient(folder, "model_lo", text, 4 * spectrum.WINDOW_S, osdi=OSDI)
+    time, output = raw.vector(vectors, "time"), if_differential(vectors)
+    return float(spectrum.db(spectrum.tone(time, output, IF_HZ) / spectrum.tone(time, output, LO_HZ)))
+
+
 def attempt(failures, label, function, *arguments, **keywords):
     try:
         return function(*arguments, **keywords)
@@ -94,6 +104,8 @@ def sweep_corner(corner, parameters, folder, rows, failures):
         gain = attempt(failures, f"{corner} gain at LO {amplitude:g} V", behaviour.gain_db, folder, parameters,
                        vdd, temp, -40.0, osdi=OSDI, lo_amp=float(amplitude))
         rows.append((corner, "gain_vs_lo", amplitude, gain, ""))
+    rows.append((corner, "lo_rejection", parameters["code_trimmed"],
+                 attempt(failures, f"{corner} LO rejection", lo_rejection, folder, parameters, vdd, temp), ""))
     wanted = attempt(failures, f"{corner} -30 dBm signal", signal_tone, folder, parameters, vdd, temp, -30.0)
     for frequency in RIPPLE_HZ:
         tone = attempt(failures, f"{corner} ripple at {frequency / 1e9:.1f} GHz", ripple_tone, folder, parameters,
@@ -119,6 +131,8 @@ def summary(rows, corner):
     tones = [(r[2], r[3], r[4]) for r in own if r[1] == "two_tone"]
     lo = [(r[2], r[3]) for r in own if r[1] == "gain_vs_lo"]
     ripple = [(r[2], r[3]) for r in own if r[1] == "ripple"]
+    lo_rejection = next((r[3] for r in own if r[1] == "lo_rejection"), math.nan)
+    at_rf = next((value for f, value in ripple if abs(f - 2.4e9) < 1e6), math.nan)
     compression = compression_point([p for p, _ in power], [g for _, g in power])
     # intercepts from the two-tone points well below compression, where the slopes are 1 and 3
     low = [p + 0.5 * (w - t) for p, w, t in tones if math.isfinite(w) and math.isfinite(t) and p >= -50
@@ -134,6 +148,8 @@ def summary(rows, corner):
         "lo_for_gain_within_1db_v": half_lo,
         "worst_ripple_db": worst_ripple[0],
         "worst_ripple_ghz": worst_ripple[1] / 1e9,
+        "ripple_2g4_db": at_rf,
+        "lo_rejection_db": lo_rejection,
     }
 
 
@@ -183,13 +199,14 @@ def main(arguments):
         "corner on the extracted core (`micobal_model.spice` of each run). The points are in",
         "`model_sweeps.csv` beside this file.",
         "",
-        "| Corner | Gain at -60 dBm | Input 1 dB compression | IIP3 (two tones, fit) | LO EMF for gain within 1 dB of 0.6 V | Worst ripple rejection, 0.1 to 3 GHz |",
-        "|---|---|---|---|---|---|",
+        "| Corner | Gain at -60 dBm | Input 1 dB compression | IIP3 (two tones, fit) | LO EMF for gain within 1 dB of 0.6 V | Ripple rejection at 2.4 GHz | Worst ripple rejection, 0.1 to 3 GHz | LO rejection at the chosen code |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner, s in summaries.items():
         lines.append(f"| {corner} | {s['gain_db']:.2f} dB | {s['p1db_dbm']:.1f} dBm | {s['iip3_dbm']:.1f} dBm "
                      f"(spread {s['iip3_spread_db']:.2f} dB) | {s['lo_for_gain_within_1db_v']:.2f} V | "
-                     f"{s['worst_ripple_db']:.1f} dB at {s['worst_ripple_ghz']:.1f} GHz |")
+                     f"{s['ripple_2g4_db']:.1f} dB | {s['worst_ripple_db']:.1f} dB at {s['worst_ripple_ghz']:.1f} GHz | "
+                     f"{s['lo_rejection_db']:.1f} dB |")
     lines += ["", "The model bench of the same run, on the extracted core (transistor gains at code 1000):", "",
               "| Corner | Transistors, -40 dBm | Transistors, -30 dBm | Model, -40 dBm | Difference |",
               "|---|---|---|---|---|"]

@@ -20,7 +20,7 @@ module micobal(RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, EN, VDD, VSS);
   // transconductor, from the steered AC run and the two RF levels
   parameter real g_rf = 10m from [0:inf);             // S, |I(TA) - I(TB)| over v_x at 2.4 GHz
   parameter real phase_rf = 0 from (-360:360);        // degree, phase of that ratio
-  parameter real a3 = 0;                              // 1/V^2, i_rf = g_rf (v_x - a3 v_x^3)
+  parameter real a3 = 0;                              // 1/V^2, third-order term of i_rf over g_rf v_x
 
   // tails, from the operating point and the trim search
   parameter real i_tail = 600u from [0:inf);          // A, mean of I(TA) and I(TB)
@@ -47,7 +47,7 @@ module micobal(RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, EN, VDD, VSS);
   parameter real v_logic = 20m from (0:inf);          // V, width of the smooth logic threshold
 
   real omega_tank, c_tank, l_tank, lag, sign_rf, tau_rf;
-  real en, code, di, v_x, v_s, i_rf, i_a, i_b, s;
+  real en, code, di, v_x, v_c, v_s, i_rf, i_a, i_b, s;
 
   analog function real level;
     input v, vdd, width;
@@ -85,10 +85,16 @@ module micobal(RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, EN, VDD, VSS);
     V(coil) <+ l_tank * ddt(I(coil));
 
     // transconductor, third-order term, then its phase
+    // A compressive a3 is taken as the tanh with that third-order term, so that
+    // the gain saturates beyond the intercept instead of folding over.
     v_x = V(x, VSS);
-    I(ap, VSS) <+ V(ap, VSS) - (v_x - a3 * v_x * v_x * v_x);
+    if (a3 > 0)
+      v_c = tanh(v_x * sqrt(3 * a3)) / sqrt(3 * a3);
+    else
+      v_c = v_x - a3 * v_x * v_x * v_x;
+    I(ap, VSS) <+ V(ap, VSS) - v_c;
     I(ap, VSS) <+ tau_rf * ddt(V(ap, VSS));
-    i_rf = en * g_rf * sign_rf * (2 * V(ap, VSS) - (v_x - a3 * v_x * v_x * v_x));
+    i_rf = en * g_rf * sign_rf * (2 * V(ap, VSS) - v_c);
 
     // VDDA through the Rf Cf low-pass, felt by the PMOS branch only
     I(VDD, vdda) <+ V(VDD, vdda) / r_f;

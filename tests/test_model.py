@@ -191,8 +191,9 @@ def test_compiled_model_gives_the_intermodulation_of_its_third_order_term(tmp_pa
     parameters["a3"] = linearity["a3"]
     wanted, third = behaviour.two_tone(tmp_path, parameters, 1.2, 27.0, linearity["two_tone_dbm"], osdi=OSDI)
 
-    # x - a3 x^3 with tones A1 at 2.40 GHz and A2 at 2.45 GHz gives a3 (3/4) A1^2 A2 at
-    # 2.35 GHz, while the 2.40 GHz tone falls to A1 - a3 ((3/4) A1^3 + (3/2) A1 A2^2)
+    # A third-order term a3 with tones A1 at 2.40 GHz and A2 at 2.45 GHz gives a3 (3/4) A1^2 A2
+    # at 2.35 GHz, while the 2.40 GHz tone falls to A1 - a3 ((3/4) A1^3 + (3/2) A1 A2^2). The
+    # model's tanh adds a fifth-order term, which at -55 dBm moves the ratio by about 0.01 dB.
     p = parameters
     emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (linearity["two_tone_dbm"] / 10))
 

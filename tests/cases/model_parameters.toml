@@ -28,4 +28,4 @@ i_supply = 4.9e-3
 
 [linearity]
 a3 = 16.0
-two_tone_dbm = -45.0
+two_tone_dbm = -55.0

@@ -281,3 +281,31 @@ imbalance as the default solver's to 0.1 nA in the run at tt above, and the
 CI run with KLU gave the same conversion gain, S11 and bias figures as the
 one before it. Why the default
 solver stalled on that one sample was not found.
+
+## Model gain off by a dB with quasi-static switching
+
+The model bench fits every parameter from block runs and then compares the
+model's conversion gain with the transistors' at -40 dBm (row model_gain,
+1 dB). Three attempts are recorded, all on the extracted core.
+
+Attempt 1 took the IF load from the IF pins' admittance at the search's
+operating point and the tanh width from the DC steering sweep. At tt the
+model came out 0.92 dB under the transistors. At that point all four switches
+conduct, and their output conductance takes the load from 500 ohm to 375 ohm,
+which holds for only a few percent of an LO cycle.
+
+Attempt 2 averaged the IF admittance of the steering sweep over the LO cycle
+(481 ohm at tt). The model then came out 0.74 to 1.16 dB over the
+transistors, 1.16 dB at slow, and the row was missed there. A held-IF
+transient at tt showed where the rest went. A known differential current
+injected into the tails came out at the IF with 0.553 of its amplitude, where
+the DC width (124 mV between the gates) gives 0.63. The tails swing by
+114 mV at 4.2 GHz and cannot follow the LO edges, so the switching is softer
+than the DC sweep says.
+
+Attempt 3 adds that LO-driven block run to the model bench. The quad converts
+a 100 uA differential tail current with its LO running and the IF pins held,
+and that switching gain over the same current's steered AC gain sets the tanh
+width (326 mV at tt against the DC sweep's 124 mV, which is still printed).
+The model then agrees with the transistors within 0.10 to 0.51 dB at the four
+corners (0.19 dB at tt).
