@@ -269,3 +269,26 @@ cases came out of it. The last column names the run that shows each fix.
      - Every bench runs on the extracted core in CI; ``make flat-core``
        (``doc/runs/flat_core.md``) runs every bench on a flat copy and on the
        schematic.
+   * - 23
+     - The model's quad is a tanh of the LO with the width of a DC steering
+       sweep, and its IF load was first taken at the search's operating
+       point, where all four switches conduct. On the extracted core the
+       model then missed the transistors' gain by 0.92 dB at tt, and with the
+       load averaged over the LO cycle it was 1.16 dB high at slow.
+     - high
+     - The model bench adds an LO-driven run of the quad with a test current
+       in its tails, whose switching gain sets the tanh width, and averages
+       the IF admittance of the steering sweep over the LO cycle.
+     - Row ``model_gain`` at every corner (0.10 to 0.51 dB in
+       ``make model-sweeps`` of 2026-12-23); the attempts are in the design
+       failures.
+   * - 24
+     - The model represents the trim as a line in its code. A trim whose
+       bits are wired out of order still lets the search find a balance, so
+       no transistor row would see it, while the model's fitted step would
+       be wrong.
+     - medium
+     - Row ``trim_linearity`` holds the trim table of the model bench to
+       0.5 LSB of the line through codes 0000 and 1111.
+     - The planted fault ``tests/faults/trim_bits_reversed.patch``, caught
+       by signoff's fault check.

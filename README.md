@@ -40,42 +40,54 @@ and Deen, Sensors 15(5), 2015, Section 2) from 0.18 um at 1.5 V to SG13G2 at
 
 ## Results
 
-The extracted columns come from the CI sign-off run of 2026-12-23 on this
-revision's circuit (`make test` on a clean clone, with the decks on KLU), with the core drawn by `layout/core.py`,
-extracted with capacitance only and simulated with the LNA and bias in
-schematic. The schematic column is the first cut's sign-off run of the same
-day (revision b44838a, worst corner), before the transconductor rework and
-the layout. Rows with samples show the worst of eight mismatch samples. The
-noise figure is an estimate from `.noise` on the schematic blocks, not a
-measurement.
+The datasheet, with the pins, the operating range, every row at every corner
+from the schematic, the extracted core and the model, its curves and what
+changed from the published design, is `doc/datasheet.md`.
 
-| Row | Limit | Schematic, first cut | Extracted, tt | slow | fast | slow_cold |
-|---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 19.7 dB | 23.5 dB | 21.8 dB | 24.2 dB | 19.0 dB |
-| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -14.5 dB | -20.9 dB | -16.5 dB | -19.1 dB | -14.7 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | 30.8 dB | 37.0 dB | 30.7 dB | 32.4 dB | 34.5 dB |
-| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.4 dB | 27.6 dB | 28.2 dB | 26.8 dB | 27.5 dB |
-| DSB noise figure (estimate, schematic blocks) | at most 10 dB | 5.3 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
-| Supply power, LO drive excluded | at most 8 mW at tt | 5.88 mW | 5.87 mW | | | |
-| Bias settling after enable | at most 1 us | 0.61 us | 0.46 us | 0.53 us | 0.38 us | 0.62 us |
-| Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| Replica servo phase margin | at least 60 deg | 70.3 deg | 75.0 deg | 77.9 deg | 71.8 deg | 73.7 deg |
-| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 42.4 dB | 42.3 dB | | | |
-| Model gain against transistors | at most 1 dB | not built | | | | |
-| IIP3 on the model (stretch) | at least -20 dBm | not built | | | | |
+The extracted columns come from the CI sign-off run of 2026-12-23 at
+revision d9a66f1 (`make test` on a clean clone, with the decks on KLU), with
+the core drawn by `layout/core.py`, extracted with capacitance only and
+simulated with the LNA and bias in schematic. The circuit has not changed
+since. The schematic column is the first cut's sign-off run of the same day
+(revision b44838a, worst corner), before the transconductor rework and the
+layout. The model column is the worst corner of the model bench in
+`make model-sweeps` (2026-12-23), with the parameters fitted at each corner
+on the extracted core. Rows with samples show the worst of eight mismatch
+samples. The noise figure is an estimate from `.noise` on the schematic
+blocks, not a measurement.
+
+| Row | Limit | Schematic, first cut | Extracted, tt | slow | fast | slow_cold | Model, worst |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 19.7 dB | 23.5 dB | 21.8 dB | 24.2 dB | 19.0 dB | 19.2 dB |
+| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -14.5 dB | -20.9 dB | -16.5 dB | -19.1 dB | -14.7 dB | not modelled |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 30.8 dB | 37.0 dB | 30.7 dB | 32.4 dB | 34.5 dB | 39.3 dB (no mismatch) |
+| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.4 dB | 27.6 dB | 28.2 dB | 26.8 dB | 27.5 dB | 26.8 dB |
+| DSB noise figure (estimate, schematic blocks) | at most 10 dB | 5.3 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB | not modelled |
+| Supply power, LO drive excluded | at most 8 mW at tt | 5.88 mW | 5.87 mW | | | | 5.83 mW |
+| Bias settling after enable | at most 1 us | 0.61 us | 0.46 us | 0.53 us | 0.38 us | 0.62 us | not modelled |
+| Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | not modelled |
+| Replica servo phase margin | at least 60 deg | 70.3 deg | 75.0 deg | 77.9 deg | 71.8 deg | 73.7 deg | not modelled |
+| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 42.4 dB | 42.3 dB | | | | not modelled |
+| Model gain against transistors | at most 1 dB | | 0.19 dB | 0.51 dB | 0.10 dB | 0.25 dB | |
+| IIP3 on the model (stretch) | at least -20 dBm | | -17.1 dBm | -16.8 dBm | -17.9 dBm | -17.4 dBm | |
+
+The last two rows are the model bench's, and their corners are those at
+which the parameters were fitted on the extracted core.
 
 Our own rows hold the gate stress while powered down (1.32 V against the
-kit's 1.6 V), the trim residual (4.95 uA at worst against 6 uA) and, in
-`signoff/micobal_core.toml`, the balance of the extracted TA and TB wires
-(46.8 fF and 47.1 fF, 0.22 fF apart against 1 fF). The core passes DRC with
-no error and LVS with a match there, and its conversion gain with the LNA and
-bias in schematic is the locked row gain_core.
+kit's 1.6 V), the trim residual (4.95 uA at worst against 6 uA), the trim's
+straightness against the line that the model assumes (0.025 LSB at worst
+against 0.5 LSB) and, in `signoff/micobal_core.toml`, the balance of the
+extracted TA and TB wires (46.8 fF and 47.1 fF, 0.22 fF apart against 1 fF).
+The core passes DRC with no error and LVS with a match there, and its
+conversion gain with the LNA and bias in schematic is the locked row
+gain_core.
 
 Every row is measured on the extracted core at all its corners and samples.
 In one sample of 32 (tt, sample 1) the code sensed from V(SA) - V(SB) is one
 off the code of least drain-current difference, which leaves row trim_sense
-open in `signoff/pending`. The Verilog-A model, the datasheet and the circuit
-faults are not built yet. The verdict is therefore SIGNOFF OPEN.
+open in `signoff/pending`, with the 33 dB LO-rejection target of the plan and
+the trim's reach at slow_cold. The verdict is therefore SIGNOFF OPEN.
 
 The rework of the transconductor put matched, bypassed rppd under every
 matched source. Over 300 seeds at tt on the schematic the untrimmed tail
@@ -86,12 +98,33 @@ it reaches only 3.7 sigma below the mean there, which stays open. The
 transconductance is still 9.8 mS at tt
 against the 13 mS of the plan (`make bench-gm_ac`, schematic blocks). The
 plan wants 33 dB of LO rejection on the schematic. At tt seven of eight
-samples reach it on the schematic (32.7 dB in sample 1), the other corners
-were not run on the schematic after the rework, and on the extracted core
-slow and fast fall short of it (30.7 dB and 32.4 dB), so that target stays
-open. The design failures met so
-far, with their causes and fixes, are in `doc/failures.md`, and the review of
-the plan with the test of each finding is in `doc/design_review.rst`.
+samples reach it on the schematic (32.7 dB in sample 1), and on the extracted
+core slow and fast fall short of it (30.7 dB and 32.4 dB), so that target
+stays open. The design failures met so far, with their causes and fixes, are
+in `doc/failures.md`, and the review of the plan with the test of each
+finding is in `doc/design_review.rst`.
+
+## Model
+
+`model/micobal.va` is a Verilog-A model of the whole front-end with the pins
+of `ip/frontend.spice`, compiled by OpenVAF (`make model`, into
+`build/model/`). Bench `model` (`python -m micobal.model`) fits its
+parameters at each corner from block runs of the transistors through
+signoff's header and netlist: AC runs of the LNA, of the transconductor into
+a steered quad and from VDD to the tails, a DC sweep of the quad's gates, an
+LO-driven run of the quad with a test current in its tails, the trim search,
+the operating point, and the conversion gain at -40 and -30 dBm for the
+third-order term. It then runs the model beside the transistors at -40 dBm
+and a two-tone test on the model. `make model-sweeps` runs longer sweeps on
+the fitted models (gain and IM3 against RF power, gain against LO amplitude,
+supply ripple from 0.1 to 3 GHz) and keeps them in `doc/runs/`, and
+`make curves` draws the datasheet's curves from the records there.
+
+Two planted circuit faults in `tests/faults/` are caught by signoff's fault
+check. With the trim's bit pins reversed in `ip/core.spice` the model bench's
+row trim_linearity reads 9.0 LSB, and the fitted trim step falls from 8.28 to
+3.12 uA. With the LNA's source coil mistyped as 8.5 nH, row s11 reads about
+-4 to -5 dB.
 
 ## Layout
 
@@ -117,18 +150,20 @@ tests and the whole sign-off run.
     make test
 
 Both create a Python environment in `build/venv` from `requirements.txt`
-(numpy, scipy, spicelib and pytest). `make bench-NAME CORNER=slow`
+(numpy, scipy, spicelib, matplotlib and pytest) and compile the model. `make bench-NAME CORNER=slow`
 runs one bench at one corner, and `bash .ci/run` is what CI runs.
-Three longer runs stay outside CI. `make crossings` runs each block's
+Four longer runs stay outside CI. `make crossings` runs each block's
 shortest bench at the crossings of `crossings/micobal.toml`,
 `make mismatch300 CORNER=tt` runs the trim search on 300 seeds and keeps its
-summary in `doc/runs/`, and `make flat-core` runs the benches at tt twice, on
-the schematic and on a flat copy of the core that is named the way an
-extraction names it (`tests/flatten.py`).
+summary in `doc/runs/`, `make model-sweeps` runs the sweeps on the model, and
+`make flat-core` runs the benches at tt twice, on the schematic and on a flat
+copy of the core that is named the way an extraction names it
+(`tests/flatten.py`).
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
-kit under `$PDK_ROOT` (its OSDI models and KLayout PCells), KLayout, Magic
-and Netgen (signoff's DRC, extraction and LVS), Python 3.11 with venv, and
+kit under `$PDK_ROOT` (its OSDI models and KLayout PCells), OpenVAF (the
+model), KLayout, Magic and Netgen (signoff's DRC, extraction and LVS),
+Python 3.11 with venv, and
 `signoff`, the project's sign-off command, which runs every bench at every
 corner and sample and holds each figure to the specification. The last line
 of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -139,14 +174,15 @@ prints.
 
 | Path | Contents |
 |---|---|
+| `model/` | `micobal.va`, the Verilog-A model of the front-end |
 | `ip/` | One SPICE subcircuit a block: `lna`, `gm`, `trim`, `quad`, `bias`, the coil model, the drawn cell `core` (gm, quad and trim) and the top level `frontend` |
 | `layout/` | `core.py`, the KLayout script that draws the core from the kit's PCells (`make layout`), and `picture.py`, which makes `doc/core_layout.png` (`make picture`) |
 | `benches/` | Plain ngspice decks and the shared fixture (`fixture.spice`) |
-| `micobal/` | Measurement code and the command benches (trim search, noise estimate, loop gain, gate stress) |
+| `micobal/` | Measurement code and the command benches (trim search, noise estimate, loop gain, gate stress, the model's fit), the model sweeps and the datasheet's curves |
 | `signoff/` | `micobal.toml` with the benches and our own rows, `micobal_core.toml` for the drawn core (DRC, LVS, extraction, its gain and wire balance), the locked limits, and `pending` |
-| `tests/` | pytest tests of the measurement code and of each bench's netlist handling; inputs we wrote are in `tests/cases/`, the planted layout fault in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code, the model's fits and the compiled model, and of each bench's netlist handling; inputs we wrote are in `tests/cases/`, the planted faults in `tests/faults/` |
 | `crossings/` | The configuration of the crossing runs, with its own corners |
-| `doc/` | The design review table, the design failures met so far, and the records of long runs in `doc/runs/` |
+| `doc/` | The datasheet with its curves, the design review table, the design failures met so far, and the records of long runs in `doc/runs/` |
 
 ## Measurements
 

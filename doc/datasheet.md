@@ -1,0 +1,207 @@
+# Micobal datasheet
+
+Micobal is a 2.4 GHz receiver front-end for the radio of a low-power sensor
+SoC, in IHP SG13G2 with the 1.2 V core devices. It takes a single-ended RF
+input from a 50 ohm antenna port and a differential 2.1 GHz LO, and gives a
+differential 300 MHz IF. There is no balun. The LNA drives an NMOS and a
+PMOS transconductor from the same node, and because one current rises when
+the other falls, the switching quad gets a differential drive. A four-bit
+trim balances the DC currents of the quad's two tails, which is what keeps
+the LO out of the IF.
+
+```
+ VDD --+-- Rf --+-- VDDA (filtered) -----------+-------------+----------------+
+       |        Cf                             |             |                |
+       |                                       Ld     MP replica + servo   trim (VBP)
+ RFIN - Cin - Lg - M1 - M2 cascode - RFOUT -+- Cn - MN - MCA - TA --+        |
+              Ls                            +- Cp - MP - FP - MD/MM - MCB - TB +- quad -- IFP, IFN
+                                                      ^ trim current into FP   |
+ LOP, LON - Cc with shunt C - R to VLO - quad gates ---------------------------+
+ EN - bias (beta multiplier, start-up) - IBLNA, IBN, IBP, VLO, VCAS        loads RL to VDD
+```
+
+The transconductor, quad and trim are one drawn cell (`core`, 124.9 x
+576.6 um). The LNA with its two coils and the bias are delivered as
+schematics, and the coils are lumped models with a Q of 10, so their layout
+and their coupling to the core are the integrator's.
+
+## Pins
+
+| Pin | Direction | Level and load |
+|---|---|---|
+| RFIN | input | 2.4 GHz from a 50 ohm source, DC-blocked on chip. Input resistance 44 to 55 ohm at 2.4 GHz over the corners |
+| LOP, LON | input | 2.1 GHz sine, 0.6 V peak per side from 50 ohm each, AC-coupled on chip. Each pin is about 3.9 kohm in parallel with 0.19 pF |
+| IFP, IFN | output | Differential 300 MHz IF. DC level 0.90 V at 1.2 V and 27 C (VDD less 0.3 V). Output resistance about 480 ohm a pin, and each pin is specified into 0.5 pF |
+| T3, T2, T1, T0 | input | Trim code, CMOS levels, T3 is the MSB. Code 1000 is the untrimmed default |
+| EN | input | CMOS level. High enables the bias and every branch |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+The pin figures come from the model bench's block runs on the extracted core
+(`micobal_model.spice` of `make model-sweeps`, run on 2026-12-23).
+
+## Operating range and supply
+
+The front-end is specified from 1.08 to 1.32 V and from -40 to 85 C, with
+the kit's slow and fast process corners and the rppd and cmim corners that
+go with them. At 1.2 V and 27 C it draws 4.86 mA (5.87 mW) with the LO
+running, LO drive excluded. The bias is a beta multiplier, so the current
+follows the devices: 4.45 mA at the slow corner (1.08 V, 85 C), 4.99 mA at
+the fast corner (1.32 V, -40 C) and 2.72 mA slow and cold (1.08 V, -40 C).
+
+EN low turns off the bias and every branch. A divider then holds the quad's
+gate bias near VDD/2, so the LO may keep running, and no device sees more
+than 1.32 V between its gate and any other terminal at 1.32 V (row
+power_down_gate, against the kit's 1.6 V). After EN rises the supply current
+and the bias nodes settle within 0.62 us at worst.
+
+## Setting the trim
+
+The untrimmed PMOS branch is placed 7.5 LSB below the NMOS branch, so code
+1000 sits near the middle of the random spread. The trim adds 8.3 uA a code
+at 1.2 V and 27 C (7.9 uA slow, 8.1 uA fast and 4.8 uA slow and cold), from
+0 to 15 codes. Each part needs its own code, because the random tail
+imbalance has a sigma of 9 to 13 uA (300 seeds of the kit's mismatch draw,
+schematic). In sign-off the code is chosen at the DC operating point, as the
+one that makes the voltages across the matched source resistors of MN and MM
+equal, and that is what the later on-chip trim loop will do. Those nodes are
+not pins, so until that loop exists the code is found at test or by the SoC,
+for example by stepping the code with the LO running and no RF, and keeping
+the code with the least 2.1 GHz tone at the IF.
+
+## Performance
+
+Every row of the specification, with the worst figure at each corner. Rows
+with mismatch take the worst of eight samples at each corner. The extracted
+columns come from the clean-clone CI sign-off run at revision d9a66f1 (the
+circuit is unchanged since), with the core extracted by Magic with
+capacitance only and the LNA and bias in schematic. The model columns come
+from the model bench of `make model-sweeps` on 2026-12-23 and from
+`doc/runs/model_sweeps.md`, with the parameters fitted at that corner on the
+extracted core. The schematic column is the sign-off run of this revision
+with every cell in schematic (SCHEMATIC_RUN), worst corner shown.
+
+| Row | Limit | Schematic, worst | Extracted tt | slow | fast | slow_cold | Model tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|---|---|---|---|---|
+SCHEMATIC_TABLE
+
+The noise figure is an estimate, not a measurement. ngspice has no periodic
+noise analysis, so it comes from `.noise` of the LNA and transconductor at
+2.4 GHz and of the loads at 300 MHz, with the ideal switching gain 2/pi and
+equal gain in both sidebands. Switch noise and harmonic folding are left out,
+so the true figure will be higher. The model has no noise, and its input is a
+plain resistor, so S11 is not a model figure.
+
+The model's gain is compared with the transistors' at code 1000 and
+-40 dBm (row model_gain, 1 dB). The transistors' gain in that bench runs at
+a 5 ps step, which puts it 0.03 dB under bench conv_gain's at tt.
+
+## Curves
+
+![S11](curve_s11.png)
+
+S11 of bench s11 from 2.35 to 2.45 GHz, extracted core, run with
+`signoff sim signoff/micobal.toml s11` on 2026-12-23.
+
+![Gain and IM3 against RF power](curve_gain_power.png)
+
+Conversion gain against RF power on the model at each corner, with the
+transistors' gain at -40 and -30 dBm from the model bench (extracted core),
+and the wanted and IM3 outputs of a two-tone test (2.40 and 2.45 GHz) on the
+model at tt. The model's input 1 dB compression is -26.2 dBm at tt (between
+-27.0 and -26.0 dBm over the corners), and its IIP3 from the two-tone points
+is -17.1 dBm at tt (between -17.9 and -16.8 dBm), from `doc/runs/model_sweeps.md`. The
+transistors lose 0.4 to 0.5 dB from -40 to -30 dBm, which the model's
+third-order term is fitted to.
+
+![Gain against LO amplitude](curve_gain_lo.png)
+
+Conversion gain at -40 dBm against the LO's EMF per side, on the model. The
+gain stays within 1 dB of its value at 0.6 V down to 0.40 to 0.45 V.
+
+![Mismatch](curve_mismatch.png)
+
+Untrimmed tail imbalance and the chosen code over 300 seeds at slow, fast and
+slow_cold (`make mismatch300`, schematic, 2026-12-23; the per-seed values at
+tt were not kept, and its summary is in `doc/runs/mismatch300.md`), and the LO
+rejection of the 32 trimmed samples of the CI sign-off run at d9a66f1
+(extracted core) against the residual that their search left.
+
+![Supply ripple](curve_ripple.png)
+
+Rejection of 10 mV of ripple on VDD against its frequency, RF terminated and
+the LO running, as the IF from a -30 dBm tone over the IF tone that the
+ripple gives at its distance from the LO. The lines are the model, the circles
+the transistors' row supply_ripple at 2.4 GHz (extracted core, CI run at
+d9a66f1). The model's supply coupling is fitted at 2.4 GHz only, so away from
+it the curve shows the filter and the IF pole rather than the circuit's own
+coupling paths.
+
+![Drawn core](core_layout.png)
+
+The drawn core, from `make picture`.
+
+## The model
+
+`model/micobal.va` is a Verilog-A model of the whole front-end for OpenVAF,
+with the pins of the schematic. It simulates in under a second where the
+transistors take minutes. Its parameters are fitted at each corner by the
+model bench (`python -m micobal.model`) from block runs of the transistors,
+and the bench writes the card as `micobal_model.spice` in its run folder.
+
+| Part | Equation | Parameters and the run that sets them |
+|---|---|---|
+| Input | RFIN to VSS through r_in | r_in, Re(Zin) at 2.4 GHz (AC run of the LNA) |
+| LNA | gm_lna V(RFIN) into a parallel R L C tank | gm_lna, f_tank, q_tank from the LNA's response from 2.2 to 2.6 GHz, r_tank from a current injected at RFOUT |
+| Transconductor | i_rf = g_rf c(v_x), then a first-order all-pass | g_rf and phase_rf from an AC run with the quad steered all one way; c(v) = v - a3 v^3, taken as a tanh for a compressive a3, with a3 from the gain at -40 and -30 dBm |
+| Tails | I_A = I_T + dI/2 + i_rf/2, I_B = I_T - dI/2 - i_rf/2 + k_s v_s | I_T from the operating point, dI = di_trimmed - i_lsb (code - code_trimmed) from the trim search, k_s from an AC run from VDD |
+| Supply | v_s is VDD through Rf and Cf, less its DC value | r_f (the drawn 20 ohm at the corner's sheet resistance), c_f from VDDA over VDD at 2.4 GHz |
+| Quad | s = tanh(k_lo V(LOP, LON) / v_sw), I(IFP) = I_A (1 + s)/2 + I_B (1 - s)/2 | k_lo from an AC run of the LO pins, v_sw from an LO-driven run of the quad (below) |
+| Loads | r_load and c_if from each IF pin to VDD and VSS | the IF pins' admittance over the DC steering sweep, averaged over the LO cycle |
+| LO pins | r_lo in parallel with c_lo | the pins' admittance at 2.1 GHz |
+| Supply current | the rest of i_supply from VDD | the operating point |
+
+The tanh width is not the DC one. The DC steering sweep gives 124 mV
+between the gates at tt, but with the LO running the tails swing by 114 mV at
+4.2 GHz and cannot follow the edges, so the quad converts a known tail
+current with 0.553 of its amplitude where that width gives 0.63. The model
+bench therefore runs the quad with its LO and a 100 uA test current in the
+tails, and takes the tanh width whose switching gain matches (326 mV at tt).
+With the DC width the model's gain was up to 1.16 dB high (see the design
+failures).
+
+Row trim_linearity checks the trim against the straight line through codes
+0000 and 1111 (0.016 LSB at tt), because the model represents the trim as
+that line.
+
+## Changes from the published design
+
+Micobal carries the front-end of "Toward Realization of 2.4 GHz Balunless
+Narrowband Receiver Front-End for Short Range Wireless Applications"
+(El-Desouki, Qasim, BenSaleh and Deen, Sensors 15(5), 2015) from 0.18 um at
+1.5 V to SG13G2 at 1.2 V. That paper's Section 2 describes an inductively
+degenerated cascode LNA and a double-balanced mixer whose RF stage is an
+NMOS and PMOS pair on the LNA's output, and its Table 1 gives the results.
+
+| Change | Reason |
+|---|---|
+| The PMOS branch reaches the quad through an NMOS mirror (MD, MM), and the quad is all NMOS | A PMOS switching pair leaves the LO feedthrough to the match of NMOS and PMOS switching instants, which no DC trim corrects over the corners |
+| Matched cascodes MCA and MCB between the pair and the tails | The tails swing at 4.2 GHz, and without them MN and MM load TA and TB differently, which gives LO feedthrough in quadrature with the DC term that no code removes (review finding 1). They also hold the drains of MN and MM, whose early voltage is about 1 V (finding 2) |
+| A four-bit trim on the PMOS branch, with replicas and a servo that set MP's bias | The NMOS and PMOS branches differ by their mobilities and thresholds at every corner, and their DC difference is what the quad turns into LO feedthrough. The replicas take the corners out, so the trim covers mismatch only |
+| Matched rppd under every matched source, bypassed at 2.4 GHz | The random tail imbalance was 20.6 uA sigma without them and 11.4 uA with them (300 seeds at tt, schematic) |
+| A beta-multiplier bias with rppd, and rppd loads | The transconductances scale as 1/R and the load as R. In moderate inversion this holds only in part, so the gain still spreads by 5 dB over the corners |
+| VDDA, filtered by 20 ohm and 18 pF, for MP, its replica, the trim and the LNA tank | The PMOS branch takes its gate-source voltage from the supply, so ripple near 2.4 GHz converts to the IF like the signal |
+| A capacitive divider on the LO and a hold of the gate bias while EN is low | At 1.2 V the kit allows 1.6 V across a gate, and the LO on top of the gate bias would exceed it |
+| No output buffer, and 0.5 pF on each IF pin | The IF drives the SoC's next stage on chip |
+
+| Figure | Published, simulated | Published, measured | Micobal at tt | Micobal, worst corner |
+|---|---|---|---|---|
+| Supply | 1.5 V | 1.5 V | 1.2 V | 1.08 V |
+| Conversion gain, differential | 18.2 dB | 16.3 dB | 23.5 dB (extracted core) | 19.0 dB (slow_cold) |
+| Noise figure | 10.0 dB | 11.5 dB | 4.3 dB (estimate, DSB) | 5.2 dB (estimate, slow) |
+| IIP3 | -18.8 dBm | -19.0 dBm | -17.1 dBm (model) | -17.9 dBm (model, fast) |
+| Power without buffer | 5.57 mW | 6.74 mW | 5.87 mW | |
+| Area | 2.08 mm2 (chip) | | 0.072 mm2 (drawn core only) | |
+
+The published figures are from Table 1 of that paper. Our noise figure is an
+estimate that leaves out switch noise, so it is not comparable with a
+measured one, and our area leaves out the LNA, its coils, the bias and pads.
