@@ -10,37 +10,37 @@ module micobal(RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, EN, VDD, VSS);
   electrical x, ap, vdda;
   branch (x, VSS) coil;
 
-  // input match, from the AC run of the LNA
+  // LNA, from its AC run from 2.2 to 2.6 GHz
   parameter real r_in = 50 from (0:inf);              // ohm, Re(Zin) at 2.4 GHz
-  parameter real gm_lna = 20m from [0:inf);           // S, v_x over the RFIN voltage, over r_tank
-  parameter real r_tank = 250 from (0:inf);           // ohm, Re(Zout) at RFOUT, current injection
-  parameter real f_tank = 2.4G from (0:inf);          // Hz, centre of the fitted response
-  parameter real q_tank = 2 from (0:inf);             // loaded Q of the fitted response
+  parameter real gm_lna = 20m from [0:inf);           // S, peak of V(RFOUT) over V(RFIN), over r_tank
+  parameter real r_tank = 250 from (0:inf);           // ohm, Re(Z) at RFOUT at 2.4 GHz, current injected there
+  parameter real f_tank = 2.4G from (0:inf);          // Hz, centre of the RLC fit to V(RFOUT)
+  parameter real q_tank = 2 from (0:inf);             // loaded Q of that fit
 
-  // transconductor, from the steered AC run and the two RF levels
-  parameter real g_rf = 10m from [0:inf);             // S, |I(TA) - I(TB)| over v_x at 2.4 GHz
+  // transconductor, from the AC run with the quad steered all one way
+  parameter real g_rf = 10m from [0:inf);             // S, |I(TA) - I(TB)| over V(RFOUT) at 2.4 GHz
   parameter real phase_rf = 0 from (-360:360);        // degree, phase of that ratio
-  parameter real a3 = 0;                              // 1/V^2, third-order term of i_rf over g_rf v_x
+  parameter real a3 = 0;                              // 1/V^2, third-order term, from the gain at -40 and -30 dBm
 
   // tails, from the operating point and the trim search
-  parameter real i_tail = 600u from [0:inf);          // A, mean of I(TA) and I(TB)
+  parameter real i_tail = 600u from [0:inf);          // A, mean of I(TA) and I(TB) at code 1000
   parameter real di_trimmed = 0;                      // A, I(TA) - I(TB) at code_trimmed
-  parameter real code_trimmed = 8 from [0:15];        // trim code that the search chose
-  parameter real i_lsb = 8u from [0:inf);             // A, fall of I(TA) - I(TB) a code step
+  parameter real code_trimmed = 8 from [0:15];        // code that the search chose
+  parameter real i_lsb = 8u from [0:inf);             // A, fall of I(TA) - I(TB) a code, line fit to the search
 
-  // supply coupling, from the AC run from VDD
+  // supply coupling, from the AC run from VDD with the quad steered
   parameter real k_s = 0;                             // S, I(TB) over the VDDA ripple at 2.4 GHz
-  parameter real r_f = 20 from (0:inf);               // ohm, Rf of the VDDA filter (nominal)
-  parameter real c_f = 18p from (0:inf);              // F, sets |VDDA/VDD| at 2.4 GHz with r_f
+  parameter real r_f = 20 from (0:inf);               // ohm, the drawn Rf at the corner's sheet resistance
+  parameter real c_f = 18p from (0:inf);              // F, gives |VDDA/VDD| at 2.4 GHz with r_f
   parameter real vdd_op = 1.2 from (0:inf);           // V, supply of the corner
 
-  // quad and loads
-  parameter real k_lo = 0.65 from [0:inf);            // gate over pin LO voltage at 2.1 GHz
-  parameter real v_sw = 0.1 from (0:inf);             // V, tanh fit of the DC steering sweep
-  parameter real r_load = 500 from (0:inf);           // ohm, 1/Re(Y) of the IF pins at 300 MHz
-  parameter real c_if = 0.1p from [0:inf);            // F, IF pin capacitance less the 0.5 pF load
-  parameter real r_lo = 1k from (0:inf);              // ohm, LO pin input resistance at 2.1 GHz
-  parameter real c_lo = 0.3p from [0:inf);            // F, LO pin input capacitance at 2.1 GHz
+  // quad, loads and pins
+  parameter real k_lo = 0.65 from [0:inf);            // gate over pin LO voltage, AC run of the LO pins at 2.1 GHz
+  parameter real v_sw = 0.1 from (0:inf);             // V, tanh width that gives the switching gain of the LO-driven quad run
+  parameter real r_load = 500 from (0:inf);           // ohm, IF pin admittance of the steering sweep, LO-cycle mean
+  parameter real c_if = 0.1p from [0:inf);            // F, the same, less the 0.5 pF load
+  parameter real r_lo = 1k from (0:inf);              // ohm, LO pin input resistance, AC run at 2.1 GHz
+  parameter real c_lo = 0.3p from [0:inf);            // F, LO pin input capacitance, the same run
   parameter real i_supply = 4.9m from [0:inf);        // A, VDD current at the operating point
 
   // CMOS inputs

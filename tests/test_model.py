@@ -1,6 +1,5 @@
 import json
 import math
-import shutil
 from types import SimpleNamespace
 
 import numpy as np
@@ -10,7 +9,6 @@ from conftest import CASES, ROOT, load_case
 from micobal import behaviour, fit, model, raw
 
 OSDI = ROOT / "build" / "model" / "micobal.osdi"
-needs_model = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # fits from synthetic curves
@@ -176,7 +174,6 @@ def gain_by_hand(p, lo_peak=0.6, source_ohm=50.0, load_farad=0.5e-12):
     return 20 * math.log10(2 * output)
 
 
-@needs_model
 def test_compiled_model_gives_the_gain_of_its_equations(tmp_path):
     assert OSDI.is_file(), "build the model first (make model)"
     parameters = load_case("model_parameters.toml", "parameters")
@@ -184,7 +181,6 @@ def test_compiled_model_gives_the_gain_of_its_equations(tmp_path):
     assert measured == pytest.approx(gain_by_hand(parameters), abs=0.05)
 
 
-@needs_model
 def test_compiled_model_gives_the_intermodulation_of_its_third_order_term(tmp_path):
     parameters = dict(load_case("model_parameters.toml", "parameters"))
     linearity = load_case("model_parameters.toml", "linearity")

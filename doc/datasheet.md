@@ -56,8 +56,9 @@ and the bias nodes settle within 0.62 us at worst.
 
 ## Setting the trim
 
-The untrimmed PMOS branch is placed 7.5 LSB below the NMOS branch, so code
-1000 sits near the middle of the random spread. The trim adds 8.3 uA a code
+Without trim current the PMOS branch sits about 8 LSB below the NMOS branch,
+so code 1000 balances a part with no mismatch (without mismatch the search
+picks 1000 at tt and slow and 0111 at fast and slow_cold). The trim adds 8.3 uA a code
 at 1.2 V and 27 C (7.9 uA slow, 8.1 uA fast and 4.8 uA slow and cold), from
 0 to 15 codes. Each part needs its own code, because the random tail
 imbalance has a sigma of 9 to 13 uA (300 seeds of the kit's mismatch draw,
@@ -168,6 +169,34 @@ bench therefore runs the quad with its LO and a 100 uA test current in the
 tails, and takes the tanh width whose switching gain matches (326 mV at tt).
 With the DC width the model's gain was up to 1.16 dB high (see the design
 failures).
+
+The parameters fitted at each corner on the extracted core, from the model
+bench of `make model-sweeps` (2026-12-23):
+
+| Parameter | Unit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| r_in | ohm | 52.65 | 49.14 | 55.48 | 44.44 |
+| gm_lna | mS | 53.33 | 51.7 | 54.06 | 44.95 |
+| r_tank | ohm | 127.9 | 129.7 | 124.6 | 131.3 |
+| f_tank | GHz | 2.257 | 2.232 | 2.291 | 2.234 |
+| q_tank |  | 2.779 | 3.092 | 2.521 | 3.185 |
+| g_rf | mS | 9.504 | 8.344 | 10.54 | 6.818 |
+| phase_rf | deg | -48.37 | -50.05 | -45.68 | -66.17 |
+| a3 | 1/V2 | 15.66 | 17.65 | 17.45 | 29.38 |
+| i_tail | uA | 594 | 570 | 583.8 | 353.3 |
+| di_trimmed | uA | -3.81 | -2.837 | 2.287 | 0.6836 |
+| code_trimmed |  | 8 | 8 | 7 | 7 |
+| i_lsb | uA | 8.276 | 7.869 | 8.127 | 4.804 |
+| k_s | mS | 15.36 | 13.32 | 16.54 | 9.862 |
+| r_f | ohm | 20 | 22 | 18 | 22 |
+| c_f | pF | 20.3 | 21.58 | 19.12 | 21.5 |
+| k_lo |  | 0.6683 | 0.6832 | 0.6496 | 0.6826 |
+| v_sw | mV | 326.2 | 339.8 | 315.1 | 326.8 |
+| r_load | ohm | 481.1 | 527.3 | 437.3 | 535.8 |
+| c_if | fF | 126.7 | 141.4 | 119.8 | 120.3 |
+| r_lo | kohm | 3.875 | 4.098 | 3.685 | 4.042 |
+| c_lo | fF | 187.5 | 195.6 | 179.8 | 195.8 |
+| i_supply | mA | 4.861 | 4.454 | 4.989 | 2.724 |
 
 Row trim_linearity checks the trim against the straight line through codes
 0000 and 1111 (0.016 LSB at tt), because the model represents the trim as
