@@ -1,8 +1,4 @@
-"""Decks around the compiled Verilog-A model in the front-end's own fixture.
-
-The model takes the place of X1 in benches/fixture.spice, so it sees the same
-50 ohm sources, code resistors and 0.5 pF loads as the transistors do.
-"""
+"""Decks of the compiled model in the front-end's fixture, in place of X1."""
 
 import math
 

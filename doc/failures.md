@@ -257,8 +257,15 @@ In one sample of attempt 2, 1.7 uA should have given about 52 dB, yet it gave
 34.2 dB, so a second term (the 4.2 GHz tail swing through the switches, or the
 switches' own mismatch) sets a floor near 33 to 36 dB. The transconductance
 is still 9.8 mS against the 13 mS of the plan (`gm_ac` at tt, schematic
-blocks), so the IF tone that the rejection rides on is short as well. The
-33 dB target stays open in `signoff/pending`.
+blocks), so the IF tone that the rejection rides on is short as well.
+
+The schematic run of every bench at revision c147164 (`signoff sim` with
+`--schematic`, 2026-12-23, the same circuit with the decks on KLU) gave
+33.0 dB at worst (tt, sample 1), 35.8 dB at slow, 35.2 dB at fast and
+35.9 dB at slow_cold, so the 33 dB wanted on the schematic is now reached,
+by 0.02 dB at tt. The drawn wires then take 2.4 to 5 dB at slow and fast,
+and the extracted core's 30.7 dB at slow is short of the plan's 31.5 dB at
+the worst-corner gain, while it meets the specification's 30 dB.
 
 ## Extracted transients slow, and one that stalled
 
@@ -309,3 +316,29 @@ and that switching gain over the same current's steered AC gain sets the tanh
 width (326 mV at tt against the DC sweep's 124 mV, which is still printed).
 The model then agrees with the transistors within 0.10 to 0.51 dB at the four
 corners (0.19 dB at tt).
+
+## Sensed code against the least drain-current difference
+
+Row trim_sense asks that the code chosen from V(SA) - V(SB) is in every
+sample the code of least drain-current difference of MN and MM. Three
+attempts are recorded, each on the schematic at tt with 300 fixed seeds
+(bench trim_search, `--samples 300`).
+
+| Attempt | Sense resistors | Seeds of 300 off by one code | Sense error, sigma |
+|---|---|---|---|
+| 1, first cut | 20 ohm | 27 | |
+| 2, the rework | 120 ohm, 16 units of 3 x 21.95 um a side | 12 | 0.42 uA (slow) |
+| 3, an experiment, not taken | the same, with units of 6 x 43.9 um (four times the area) | 6 | |
+
+Attempt 3 was run at revision cb22b14 on a copy of the schematic, and it
+leaves the flips in proportion to the sense error, as expected. The sense
+error moves the choice only where two neighbouring codes leave residuals
+within about that error of each other, so the rate of flips falls with the
+error and never reaches zero. For the 32 samples of a CI run to agree with a
+95% chance, the rate must fall from about 4% (attempt 2) to 0.16%, which
+needs about 25 times less sense error, or about 600 times the resistor area
+of attempt 2 (about 0.6 mm2 a side). That is out of reach. What a flip costs
+is held by row trim_residual, which the extracted core meets with 4.95 uA at
+worst against 6 uA, and sample 1 at tt, which flips in all three attempts,
+sits on such a tie. The row stays printed as unmet, and attempt 2 stays in
+the design.
