@@ -144,7 +144,10 @@ def steered_runs(corner, groups, if_volts):
     """Steering sweep with the tail signal current and IF admittance at each point,
     then the supply run with the quad steered all one way."""
     body = frontend.body(rf_on=1, lo_amp=0) + steering_probes(if_volts)
-    path = deck.write(corner, "* Micobal model block runs, quad steered", body, name="steered.cir")
+    # KLU failed every stepping of this operating point in one case (slow_cold, the trim's
+    # bits reversed), and ngspice's fallback transient then stalls on the 1 H and 1 F of the
+    # holds; the default solver converges, and these runs hold no transient.
+    path = deck.write(corner, "* Micobal model block runs, quad steered", body, name="steered.cir", klu=False)
     vectors = [v for group in groups.values() for v in group]
     sweep = {"volts": [], "share_a": [], "share_b": [], "tails": [], "admittance": []}
     with Session(corner.workdir, log_name="steered.log") as session:

@@ -31,7 +31,7 @@ and their coupling to the core are the integrator's.
 |---|---|---|
 | RFIN | input | 2.4 GHz from a 50 ohm source, DC-blocked on chip. Input resistance 44 to 55 ohm at 2.4 GHz over the corners |
 | LOP, LON | input | 2.1 GHz sine, 0.6 V peak per side from 50 ohm each, AC-coupled on chip. Each pin is about 3.9 kohm in parallel with 0.19 pF |
-| IFP, IFN | output | Differential 300 MHz IF. DC level 0.90 V at 1.2 V and 27 C (VDD less 0.3 V). Output resistance about 480 ohm a pin, and each pin is specified into 0.5 pF |
+| IFP, IFN | output | Differential 300 MHz IF. DC level 0.90 V at 1.2 V and 27 C (VDD less 0.3 V). Output resistance 440 to 540 ohm a pin over the corners (the load resistor and the switches, averaged over the LO cycle). Each pin is specified into 0.5 pF |
 | T3, T2, T1, T0 | input | Trim code, CMOS levels, T3 is the MSB. Code 1000 is the untrimmed default |
 | EN | input | CMOS level. High enables the bias and every branch |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -43,10 +43,12 @@ The pin figures come from the model bench's block runs on the extracted core
 
 The front-end is specified from 1.08 to 1.32 V and from -40 to 85 C, with
 the kit's slow and fast process corners and the rppd and cmim corners that
-go with them. At 1.2 V and 27 C it draws 4.86 mA (5.87 mW) with the LO
-running, LO drive excluded. The bias is a beta multiplier, so the current
-follows the devices: 4.45 mA at the slow corner (1.08 V, 85 C), 4.99 mA at
-the fast corner (1.32 V, -40 C) and 2.72 mA slow and cold (1.08 V, -40 C).
+go with them. With the LO running at 1.2 V and 27 C it takes 5.87 mW
+(4.89 mA, bench conv_gain on the extracted core), LO drive excluded. At its
+operating point it draws 4.86 mA there, and because the bias is a beta
+multiplier the current follows the devices: 4.45 mA at the slow corner
+(1.08 V, 85 C), 4.99 mA at the fast corner (1.32 V, -40 C) and 2.72 mA slow
+and cold (1.08 V, -40 C), from the model bench's operating points.
 
 EN low turns off the bias and every branch. A divider then holds the quad's
 gate bias near VDD/2, so the LO may keep running, and no device sees more
@@ -99,8 +101,7 @@ corner, with the same fixed seeds in each run.
 | 2.4 GHz ripple on VDD, before trim | at least 20 dB | schematic | 28.2 dB | 28.8 dB | 27.2 dB | 28.0 dB |
 | 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.6 dB | 28.2 dB | 26.8 dB | 27.5 dB |
 | 2.4 GHz ripple on VDD, before trim | at least 20 dB | model | 27.7 dB | 28.4 dB | 26.8 dB | 27.5 dB |
-| DSB noise figure (estimate) | at most 10 dB | schematic | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
-| DSB noise figure (estimate) | at most 10 dB | extracted | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
+| DSB noise figure (estimate) | at most 10 dB | schematic blocks, in both runs | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
 | Supply power, LO drive excluded | at most 8 mW at tt | schematic | 5.87 mW |  |  |  |
 | Supply power, LO drive excluded | at most 8 mW at tt | extracted | 5.87 mW |  |  |  |
 | Supply power, LO drive excluded | at most 8 mW at tt | model | 5.83 mW |  |  |  |
@@ -114,8 +115,8 @@ corner, with the same fixed seeds in each run.
 | 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 42.3 dB |  |  |  |
 | Model gain against the transistors | at most 1 dB | model and extracted | 0.19 dB | 0.51 dB | 0.10 dB | 0.25 dB |
 | IIP3 (stretch) | at least -20 dBm | model | -17.1 dBm | -16.8 dBm | -17.9 dBm | -17.4 dBm |
-| Gate stress with EN low (own row) | at most 1.6 V | schematic |  | 1.32 V | 1.32 V |  |
-| Gate stress with EN low (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.32 V |  |
+| Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | schematic |  | 1.32 V | 1.32 V |  |
+| Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.32 V |  |
 | Trim residual, 8 samples (own row) | at most 6 uA | schematic | 4.50 uA | 2.85 uA | 3.06 uA | 2.20 uA |
 | Trim residual, 8 samples (own row) | at most 6 uA | extracted | 4.95 uA | 4.62 uA | 3.50 uA | 1.50 uA |
 | Trim against its line (own row) | at most 0.5 LSB | extracted | 0.016 LSB | 0.018 LSB | 0.025 LSB | 0.024 LSB |
@@ -123,8 +124,9 @@ corner, with the same fixed seeds in each run.
 | Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 7 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | Trim code at 0000 or 1111, 8 samples (own row) | none | schematic and extracted | none | none | none | none |
 
-The noise figure is an estimate, not a measurement. ngspice has no periodic
-noise analysis, so it comes from `.noise` of the LNA and transconductor at
+The noise figure is an estimate, not a measurement. It is taken on the
+core's schematic blocks in every run, because it needs the tails apart.
+ngspice has no periodic noise analysis, so it comes from `.noise` of the LNA and transconductor at
 2.4 GHz and of the loads at 300 MHz, with the ideal switching gain 2/pi and
 equal gain in both sidebands. Switch noise and harmonic folding are left out,
 so the true figure will be higher. The model has no noise, and its input is a
@@ -139,7 +141,7 @@ a 5 ps step, which puts it 0.03 dB under bench conv_gain's at tt.
 ![S11](curve_s11.png)
 
 S11 of bench s11 from 2.35 to 2.45 GHz, extracted core, run with
-`signoff sim signoff/micobal.toml s11` on 2026-12-23.
+`signoff sim signoff/micobal.toml s11` on 2026-12-23 at revision c147164.
 
 ![Gain and IM3 against RF power](curve_gain_power.png)
 

@@ -342,3 +342,17 @@ is held by row trim_residual, which the extracted core meets with 4.95 uA at
 worst against 6 uA, and sample 1 at tt, which flips in all three attempts,
 sits on such a tie. The row stays printed as unmet, and attempt 2 stays in
 the design.
+
+## Model bench stalled under the planted trim fault
+
+The first clean-clone CI run with the planted faults (2026-12-24, revision
+aa7c8dd) ran the model bench with the trim's bits reversed at every corner.
+At slow_cold the operating point of the steered runs failed every stepping
+with KLU (a singular matrix at a PSP noise node), and ngspice fell back to a
+transient operating point, which crawled on the 1 H and 1 F of the IF holds
+until the bench's 30-minute limit. A run that gives no value is no catch, so
+the fault check failed. The steered runs hold no transient, so they now use
+ngspice's default solver, which converges there by gmin stepping, and the
+bench is cut off after 10 minutes. On the same copy the bench then gave
+9.02 LSB at slow_cold, and the clean bench gave the same figures at all four
+corners as with KLU.
