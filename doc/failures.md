@@ -346,7 +346,7 @@ the design.
 ## Model bench stalled under the planted trim fault
 
 The first clean-clone CI run with the planted faults (2026-12-24, revision
-aa7c8dd) ran the model bench with the trim's bits reversed at every corner.
+db24ebe) ran the model bench with the trim's bits reversed at every corner.
 At slow_cold the operating point of the steered runs failed every stepping
 with KLU (a singular matrix at a PSP noise node), and ngspice fell back to a
 transient operating point, which crawled on the 1 H and 1 F of the IF holds
