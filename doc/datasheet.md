@@ -253,7 +253,7 @@ NMOS and PMOS pair on the LNA's output, and its Table 1 gives the results.
 
 | Change | Reason |
 |---|---|
-| The PMOS branch reaches the quad through an NMOS mirror (MD, MM), and the quad is all NMOS | A PMOS switching pair leaves the LO feedthrough to the match of NMOS and PMOS switching instants, which no DC trim corrects over the corners |
+| The PMOS transconductor's current is folded by an NMOS mirror (MD, MM) into a standard all-NMOS quad | A PMOS switching pair on that branch would reuse its current, but it would leave the LO feedthrough to the match of NMOS and PMOS switching instants, which no DC trim corrects over the corners |
 | Matched cascodes MCA and MCB between the pair and the tails | The tails swing at 4.2 GHz, and without them MN and MM load TA and TB differently, which gives LO feedthrough in quadrature with the DC term that no code removes (review finding 1). They also hold the drains of MN and MM, whose early voltage is about 1 V (finding 2) |
 | A four-bit trim on the PMOS branch, with replicas and a servo that set MP's bias | The NMOS and PMOS branches differ by their mobilities and thresholds at every corner, and their DC difference is what the quad turns into LO feedthrough. The replicas take the corners out, so the trim covers mismatch only |
 | Matched rppd under every matched source, bypassed at 2.4 GHz | The random tail imbalance was 20.6 uA sigma without them and 11.4 uA with them (300 seeds at tt, schematic) |
@@ -271,6 +271,7 @@ NMOS and PMOS pair on the LNA's output, and its Table 1 gives the results.
 | Power without buffer | 5.57 mW | 6.74 mW | 5.87 mW | |
 | Area | 2.08 mm2 (chip) | | 0.072 mm2 (drawn core only) | |
 
-The published figures are from Table 1 of that paper. Our noise figure is an
+The published figures are from Table 1 of that paper, and its area from
+Section 3. Our noise figure is an
 estimate that leaves out switch noise, so it is not comparable with a
 measured one, and our area leaves out the LNA, its coils, the bias and pads.
