@@ -245,8 +245,11 @@ summed 166.9 core-minutes (108 in the LO-feedthrough runs, at most 3.8
 minutes a run) and took 22 minutes, every bench about 30% slower on the same
 otherwise idle machine. Both are within the 200 core-minutes that a 2-core
 machine finishes inside CI's 120 minutes, the second with 33 to spare. The model bench adds four runs of
-about 3.6 minutes each: the first clean-clone CI run with it (2026-12-24)
-summed 170.6 core-minutes, 14.4 of them in the model bench.
+about 3.5 minutes each. The first clean-clone CI run with it (2026-12-24,
+revision db24ebe) summed 170.6 core-minutes, 14.4 of them in the model
+bench, and the one at revision 913fccf, with the same figures, summed
+153.6 core-minutes (13.0 in the model bench) and took 1,413 s on 8 cores,
+faults included.
 
 The trimmed runs keep eight IF periods because the tail balance settles with
 the AC-coupled gates: on the extracted core at tt, VCAS recovers from the LO
