@@ -325,7 +325,8 @@ PRINTED = (
     ("phase_rf_deg", "phase_rf", 1.0), ("a3_per_v2", "a3", 1.0), ("i_tail_ua", "i_tail", 1e6),
     ("di_trimmed_ua", "di_trimmed", 1e6), ("code_trimmed", "code_trimmed", 1.0), ("i_lsb_ua", "i_lsb", 1e6),
     ("k_s_ms", "k_s", 1e3), ("r_f_ohm", "r_f", 1.0), ("c_f_pf", "c_f", 1e12), ("k_lo", "k_lo", 1.0),
-    ("v_sw_mv", "v_sw", 1e3), ("v_sw_dc_mv", "v_sw_dc", 1e3), ("switching_gain", "switching", 1.0), ("r_load_ohm", "r_load", 1.0), ("c_if_ff", "c_if", 1e15),
+    ("v_sw_mv", "v_sw", 1e3), ("v_sw_dc_mv", "v_sw_dc", 1e3), ("switching_gain", "switching", 1.0),
+    ("r_load_ohm", "r_load", 1.0), ("c_if_ff", "c_if", 1e15),
     ("r_lo_ohm", "r_lo", 1.0), ("c_lo_ff", "c_lo", 1e15), ("i_supply_ma", "i_supply", 1e3),
 )
 
