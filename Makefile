@@ -93,16 +93,17 @@ curves: venv
 
 # each block's shortest bench at the crossings of crossings/micobal.toml;
 # the figures are kept in doc/runs/crossings.md
-crossings: venv tools model
+crossings: venv tools
 	signoff sim crossings/micobal.toml s11 gm_ac conv_gain bias_startup bias_enable \
 	  --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings
 	signoff sim crossings/micobal.toml trim_search --corner $(CROSSINGS) --samples 2 -j 2 \
 	  --out build/signoff/crossings_trim
 
 # the benches at tt on a flat copy of the schematic core, named as an extraction names it;
-# ripple_if is left out because without mismatch its 300 MHz residual is numerical noise
-FLAT_BENCHES := $(filter-out ripple_if,$(BENCHES))
-flat-core: venv tools model
+# ripple_if is left out because without mismatch its 300 MHz residual is numerical noise,
+# and the model bench because the flat configuration does not hold it
+FLAT_BENCHES := $(filter-out ripple_if model,$(BENCHES))
+flat-core: venv tools
 	$(PYTHON) tests/flatten.py build/flat/core.spice
 	signoff sim tests/flat_core.toml $(FLAT_BENCHES) --corner tt -j 2 --out build/signoff/flat_core
 	signoff sim tests/flat_core.toml $(FLAT_BENCHES) --corner tt --schematic -j 2 --out build/signoff/flat_core_schematic
