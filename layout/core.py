@@ -9,7 +9,7 @@ SCHEMATIC = ['ip/core.spice', 'ip/gm.spice', 'ip/quad.spice', 'ip/trim.spice']
 GDS = 'build/gds/core.gds'
 TOP = 'core'
 
-PORTS = 'RF LOP LON VLO IFP IFN T0 T1 T2 T3 VCAS IBN IBP VDD VDDA VSS'.split()
+PORTS = 'RF LOP LON VLO IFP IFN T0 T1 T2 T3 TH VCAS IBN IBP VDD VDDA VSS'.split()
 PROBES = 'SA SB SD TA TB FP VBP GP GN'.split()
 
 
@@ -39,22 +39,24 @@ class Row:
 
 
 TRIM = {b: ['trim/XU%d_' % b, 'trim/XS%d_' % b] for b in range(4)}
+TRIM['H'] = ['trim/XUH', 'trim/XSH']
 
 ROWS = [
     Row('caps_sense1', 'gm/XCSA gm/XCSB'),
     Row('caps_sense2', 'gm/XCSD gm/XCSP'),
     Row('caps_gm', 'gm/XCM gm/XCP gm/XCN'),
-    Row('res_gm', 'gm/XRGN gm/XRGP gm/XRT:r', top=('gm/GN', 'gm/GP')),
+    Row('res_gm', 'trim/XRNO gm/XRGN gm/XRGP gm/XRT:r trim/XRNT', top=('gm/GN', 'gm/GP')),
     Row('servo_p', 'gm/XS3_1 gm/XS4_1'),
-    Row('trim_res', 'x323132303231323x', top=('VDDA',),
+    Row('trim_res', 'xr3231323H03231323rx', top=('VDDA',), r='trim/XRR', H=['trim/XRH_', 'trim/XRH_'],
         **{str(b): 'trim/XR%d_' % b for b in range(4)}),
-    Row('trim', 'ABCDx323132303231323xEFGH',
-        **{'x': TRIM[3][0], '0': TRIM[0], '1': TRIM[1], '2': TRIM[2], '3': TRIM[3],
-           'A': 'trim/XIP0', 'B': 'trim/XIP1', 'C': 'gm/XQ1', 'D': 'gm/XQ3',
-           'E': 'gm/XQ5', 'F': 'gm/XK2', 'G': 'trim/XIP2', 'H': 'trim/XIP3'}),
+    Row('trim', 'ABCDxr3231323H03231323rxEFGIJ',
+        **{'x': TRIM[3][0], '0': TRIM[0], '1': TRIM[1], '2': TRIM[2], '3': TRIM[3], 'H': TRIM['H'],
+           'r': 'trim/XUR', 'A': 'trim/XIP0', 'B': 'trim/XIP1', 'C': 'gm/XQ1', 'D': 'gm/XQ3',
+           'E': 'gm/XQ5', 'F': 'gm/XK2', 'G': 'trim/XIP2', 'I': 'trim/XIP3', 'J': 'trim/XIPH'}),
     Row('mp', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMP', B='gm/XMPR'),
     Row('sense_p', 'x' + 'abaaba' * 4 + 'x', top=('VDDA',), a='gm/XRSP', b='gm/XRSPR'),
-    Row('control_n', 'trim/XIN0 trim/XIN1 gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 gm/XK1 gm/XK3 gm/XK4 trim/XIN2 trim/XIN3'),
+    Row('control_n', 'trim/XNO trim/XIN0 trim/XIN1 trim/XINH gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 gm/XK1 gm/XK3 gm/XK4 '
+        'trim/XIN2 trim/XIN3 trim/XNT'),
     Row('sink1', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
     Row('sink2', 'x' + 'BABBABBABAB' + 'B' + 'BABABBABBAB' + 'x', A='gm/XMRF', B='gm/XMRM'),
     Row('sink3', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
@@ -70,7 +72,8 @@ ROWS = [
         a='gm/XMCA', b='gm/XMCB', d='gm/XMCD', q='gm/XMCAR', r='gm/XMCDR', f='gm/XMCDF'),
     Row('quad_lo', 'x' + 'c' * 8 + 'd' * 8 + 'x', flip=True, c='quad/XS3_', d='quad/XS4_'),
     Row('quad_hi', 'x' + 'a' * 8 + 'b' * 8 + 'x', a='quad/XS1_', b='quad/XS2_'),
-    Row('res_quad', 'quad/XRLP quad/XRGP quad/XRGN quad/XRLN', top=('VDD', 'VLO'), span=('GP', 'GN')),
+    Row('res_quad', 'quad/XRLP quad/XCFP quad/XRGP quad/XRGN quad/XCFN quad/XRLN', top=('VDD', 'VLO'), span=('GP', 'GN'),
+        mirror=True),
     Row('caps_quad', 'quad/XCSP quad/XCCP quad/XCCN quad/XCSN', mirror=True),
 ]
 
@@ -597,8 +600,11 @@ def place_spines(built):
                 fixed[net].append(x)
         else:
             fixed[net] = [um(x) for x in xs]
-            if not all(clear(net, x) for x in fixed[net]):
-                fail('a spine of %s runs over a cap stub' % net)
+            for x in fixed[net]:
+                if not clear(net, x):
+                    stubs = sorted(t[1] * DBU for b in built for t in b.terms if t[4].kind == 'cmim')
+                    fail('the spine of %s at x = %.1f um runs over a cap stub (stubs at %s um)'
+                         % (net, x * DBU, ', '.join('%.1f' % s for s in stubs)))
 
     count = {}
     centre = {}

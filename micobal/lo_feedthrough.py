@@ -20,6 +20,9 @@ from .sense import load_ohm, sense_ohm
 
 TAIL_HZ = 2 * LO_HZ
 
+# the half-LSB unit's step is read beside code 0111, where most parts land
+HALF_CODE = 7
+
 # Eight IF periods: a well-trimmed LO tone is 50 dB under the IF, and at 20 ns
 # the slow settling of the tail balance still moved it by 0.5 dB per window.
 RUN_S = 8 * WINDOW_S
@@ -96,7 +99,7 @@ def drain_difference(currents, vectors):
 
 def search_only(corner):
     """The search, with the true drain-current difference of MN and MM beside the sensed one."""
-    path = deck.write(corner, "* Micobal trim search", frontend.body(rf_on=0, lo_amp=0))
+    path = deck.write(corner, "* Micobal trim search", frontend.body_with_half_unit(rf_on=0, lo_amp=0))
     vectors = drain_currents(corner)
 
     def at_point(session):
@@ -105,8 +108,15 @@ def search_only(corner):
     with Session(corner.workdir) as session:
         session.source(path.name)
         sensed, code, true = search(session, corner, at_point)
+
+        # half unit at mid-scale
+        frontend.set_code(session, HALF_CODE, corner.vdd, half=True)
+        session.command("op")
+        with_half = at_point(session)
     ohm = sense_ohm(corner.res)
     true_code = trim.choose_code(true)
+    step = trim.lsb(true)
+    errors = trim.step_errors(true)
     figures = {
         "untrimmed_ua": 1e6 * true[trim.DEFAULT_CODE],
         "code": code,
@@ -116,6 +126,10 @@ def search_only(corner):
         "residual_ua": 1e6 * true[code],
         "residual_abs_ua": 1e6 * abs(true[code]),
         "sensed_residual_ua": 1e6 * sensed[code] / ohm,
+        "lsb_ua": 1e6 * step,
+        "step_error_lsb": max(abs(error) for error in errors.values()),
+        "midscale_step_lsb": 1.0 + errors[trim.DEFAULT_CODE - 1],
+        "half_step_lsb": (true[HALF_CODE] - with_half) / step,
         "mn_units": len(vectors["mn"]),
         "mm_units": len(vectors["mm"]),
     }

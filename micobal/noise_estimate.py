@@ -37,7 +37,7 @@ Vt0 t0 0 0
 
 Xlna rfin rfout iblna vdd vdda 0 lna
 Xgm rfout ta_gm tb_gm fp vbp vcas ibn ibp sa sb sd vdda 0 gm
-Xtrim t0 t1 t2 t3 vbp fp vdda 0 trim
+Xtrim t0 t1 t2 t3 0 ibp fp vdda 0 trim
 Xbias en iblna ibn ibp vlo vcas vdd 0 bias
 Vsense_a ta_gm ta 0
 Vsense_b tb_gm tb 0
@@ -57,7 +57,9 @@ Vtaq taq 0 0.45
 Vtbq tbq 0 0.45
 Cifpq ifpq 0 0.5p
 Cifnq ifnq 0 0.5p
+* a differential test current, because the IF capacitor joins the two pins
 Iinj 0 ifpq dc 0 ac 0
+Iinjn ifnq 0 dc 0 ac 0
 """
 
 
@@ -78,6 +80,7 @@ def main():
         s_load = session.values("onoise_spectrum")["onoise_spectrum"] ** 2
         session.command("alter @vrf[acmag] = 0")
         session.command("alter @iinj[acmag] = 1")
+        session.command("alter @iinjn[acmag] = 1")
         session.command("ac lin 1 300meg 300meg")
         load_ohm = session.values("mag(v(ifpq))")["mag(v(ifpq))"]
 

@@ -12,6 +12,7 @@ SHEET_SCALE = {"typ": 1.0, "bcs": 234.0 / 260.0, "wcs": 286.0 / 260.0}
 SENSE_OHM_TYP = 120.0     # SA and SB, sixteen rppd units in parallel
 LOAD_OHM_TYP = 500.0      # each quad load
 LOAD_FARAD = 0.5e-12 + 20e-15  # IF pin load and its wire estimate
+IF_CAP_FARAD = 0.4e-12         # the quad's differential IF capacitor, twice that on each pin for a differential signal
 
 
 def _scale(res):
@@ -27,4 +28,4 @@ def sense_ohm(res):
 
 def load_ohm(res, frequency):
     resistance = LOAD_OHM_TYP * _scale(res)
-    return abs(resistance / complex(1.0, 2 * math.pi * frequency * resistance * LOAD_FARAD))
+    return abs(resistance / complex(1.0, 2 * math.pi * frequency * resistance * (LOAD_FARAD + 2 * IF_CAP_FARAD)))

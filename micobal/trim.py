@@ -24,3 +24,20 @@ def code_bits(code):
     if code not in CODES:
         raise ValueError(f"trim code {code} is out of range")
     return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def lsb(table):
+    """Mean step of a table of I(MN) - I(MM) by code, which falls as the code rises."""
+    missing = [code for code in CODES if code not in table]
+    if missing:
+        raise ValueError(f"the trim table has no code {missing[0]}")
+    step = (table[min(CODES)] - table[max(CODES)]) / (len(CODES) - 1)
+    if step <= 0:
+        raise ValueError("the trim table does not fall as the code rises")
+    return step
+
+
+def step_errors(table):
+    """Each code's step to the next, over the mean step, less one; keyed by the lower code."""
+    step = lsb(table)
+    return {code: (table[code] - table[code + 1]) / step - 1.0 for code in CODES if code + 1 in CODES}
