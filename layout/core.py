@@ -25,11 +25,13 @@ PROBES = 'SA SB SD TA TB FP VBP GP GN'.split()
 #
 # Row options: flip draws the row upside down (its tracks face up), top lists
 # the nets that a resistor takes to its upper track, span lists the nets whose
-# tracks reach every spine of that net, mirror mirrors the right half's caps.
+# tracks reach every spine of that net, mirror mirrors the right half's caps, and
+# gap (nm) sets the space between elements.
 
 class Row:
-    def __init__(self, name, pattern, flip=False, top=(), span=(), mirror=False, **legend):
+    def __init__(self, name, pattern, flip=False, top=(), span=(), mirror=False, gap=None, **legend):
         self.name = name
+        self.gap = gap
         self.pattern = pattern
         self.flip = flip
         self.top = set(top)
@@ -70,10 +72,12 @@ ROWS = [
     Row('input2', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMN', B='gm/XMNR'),
     Row('cascode', 'x' + 'frrqqdddd' + 'a' * 8 + 'b' * 8 + 'ddddqqrrf' + 'x',
         a='gm/XMCA', b='gm/XMCB', d='gm/XMCD', q='gm/XMCAR', r='gm/XMCDR', f='gm/XMCDF'),
+    # The IF capacitors sit under the quad, where the LO gate spines do not reach, so that no IF
+    # wire runs beside GP or GN. The gap keeps their stubs clear of the IF and tail spines.
+    Row('caps_if', 'quad/XCFP quad/XCFN', mirror=True, gap=11000),
     Row('quad_lo', 'x' + 'c' * 8 + 'd' * 8 + 'x', flip=True, c='quad/XS3_', d='quad/XS4_'),
     Row('quad_hi', 'x' + 'a' * 8 + 'b' * 8 + 'x', a='quad/XS1_', b='quad/XS2_'),
-    Row('res_quad', 'quad/XRLP quad/XCFP quad/XRGP quad/XRGN quad/XCFN quad/XRLN', top=('VDD', 'VLO'), span=('GP', 'GN'),
-        mirror=True),
+    Row('res_quad', 'quad/XRLP quad/XRGP quad/XRGN quad/XRLN', top=('VDD', 'VLO'), span=('GP', 'GN')),
     Row('caps_quad', 'quad/XCSP quad/XCCP quad/XCCN quad/XCSN', mirror=True),
 ]
 
@@ -385,7 +389,7 @@ def build_row(layout, row, devices, used):
     kind = 'cmim' if 'cmim' in kinds else kinds.pop()
 
     # x positions, centred on the axis
-    gaps = [max(GAP[a.kind], GAP[c.kind]) for a, c in zip(elements, elements[1:])]
+    gaps = [row.gap or max(GAP[a.kind], GAP[c.kind]) for a, c in zip(elements, elements[1:])]
     width = sum(e.x1 - e.x0 for e in elements) + sum(gaps)
     x = -width // 2
     for e, gap in zip(elements, gaps + [0]):
