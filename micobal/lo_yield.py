@@ -10,7 +10,8 @@ import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+from . import mismatch
+
 NEEDED = ("rejection_db", "code", "imbalance_ua", "imbalance_lo_running_ua")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 LIMIT_DB = 30.0
@@ -23,30 +24,33 @@ class YieldError(RuntimeError):
 
 
 def read_sample(log):
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise YieldError(f"{log}: unreadable figure line '{line.strip()}'") from None
-    missing = [name for name in NEEDED if name not in figures]
-    if missing:
-        raise YieldError(f"{log}: no {', '.join(missing)}")
-    return figures
+    try:
+        return mismatch.read_sample(log, NEEDED)
+    except mismatch.SummaryError as error:
+        raise YieldError(str(error)) from None
 
 
-def read_runs(folder):
+def read_runs(folder, stopped=None):
+    """Figures of each sample, by sample number.
+
+    A run that was stopped before it printed anything leaves an empty log. With
+    stopped given as a list, such samples are added to it and left out; without
+    it they fail, as does any log that holds an error in place of its figures.
+    """
     runs = [path for path in Path(folder).glob("spec/lo_feedthrough/*_sample_*") if SAMPLE.search(path.name)]
     if not runs:
         raise YieldError(f"no lo_feedthrough samples under {folder}")
     samples = {}
     for run in runs:
+        number = int(SAMPLE.search(run.name).group(1))
         log = run / "command.log"
+        if stopped is not None and (not log.is_file() or not log.read_text().strip()):
+            stopped.append(number)
+            continue
         if not log.is_file():
             raise YieldError(f"{run} has no command.log")
-        samples[int(SAMPLE.search(run.name).group(1))] = read_sample(log)
+        samples[number] = read_sample(log)
+    stopped and stopped.sort()
     return dict(sorted(samples.items()))
 
 
@@ -77,11 +81,16 @@ def summarise(samples, expected=None):
     }
 
 
-def record(samples, summary, title):
+def record(samples, summary, title, not_run=()):
     count = summary["samples"]
     lines = [
         f"# {title}",
         "",
+    ]
+    if not_run:
+        lines += [f"Not run: {len(not_run)} samples were stopped or never started before the run was ended "
+                  f"({', '.join(str(n) for n in not_run)}). The figures below are those of the others.", ""]
+    lines += [
         f"Samples: {count}. Worst rejection {summary['worst_db']:.2f} dB (sample {summary['worst_sample']}), "
         f"median {summary['median_db']:.2f} dB.",
         f"Under {LIMIT_DB:g} dB: {summary['under_limit']} of {count} ({100.0 * summary['under_limit'] / count:.1f}%). "
@@ -106,14 +115,22 @@ def main(arguments):
     parser.add_argument("output")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--title", required=True)
+    parser.add_argument("--stopped", action="store_true",
+                        help="the run was ended early: leave out the samples that printed nothing, and list them")
     options = parser.parse_args(arguments)
+    stopped = [] if options.stopped else None
     try:
-        samples = read_runs(options.folder)
-        summary = summarise(samples, options.samples)
+        samples = read_runs(options.folder, stopped)
+        if stopped is not None:
+            expected = set(range(1, options.samples + 1))
+            stopped = sorted(set(stopped) | (expected - set(samples)))
+            summary = summarise(samples)
+        else:
+            summary = summarise(samples, options.samples)
     except YieldError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    Path(options.output).write_text(record(samples, summary, options.title))
+    Path(options.output).write_text(record(samples, summary, options.title, stopped or ()))
     print(f"{options.output}: worst {summary['worst_db']:.2f} dB, {summary['under_limit']} under {LIMIT_DB:g} dB, "
           f"{summary['under_margin']} under {MARGIN_DB:g} dB of {summary['samples']}")
     return 0

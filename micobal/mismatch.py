@@ -21,7 +21,8 @@ class SummaryError(RuntimeError):
     pass
 
 
-def read_sample(log):
+def read_sample(log, needed=NEEDED):
+    """The figures that a command bench printed in its log, as 'name = value' lines."""
     figures = {}
     for line in log.read_text().splitlines():
         match = FIGURE.match(line)
@@ -30,7 +31,7 @@ def read_sample(log):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise SummaryError(f"{log}: unreadable figure line '{line.strip()}'") from None
-    missing = [name for name in NEEDED if name not in figures]
+    missing = [name for name in needed if name not in figures]
     if missing:
         raise SummaryError(f"{log}: no {', '.join(missing)}")
     return figures

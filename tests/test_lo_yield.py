@@ -65,3 +65,25 @@ def test_a_garbled_figure_fails(tmp_path):
 def test_no_runs_fails(tmp_path):
     with pytest.raises(lo_yield.YieldError):
         lo_yield.read_runs(tmp_path)
+
+
+def test_a_stopped_run_leaves_out_its_empty_samples_only_when_asked(tmp_path):
+    write_sample(tmp_path, 1, 36.0)
+    run = tmp_path / "spec" / "lo_feedthrough" / "slow_sample_2"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("")
+    with pytest.raises(lo_yield.YieldError):
+        lo_yield.read_runs(tmp_path)
+    stopped = []
+    samples = lo_yield.read_runs(tmp_path, stopped)
+    assert list(samples) == [1] and stopped == [2]
+    text = lo_yield.record(samples, lo_yield.summarise(samples), "LO yield", stopped)
+    assert "Not run: 1 samples" in text
+
+
+def test_a_stopped_run_still_fails_on_an_error(tmp_path):
+    run = tmp_path / "spec" / "lo_feedthrough" / "slow_sample_1"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("error: ngspice failed during 'op'\n")
+    with pytest.raises(lo_yield.YieldError):
+        lo_yield.read_runs(tmp_path, [])
