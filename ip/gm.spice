@@ -397,4 +397,11 @@ XCSB SB VSS cap_cmim w=60u l=60u
 XCSD SD VSS cap_cmim w=60u l=60u
 XCSP VDDA SP cap_cmim w=60u l=60u
 
+* cascode gate bypass
+* The tails swing by about 120 mV at 4.2 GHz, and through the cascodes' Cgs that reaches VCAS and,
+* by MD's cascode, the fold node FP, which is MM's gate. MN's gate does not see it the same way, so
+* the two carry different 4.2 GHz currents and the quad mixes that into an LO term in phase with the
+* balance. 5.4 pF holds VCAS still (the term falls from 2.1 to 1.6 uA-equivalent at tt, schematic).
+XCV VCAS VSS cap_cmim w=115u l=31.3u ; 3600 um2 as the source bypasses, drawn to the core's width
+
 .ends gm

@@ -46,6 +46,7 @@ TRIM['H'] = ['trim/XUH', 'trim/XSH']
 ROWS = [
     Row('caps_sense1', 'gm/XCSA gm/XCSB'),
     Row('caps_sense2', 'gm/XCSD gm/XCSP'),
+    Row('caps_cascode', 'gm/XCV'),
     Row('caps_gm', 'gm/XCM gm/XCP gm/XCN'),
     Row('res_gm', 'trim/XRNO gm/XRGN gm/XRGP gm/XRT:r trim/XRNT', top=('gm/GN', 'gm/GP')),
     Row('servo_p', 'gm/XS3_1 gm/XS4_1'),
