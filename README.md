@@ -19,7 +19,7 @@ mirrored from MP's bias.
 ```
  VDD --+-- Rf --+-- VDDA (filtered) -----------+-------------+----------------+
        |        Cf                             |             |                |
-       |                                       Ld     MP replica + servo   trim (VBP)
+       |                                       Ld     MP replica + servo   trim (IBP)
  RFIN - Cin - Lg - M1 - M2 cascode - RFOUT -+- Cn - MN - MCA - TA --+        |
               Ls                            +- Cp - MP - FP - MD/MM - MCB - TB +- quad -- IFP, IFN
                                                       ^ trim current into FP   |          (0.5 pF each)

@@ -12,7 +12,7 @@ the LO out of the IF.
 ```
  VDD --+-- Rf --+-- VDDA (filtered) -----------+-------------+----------------+
        |        Cf                             |             |                |
-       |                                       Ld     MP replica + servo   trim (VBP)
+       |                                       Ld     MP replica + servo   trim (IBP)
  RFIN - Cin - Lg - M1 - M2 cascode - RFOUT -+- Cn - MN - MCA - TA --+        |
               Ls                            +- Cp - MP - FP - MD/MM - MCB - TB +- quad -- IFP, IFN
                                                       ^ trim current into FP   |
@@ -59,17 +59,25 @@ and the bias nodes settle within 0.62 us at worst.
 ## Setting the trim
 
 Without trim current the PMOS branch sits about 8 LSB below the NMOS branch,
-so code 1000 balances a part with no mismatch (without mismatch the search
-picks 1000 at tt and slow and 0111 at fast and slow_cold). The trim adds 8.3 uA a code
-at 1.2 V and 27 C (7.9 uA slow, 8.1 uA fast and 4.8 uA slow and cold), from
-0 to 15 codes. Each part needs its own code, because the random tail
-imbalance has a sigma of 9 to 13 uA (300 seeds of the kit's mismatch draw,
-schematic). In sign-off the code is chosen at the DC operating point, as the
-one that makes the voltages across the matched source resistors of MN and MM
-equal, and that is what the later on-chip trim loop will do. Those nodes are
-not pins, so until that loop exists the code is found at test or by the SoC,
-for example by stepping the code with the LO running and no RF, and keeping
-the code with the least 2.1 GHz tone at the IF.
+so a part with no mismatch lands near code 1000 (without mismatch the search
+picks 1000 at tt and slow and 0111 at fast and slow_cold). The trim adds
+8.7 uA a code at 1.2 V and 27 C (7.7 uA slow, 9.1 uA fast and 5.7 uA slow and
+cold, `trim_search` without mismatch on the schematic), from 0 to 15 codes.
+The bank copies the bias current IBP through a reference of its own, so its
+LSB follows the fold current that it balances, and a 6 uA sink on the fold
+node (at tt) centres the range over the corners. Each part needs its own
+code, because the random tail imbalance has a sigma of 9 to 13 uA (300 seeds
+of the kit's mismatch draw, schematic). In sign-off the code is chosen at the
+DC operating point, as the one that makes the voltages across the matched
+source resistors of MN and MM equal, and that is what the later on-chip trim
+loop will do. Those nodes are not pins, so until that loop exists the code
+is found at test or by the SoC, for example by stepping the code with the LO
+running and no RF, and keeping the code with the least 2.1 GHz tone at the
+IF.
+
+The drawn core has one more trim input, TH, which adds half an LSB (0.51 LSB
+at every corner without mismatch). It is for the trim loop, which compares
+at the trial code less one half. The front-end's top level ties it low.
 
 ## Performance
 

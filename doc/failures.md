@@ -321,27 +321,28 @@ corners (0.19 dB at tt).
 
 Row trim_sense asks that the code chosen from V(SA) - V(SB) is in every
 sample the code of least drain-current difference of MN and MM. Three
-attempts are recorded, each on the schematic at tt with 300 fixed seeds
-(bench trim_search, `--samples 300`).
+attempts are recorded, each with bench trim_search on the schematic over
+fixed seeds. Each record is a file in `doc/runs/`, made by a committed
+command, and row trim_sense names them.
 
-| Attempt | Sense resistors | Seeds of 300 off by one code | Sense error, sigma |
+| Attempt | Sense resistors | Seeds off by one code | Record |
 |---|---|---|---|
-| 1, first cut | 20 ohm | 27 | |
-| 2, the rework | 120 ohm, 16 units of 3 x 21.95 um a side | 12 | 0.42 uA (slow) |
-| 3, an experiment, not taken | the same, with units of 6 x 43.9 um (four times the area) | 6 | |
+| 1, first cut (revision b44838a) | 20 ohm | 9 of 100 at tt (27 of 300 in the first cut's own run) | `trim_sense_first_cut.txt`, `make sense-records` |
+| 2, the rework that the design keeps | 120 ohm, 16 units of 3 x 21.95 um a side | 10 of 300 at slow (12 of 300 at tt, whose record was not kept) | `mismatch300_slow.txt`, `make mismatch300 CORNER=slow` at revision d8626db |
+| 3, an experiment, not taken (revision cb22b14 with `doc/runs/sense_area_x4.patch`) | the same, with units of 6 x 43.9 um (four times the area) | 2 of 100 at tt | `trim_sense_sense_area_x4.txt`, `make sense-records` |
 
-Attempt 3 was run at revision cb22b14 on a copy of the schematic, and it
-leaves the flips in proportion to the sense error, as expected. The sense
-error moves the choice only where two neighbouring codes leave residuals
-within about that error of each other, so the rate of flips falls with the
-error and never reaches zero. For the 32 samples of a CI run to agree with a
-95% chance, the rate must fall from about 4% (attempt 2) to 0.16%, which
-needs about 25 times less sense error, or about 600 times the resistor area
-of attempt 2 (about 0.6 mm2 a side). That is out of reach. What a flip costs
-is held by row trim_residual, which the extracted core meets with 4.95 uA at
-worst against 6 uA, and sample 1 at tt, which flips in all three attempts,
-sits on such a tie. The row stays printed as unmet, and attempt 2 stays in
-the design.
+The records of attempts 1 and 3 were remade for 100 seeds at their own
+revisions, each in a git worktree with this checkout's Python packages
+(`python -m micobal.attempts`). The flips fall with the sense error, as
+expected. The sense error moves the choice only where two neighbouring codes
+leave residuals within about that error of each other, so the rate of flips
+falls with the error and never reaches zero. For the 32 samples of a CI run
+to agree with a 95% chance, the rate must fall from about 4% (attempt 2) to
+0.16%, which needs about 25 times less sense error, or about 600 times the
+resistor area of attempt 2 (about 0.6 mm2 a side). That is out of reach.
+What a flip costs is held by row trim_residual, and the trim loop will decide
+on the same sense voltages. The row stays printed as unmet wherever a sample
+flips, and attempt 2 stays in the design.
 
 ## Model bench stalled under the planted trim fault
 
@@ -356,3 +357,48 @@ ngspice's default solver, which converges there by gmin stepping, and the
 bench is cut off after 10 minutes. On the same copy the bench then gave
 9.02 LSB at slow_cold, and the clean bench gave the same figures at all four
 corners as with KLU.
+
+## Trim step at mid-scale
+
+Over the 32 samples of the CI run at revision 3219dcc the trim's step from
+0111 to 1000, where most parts land, had a sigma of 0.14 LSB and reached
++0.37 LSB (slow_cold, sample 6). Fifteen units change at that step, so one
+unit's current error was about 3.6%. Each unit was one 1.92 x 0.13 um PMOS
+over a 0.5 um wide rppd that dropped 55 mV, and the PMOS threshold draw
+(about 4 mV on that gate) set most of it. The units hung on MP's gate VBP,
+so they had to keep MP's short length and small source drop to track it.
+
+The bank now copies IBP through a reference of its own (two units as a diode,
+fed by an NMOS sink at MRF's density), and each unit is a 4 x 1 um PMOS over
+14 kohm that drops about 120 mV at tt. The larger gate and the larger drop
+bring a unit's error near 1%. Without mismatch the trim search gives an LSB
+of 8.7 uA at tt, 7.7 uA at slow, 9.1 uA at fast and 5.7 uA at slow_cold
+(`trim_search --samples 0`, schematic), and with eight samples at tt and
+slow_cold the mid-scale step has a sigma of 0.020 and 0.025 LSB and the
+largest step error of any code is 0.054 LSB (schematic, revision 22523bf).
+At slow_cold the units keep 90 mV between their drain-source voltage and
+its saturation value; the first try with 2 x 1 um units left 50 mV, so the
+units were widened. The step is now held by row trim_step.
+
+## LO coupled into the IF by the IF capacitor's wires
+
+The first drawing of the IF capacitor put its two cmim between the loads and
+the gate resistors of the quad's resistor row. The IF wires then ran beside
+the GP and GN wires of that row, and the extracted LO coupling lost its
+balance: the differential term (C(GP, IFP) - C(GP, IFN)) - (C(GN, IFP) -
+C(GN, IFN)) rose from 0.38 fF in the landed core to 2.47 fF. Four samples of
+`lo_feedthrough` at slow on that extraction gave 30.2 to 32.6 dB with
+residuals of 1.1 to 3.4 uA, about 10 dB under the schematic. The capacitors
+now have a row of their own under the quad, where the LO spines do not reach,
+and the term is 0.15 fF. The same four samples then gave 38.1 to 51.3 dB
+(revision baef0cd, extracted core). We check this term on every new
+drawing of the quad's rows.
+
+## Noise estimate's load with the IF capacitor
+
+The noise estimate takes the IF load impedance from a test current into IFP
+alone. With the differential capacitor between the pins, part of that current
+flows through it into IFN's load, so a single-ended test gives more than the
+impedance that a differential signal sees, and the estimate would have come
+out optimistic. The test current now goes into IFP and out of IFN. At tt the
+estimate is 4.29 dB with the capacitor (schematic blocks).
