@@ -81,14 +81,16 @@ def summarise(samples, expected=None):
     }
 
 
-def record(samples, summary, title, not_run=()):
+def record(samples, summary, title, not_run=(), note=""):
     count = summary["samples"]
     lines = [
         f"# {title}",
         "",
     ]
+    if note:
+        lines += [note, ""]
     if not_run:
-        lines += [f"Not run: {len(not_run)} samples were stopped or never started before the run was ended "
+        lines += [f"Not run: {len(not_run)} samples were cut off or never started before the run was ended "
                   f"({', '.join(str(n) for n in not_run)}). The figures below are those of the others.", ""]
     lines += [
         f"Samples: {count}. Worst rejection {summary['worst_db']:.2f} dB (sample {summary['worst_sample']}), "
@@ -115,6 +117,7 @@ def main(arguments):
     parser.add_argument("output")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--title", required=True)
+    parser.add_argument("--note", default="", help="a sentence on how the run went, printed under the title")
     parser.add_argument("--stopped", action="store_true",
                         help="the run was ended early: leave out the samples that printed nothing, and list them")
     options = parser.parse_args(arguments)
@@ -130,7 +133,7 @@ def main(arguments):
     except YieldError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    Path(options.output).write_text(record(samples, summary, options.title, stopped or ()))
+    Path(options.output).write_text(record(samples, summary, options.title, stopped or (), options.note))
     print(f"{options.output}: worst {summary['worst_db']:.2f} dB, {summary['under_limit']} under {LIMIT_DB:g} dB, "
           f"{summary['under_margin']} under {MARGIN_DB:g} dB of {summary['samples']}")
     return 0
