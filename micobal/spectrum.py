@@ -60,3 +60,28 @@ def dbm_to_emf(power_dbm, source_ohm=50.0):
     """Peak EMF of a source that makes power_dbm available into a matched load."""
     available_w = 1e-3 * 10 ** (power_dbm / 10.0)
     return np.sqrt(8.0 * source_ohm * available_w)
+
+
+def phasor(time, signal, frequency, window=WINDOW_S, points=POINTS_PER_WINDOW):
+    """Complex amplitude of a tone over the last whole window, against cos(2 pi f t) in absolute time.
+
+    A tone A cos(2 pi f t + phi) gives A exp(j phi), so phasors of runs that end
+    at the same time can be compared and subtracted.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise NoValue("time and signal must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise NoValue("time or signal holds a value that is not finite")
+    cycles = frequency * window
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise ValueError(f"{frequency:g} Hz is not a whole number of cycles in {window:g} s")
+    if points <= 2 * round(cycles):
+        raise ValueError(f"{points} points cannot hold {round(cycles)} cycles")
+    start = time[-1] - window
+    if start < time[0] - 1e-15:
+        raise NoValue(f"record of {time[-1] - time[0]:g} s is shorter than one window")
+    grid = start + np.arange(points) * (window / points)
+    samples = np.interp(grid, time, signal)
+    return complex(2.0 * np.sum(samples * np.exp(-2j * np.pi * frequency * grid)) / points)
