@@ -292,3 +292,92 @@ cases came out of it. The last column names the run that shows each fix.
        0.5 LSB of the line through codes 0000 and 1111.
      - The planted fault ``tests/faults/trim_bits_reversed.patch``, caught
        by signoff's fault check.
+
+Review of the extracted core and the model
+------------------------------------------
+
+The landing that drew the core and added the model was read as a whole, with
+the trim tables and figures of all 32 LO-feedthrough runs of its CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Slow, sample 6, extracted core: 30.75 dB of LO rejection with
+       -4.5 uA left at code 1000. At equal residuals the runs scatter by
+       several dB, so a second LO term adds to the residual, and more seeds
+       than the 8 of CI will find parts under 30 dB.
+     - high
+     - A differential IF capacitor of 0.4 pF (two mirrored cmim of 0.2 pF)
+       puts the IF pole near 230 MHz and takes about 9 dB off every LO term
+       for about 3 dB of IF gain. With the trim's smaller mid-scale step
+       (row 31) and the VCAS bypass (row 35), @@R30
+     - Row ``lo_feedthrough`` in CI (32 runs on the extracted core);
+       ``make lo-yield``, 100 seeds at slow on the extracted core
+       (``doc/runs/lo_yield_slow_landed.md``, ``doc/runs/lo_yield_slow_reworked.md``).
+   * - 31
+     - Every corner, 8 samples: the trim's step from 0111 to 1000 is 1 LSB
+       with 0.14 LSB sigma and up to +0.37 LSB, because each unit is one
+       1.92 x 0.13 um PMOS over a narrow rppd that drops 55 mV.
+     - medium
+     - The bank copies IBP through a reference of its own, with units of
+       4 x 1 um over 14 kohm that drop about 120 mV. The mid-scale step's
+       sigma is 0.020 LSB at tt and 0.025 LSB at slow_cold (8 samples,
+       schematic). @@R31
+     - Row ``trim_step`` (largest step against the mean step, at most
+       0.2 LSB) at every corner with 8 samples; bench ``trim_search`` prints
+       ``midscale_step_lsb`` and ``half_step_lsb``.
+   * - 32
+     - Extracted core: Magic extracts each two-finger unit as two one-finger
+       devices, and the kit draws its length and width offsets for each, so
+       the extracted samples carry less of the length draw than the
+       schematic's.
+     - medium
+     - The difference is stated wherever the statistics are quoted (README,
+       datasheet): the per-device 2 nm length offset counts 1/sqrt(2) as much
+       in the extracted samples, the threshold draw the same. @@R32
+     - ``make mismatch100-extracted CORNER=tt`` beside
+       ``make mismatch300 CORNER=tt``.
+   * - 33
+     - Every sign-off run printed an error for ``out_of_reach`` of
+       ``trim_sense``, which held three sentences and no files.
+     - medium
+     - Each attempt's record is a file in ``doc/runs/`` made by a committed
+       command (``make sense-records`` for the first cut at its revision and
+       for the experiment with four times the sense area, ``make
+       mismatch300`` for the design's own resistors), and the row names them.
+     - The sign-off run in CI prints no error for ``trim_sense``.
+   * - 34
+     - The README's schematic column was the first cut's circuit, beside
+       extracted columns of the reworked one, and its run-time section was a
+       history of CI runs.
+     - low
+     - The README and the datasheet quote one circuit, from one CI run, and
+       the run-time section gives the current figures. The history is in the
+       design failures.
+     - The README and the datasheet.
+   * - 35
+     - Every corner, extracted core: the LO tone is least at a running tail
+       difference of +1.0 to +2.4 uA rather than zero, a systematic LO term
+       in phase with the DC term that costs up to 4 dB at the worst parts.
+     - high
+     - LO-only runs without mismatch with a fine imbalance (a test current into
+       FP) showed the term on the schematic as well (+2.12 uA at tt, +1.72 at
+       slow, +2.26 at fast, +0.14 at slow_cold), so the circuit makes it
+       (LO-only study runs of the landed circuit, outside the project's
+       benches). The tails swing by about 120 mV at 4.2 GHz, equal on TA and
+       TB, but that swing reaches MM's gate FP through VCAS and MD's cascode,
+       and MN's gate differently, so MN and MM carry different 4.2 GHz currents
+       that the quad mixes into the LO. Holding both gates at AC ground removed
+       it (+0.03 uA). A 5.4 pF cmim on VCAS in the core took the schematic term
+       at tt from +2.12 to +1.58 uA, and the drawn quad's LO-to-IF wire
+       coupling, which added a quadrature part, was rebalanced (0.38 fF to 0.15
+       fF). @@R35
+     - ``make lo-term`` at every corner on the extracted core; the 100-seed
+       LO yield at slow.

@@ -21,7 +21,7 @@ the LO out of the IF.
 ```
 
 The transconductor, quad and trim are one drawn cell (`core`, 124.9 x
-576.6 um). The LNA with its two coils and the bias are delivered as
+707.6 um). The LNA with its two coils and the bias are delivered as
 schematics, and the coils are lumped models with a Q of 10, so their layout
 and their coupling to the core are the integrator's.
 
@@ -269,6 +269,9 @@ NMOS and PMOS pair on the LNA's output, and its Table 1 gives the results.
 | VDDA, filtered by 20 ohm and 18 pF, for MP, its replica, the trim and the LNA tank | The PMOS branch takes its gate-source voltage from the supply, so ripple near 2.4 GHz converts to the IF like the signal |
 | A capacitive divider on the LO and a hold of the gate bias while EN is low | At 1.2 V the kit allows 1.6 V across a gate, and the LO on top of the gate bias would exceed it |
 | No output buffer, and 0.5 pF on each IF pin | The IF drives the SoC's next stage on chip |
+| A differential capacitor of 0.4 pF between IFP and IFN | It puts the IF pole near 230 MHz. The IF loses about 3 dB and every LO term at 2.1 GHz about 9 dB, so the LO rejection gains about 6 dB (the gain has 6 dB of margin at the worst corner) |
+| The trim bank on its own reference from IBP, with 4 x 1 um units over 14 kohm | The step from 0111 to 1000 had a sigma of 0.14 LSB with units at MP's short length and small source drop. It is now about 0.02 LSB, and the LSB holds better at slow_cold (5.7 uA against 4.8 uA) |
+| 5.4 pF on the cascode gate bias VCAS in the core | The tails' 4.2 GHz swing reached the fold node through MD's cascode and put the LO minimum 1 to 2 uA off the tail balance |
 
 | Figure | Published, simulated | Published, measured | Micobal at tt | Micobal, worst corner |
 |---|---|---|---|---|
@@ -277,7 +280,7 @@ NMOS and PMOS pair on the LNA's output, and its Table 1 gives the results.
 | Noise figure | 10.0 dB | 11.5 dB | 4.3 dB (estimate, DSB) | 5.2 dB (estimate, slow) |
 | IIP3 | -18.8 dBm | -19.0 dBm | -17.1 dBm (model) | -17.9 dBm (model, fast) |
 | Power without buffer | 5.57 mW | 6.74 mW | 5.87 mW | |
-| Area | 2.08 mm2 (chip) | | 0.072 mm2 (drawn core only) | |
+| Area | 2.08 mm2 (chip) | | 0.088 mm2 (drawn core only) | |
 
 The published figures are from Table 1 of that paper, and its area from
 Section 3. Our noise figure is an

@@ -402,3 +402,30 @@ flows through it into IFN's load, so a single-ended test gives more than the
 impedance that a differential signal sees, and the estimate would have come
 out optimistic. The test current now goes into IFP and out of IFN. At tt the
 estimate is 4.29 dB with the capacitor (schematic blocks).
+
+## LO minimum off the tail balance
+
+On the extracted core of the landed circuit the LO tone at the IF was least
+at a running tail difference I(MN) - I(MM) of +1 to +2.4 uA rather than at
+zero, so parts left below the balance lost up to 4 dB. LO-only runs without
+mismatch with a test current into FP, fitted as a complex line in the running
+difference, put that minimum at +2.12, +1.72, +2.26 and +0.14 uA at tt, slow,
+fast and slow_cold on the schematic, and +1.55, +1.11, +1.87 and +0.65 uA on
+the extracted core (study runs of the landed circuit, outside the project's
+benches), so the circuit makes it. The tails swing by about 120 mV at
+4.2 GHz, equally on TA and TB, and that swing reaches the transconductor's
+gates through the cascodes. MN's gate is a capacitive node on the RF input,
+while FP, MM's gate, is the low-impedance node of a diode that also sees VCAS
+through MD's cascode, so MN and MM carry different 4.2 GHz currents and the
+quad mixes the difference into an LO term in phase with the balance. With
+both gates held at AC ground in the study the minimum moved to +0.03 uA.
+
+Attempt 1 bypasses VCAS in the core with 5.4 pF of cmim, and the quad's
+drawing balances its LO-to-IF wire coupling (0.15 fF against 0.38 fF, see
+the IF capacitor's wires above). `make lo-term` on the extracted core
+(`doc/runs/lo_term_62aa71c.md`) now puts the minimum at +0.73, +0.45, +0.92
+and +0.18 uA at tt, slow, fast and slow_cold, with 0.08 to 0.36 uA-equivalent
+left there. That is within the 0.3 uA wanted only at slow_cold. What remains
+comes in through the cascode sources, whose own 4.2 GHz swing is about
+13 mV. A 4.2 GHz trap at the LNA output or less swing at the cascode
+sources are the next attempts; neither is built.
