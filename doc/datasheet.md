@@ -82,55 +82,24 @@ at the trial code less one half. The front-end's top level ties it low.
 ## Performance
 
 Every row of the specification, with the worst figure at each corner, from
-three runs. Rows with mismatch take the worst of eight samples at each
-corner, with the same fixed seeds in each run.
+the CI sign-off run at revision @@REV on a clean clone. The core is
+extracted by Magic with capacitance only, and the LNA and bias are in
+schematic. Rows with mismatch take the worst of eight samples at each corner.
+The model's figures come from the model bench of the same run, with the
+parameters fitted at that corner on the extracted core, and from the sweeps
+on those fitted models (`python -m micobal.sweeps` on that run's folder,
+`doc/runs/model_sweeps.md`). The model has no mismatch, so its LO
+feedthrough is that of the residual left at the chosen code without
+mismatch.
 
-- Schematic: `signoff sim signoff/micobal.toml` of every bench with
-  `--schematic`, run on 2026-12-23 at revision c147164 (every cell in
-  schematic, with its wire estimates).
-- Extracted: the clean-clone CI sign-off run at revision d9a66f1, with the
-  core extracted by Magic with capacitance only and the LNA and bias in
-  schematic. The circuit has not changed since.
-- Model: the model bench of `make model-sweeps` on 2026-12-23 and
-  `doc/runs/model_sweeps.md`, with the parameters fitted at that corner on
-  the extracted core. The model has no mismatch, so its LO feedthrough is
-  that of the residual left at the chosen code without mismatch.
+@@PERF
 
-| Row | Limit | From | tt | slow | fast | slow_cold |
-|---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | schematic | 24.8 dB | 23.4 dB | 25.3 dB | 20.5 dB |
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 23.5 dB | 21.8 dB | 24.2 dB | 19.0 dB |
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 23.7 dB | 22.3 dB | 24.3 dB | 19.2 dB |
-| S11, 2.35 to 2.45 GHz | at most -9 dB | schematic | -20.3 dB | -16.1 dB | -19.6 dB | -14.5 dB |
-| S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -20.9 dB | -16.5 dB | -19.1 dB | -14.7 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | schematic | 33.0 dB | 35.8 dB | 35.2 dB | 35.9 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 37.0 dB | 30.7 dB | 32.4 dB | 34.5 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | model, no mismatch | 39.3 dB | 40.7 dB | 44.3 dB | 49.6 dB |
-| 2.4 GHz ripple on VDD, before trim | at least 20 dB | schematic | 28.2 dB | 28.8 dB | 27.2 dB | 28.0 dB |
-| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.6 dB | 28.2 dB | 26.8 dB | 27.5 dB |
-| 2.4 GHz ripple on VDD, before trim | at least 20 dB | model | 27.7 dB | 28.4 dB | 26.8 dB | 27.5 dB |
-| DSB noise figure (estimate) | at most 10 dB | schematic blocks, in both runs | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
-| Supply power, LO drive excluded | at most 8 mW at tt | schematic | 5.87 mW |  |  |  |
-| Supply power, LO drive excluded | at most 8 mW at tt | extracted | 5.87 mW |  |  |  |
-| Supply power, LO drive excluded | at most 8 mW at tt | model | 5.83 mW |  |  |  |
-| Bias settling after enable | at most 1 us | schematic | 0.46 us | 0.53 us | 0.38 us | 0.62 us |
-| Bias settling after enable | at most 1 us | extracted | 0.46 us | 0.53 us | 0.38 us | 0.62 us |
-| Current after a 10 us ramp, over its operating point | 0.95 to 1.05 | schematic | 1.00 | 1.00 | 1.00 | 1.00 |
-| Current after a 10 us ramp, over its operating point | 0.95 to 1.05 | extracted | 1.00 | 1.00 | 1.00 | 1.00 |
-| Replica servo phase margin | at least 60 deg | schematic | 75.6 deg | 78.4 deg | 72.5 deg | 74.3 deg |
-| Replica servo phase margin | at least 60 deg | extracted | 75.0 deg | 77.9 deg | 71.8 deg | 73.7 deg |
-| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | schematic | 44.8 dB |  |  |  |
-| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 42.3 dB |  |  |  |
-| Model gain against the transistors | at most 1 dB | model and extracted | 0.19 dB | 0.51 dB | 0.10 dB | 0.25 dB |
-| IIP3 (stretch) | at least -20 dBm | model | -17.1 dBm | -16.8 dBm | -17.9 dBm | -17.4 dBm |
-| Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | schematic |  | 1.32 V | 1.32 V |  |
-| Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.32 V |  |
-| Trim residual, 8 samples (own row) | at most 6 uA | schematic | 4.50 uA | 2.85 uA | 3.06 uA | 2.20 uA |
-| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 4.95 uA | 4.62 uA | 3.50 uA | 1.50 uA |
-| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.016 LSB | 0.018 LSB | 0.025 LSB | 0.024 LSB |
-| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | schematic | 7 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 7 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| Trim code at 0000 or 1111, 8 samples (own row) | none | schematic and extracted | none | none | none | none |
+The matched units of the schematic are two-finger devices with one mismatch
+draw each, while Magic extracts each as two one-finger devices with a draw
+each. The extracted samples therefore carry the kit's per-device 2 nm length
+offset at 1/sqrt(2) of its schematic weight, and the threshold draw, which
+scales with each device's area, at the same weight. The 300-seed statistics
+of the datasheet come from the schematic.
 
 The noise figure is an estimate, not a measurement. It is taken on the
 core's schematic blocks in every run, because it needs the tails apart.

@@ -429,3 +429,21 @@ left there. That is within the 0.3 uA wanted only at slow_cold. What remains
 comes in through the cascode sources, whose own 4.2 GHz swing is about
 13 mV. A 4.2 GHz trap at the LNA output or less swing at the cascode
 sources are the next attempts; neither is built.
+
+## Trim's reach at slow_cold
+
+Over 300 seeds at slow_cold the trim reached only 3.7 sigma below the mean of
+the untrimmed imbalance, because its units were mirrored from MP's bias and
+their LSB fell to 4.8 uA there. The reach below the mean is the imbalance at
+code 0000 over sigma, and at code 0000 no unit conducts, so a larger LSB
+alone does not move it. It moves with the fold current's own offset, the
+part of MP's current that the trim replaces. The reworked bank (see the trim
+step above) takes its current from IBP, whose share of the fold current
+holds better at the cold corner (LSB 5.7 uA at slow_cold without mismatch),
+and a 6 uA sink on FP at tt, mirrored from IBP, widens the offset at code
+0000. Over 300 seeds at slow_cold on the schematic (`make mismatch300`,
+revision 2a454bd, `doc/runs/mismatch300.md`) the trim now reaches 4.26 sigma
+below the mean and 5.67 sigma above it, with no seed on a range end. The
+other corners were not run with 300 seeds. Without mismatch their means and
+LSBs put the reach at 4.4 sigma or more on either side, using the sigmas of
+the transconductor's own 300-seed runs.

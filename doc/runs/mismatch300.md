@@ -64,3 +64,29 @@ is listed in `signoff/pending` with this figure. The sensed code is one off
 the code of least drain-current difference in 10 to 14 samples of 300 at each
 corner, which is the open row trim_sense.
 
+
+## Trim bank on its own IBP reference (revision 2a454bd, slow_cold)
+
+The trim bank now copies IBP through a reference of its own, with 4 x 1 um
+units over 14 kohm and a 6 uA offset sink on FP (see the design failures).
+The run is `make mismatch300 CORNER=slow_cold` at revision 2a454bd, on the
+schematic, made on 2026-12-24 beside other runs; what it printed is kept in
+`mismatch300_slow_cold_schematic_2a454bd.txt`. The transconductor is the
+same, but the draws of every seed differ from the runs above because the
+netlist holds other devices.
+
+| Corner | Mean, uA | Sigma, uA | Least, uA | Greatest, uA | At 0000 or 1111 | Residual over 6 uA | Worst residual, uA | Sensed code off the true best |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | -8.855 | 8.557 | -29.16 | 15.80 | 0 | 0 | 3.274 | 14 |
+
+| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0 | 0 | 1 | 5 | 24 | 50 | 68 | 81 | 44 | 21 | 4 | 2 | 0 | 0 | 0 | 0 |
+
+The mean LSB over the 300 seeds is 5.66 uA (4.93 to 6.25 uA), against
+4.79 uA before. From code 1000 the trim reaches 8 LSB down (45.3 uA) and
+7 LSB up (39.6 uA), which is 4.26 sigma below the mean and 5.67 sigma above
+it, so the slow_cold case now meets the 4 sigma a side. The step from 0111
+to 1000 has a sigma of 0.0225 LSB (0.947 to 1.056 LSB), the largest step
+error of any code in any seed is 0.086 LSB, and the half-LSB unit adds 0.50
+to 0.52 LSB.
