@@ -31,7 +31,7 @@ and their coupling to the core are the integrator's.
 |---|---|---|
 | RFIN | input | 2.4 GHz from a 50 ohm source, DC-blocked on chip. Input resistance 44 to 55 ohm at 2.4 GHz over the corners |
 | LOP, LON | input | 2.1 GHz sine, 0.6 V peak per side from 50 ohm each, AC-coupled on chip. Each pin is about 3.9 kohm in parallel with 0.19 pF |
-| IFP, IFN | output | Differential 300 MHz IF. DC level 0.90 V at 1.2 V and 27 C (VDD less 0.3 V). Output resistance 440 to 540 ohm a pin over the corners (the load resistor and the switches, averaged over the LO cycle). Each pin is specified into 0.5 pF |
+| IFP, IFN | output | Differential 300 MHz IF. DC level 0.90 V at 1.2 V and 27 C (VDD less 0.3 V). Output resistance 440 to 540 ohm a pin over the corners (the load resistor and the switches, averaged over the LO cycle). The pins are joined on chip by 0.4 pF, which puts the IF pole near 230 MHz, and each pin is specified into 0.5 pF |
 | T3, T2, T1, T0 | input | Trim code, CMOS levels, T3 is the MSB. Code 1000 is the untrimmed default |
 | EN | input | CMOS level. High enables the bias and every branch |
 | VDD, VSS | supply | 1.08 to 1.32 V |
