@@ -447,3 +447,19 @@ below the mean and 5.67 sigma above it, with no seed on a range end. The
 other corners were not run with 300 seeds. Without mismatch their means and
 LSBs put the reach at 4.4 sigma or more on either side, using the sigmas of
 the transconductor's own 300-seed runs.
+
+## LO rejection at the limit on the extracted core
+
+The landed core gave 30.75 dB at worst in CI (slow, sample 6, 4.5 uA left)
+and, over the 36 seeds of its yield run that finished, 30.75 dB at worst with
+seven seeds under 33 dB (`doc/runs/lo_yield_slow_landed.md`). At equal
+residuals the samples scattered by several dB, because the LO minimum sat off
+the balance (see above) and the switches add their own term. Attempt 1, the
+IF capacitor as first drawn, gave 30.2 to 32.6 dB over four samples at slow
+because of its wires (see above). Attempt 2 moved the capacitor under the
+quad and added the trim rework: 35.8 dB at worst over eight samples at slow
+(extracted core, revision baef0cd). Attempt 3 added the VCAS bypass. Over 100
+seeds at slow on the extracted core (`make lo-yield`, revision 62aa71c) the
+worst part gives 35.7 dB, the median 44.5 dB, and none is under 33 dB
+(`doc/runs/lo_yield_slow_reworked.md`). The conversion gain paid about 3 dB
+for the capacitor.
