@@ -113,7 +113,7 @@ def record(samples, summary, title, not_run=(), note=""):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m micobal.lo_yield")
-    parser.add_argument("folder")
+    parser.add_argument("folders", nargs="+", metavar="folder", help="run folders of bench lo_feedthrough, one or more")
     parser.add_argument("output")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--title", required=True)
@@ -123,7 +123,14 @@ def main(arguments):
     options = parser.parse_args(arguments)
     stopped = [] if options.stopped else None
     try:
-        samples = read_runs(options.folder, stopped)
+        samples = {}
+        for folder in options.folders:
+            found = read_runs(folder, stopped)
+            twice = sorted(set(found) & set(samples))
+            if twice:
+                raise YieldError(f"sample {twice[0]} is in two of the folders")
+            samples.update(found)
+        samples = dict(sorted(samples.items()))
         if stopped is not None:
             expected = set(range(1, options.samples + 1))
             stopped = sorted(set(stopped) | (expected - set(samples)))

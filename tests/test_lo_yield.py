@@ -87,3 +87,14 @@ def test_a_stopped_run_still_fails_on_an_error(tmp_path):
     (run / "command.log").write_text("error: ngspice failed during 'op'\n")
     with pytest.raises(lo_yield.YieldError):
         lo_yield.read_runs(tmp_path, [])
+
+
+def test_two_runs_make_one_record_and_a_sample_in_both_fails(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    write_sample(first, 1, 36.0)
+    write_sample(second, 10001, 31.0)
+    output = tmp_path / "record.md"
+    assert lo_yield.main([str(first), str(second), str(output), "--samples", "2", "--title", "LO yield"]) == 0
+    assert "Samples: 2." in output.read_text() and "| 10001 |" in output.read_text()
+    write_sample(second, 1, 35.0)
+    assert lo_yield.main([str(first), str(second), str(output), "--samples", "3", "--title", "LO yield"]) == 1
