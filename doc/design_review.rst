@@ -329,7 +329,9 @@ the trim tables and figures of all 32 LO-feedthrough runs of its CI run.
      - The bank copies IBP through a reference of its own, with units of
        4 x 1 um over 14 kohm that drop about 120 mV. The mid-scale step's
        sigma is 0.020 LSB at tt and 0.025 LSB at slow_cold (8 samples,
-       schematic). @@R31
+       schematic), and 0.0225 LSB over 300 seeds at slow_cold, where the
+       trim now reaches 4.26 sigma below the mean (``make mismatch300``,
+       ``doc/runs/mismatch300.md``).
      - Row ``trim_step`` (largest step against the mean step, at most
        0.2 LSB) at every corner with 8 samples; bench ``trim_search`` prints
        ``midscale_step_lsb`` and ``half_step_lsb``.
@@ -341,7 +343,9 @@ the trim tables and figures of all 32 LO-feedthrough runs of its CI run.
      - medium
      - The difference is stated wherever the statistics are quoted (README,
        datasheet): the per-device 2 nm length offset counts 1/sqrt(2) as much
-       in the extracted samples, the threshold draw the same. @@R32
+       in the extracted samples, the threshold draw the same. The 100-seed
+       search on the extracted core was not run in this round, and it stays
+       in ``signoff/pending``.
      - ``make mismatch100-extracted CORNER=tt`` beside
        ``make mismatch300 CORNER=tt``.
    * - 33
@@ -377,7 +381,10 @@ the trim tables and figures of all 32 LO-feedthrough runs of its CI run.
        that the quad mixes into the LO. Holding both gates at AC ground removed
        it (+0.03 uA). A 5.4 pF cmim on VCAS in the core took the schematic term
        at tt from +2.12 to +1.58 uA, and the drawn quad's LO-to-IF wire
-       coupling, which added a quadrature part, was rebalanced (0.38 fF to 0.15
-       fF). @@R35
+       coupling, which added a quadrature part, was rebalanced (0.38 fF to
+       0.15 fF). ``make lo-term`` on the extracted core then puts the minimum
+       at +0.73, +0.45, +0.92 and +0.18 uA at tt, slow, fast and slow_cold
+       (``doc/runs/lo_term_62aa71c.md``), half of what it was but within
+       0.3 uA only at slow_cold, so the case stays in ``signoff/pending``.
      - ``make lo-term`` at every corner on the extracted core; the 100-seed
        LO yield at slow.
