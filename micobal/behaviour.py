@@ -14,7 +14,7 @@ RF_LINE = "Vrf rf_emf 0 dc 0 ac {rf_on} sin(0 {rf_emf} 2.4g)"
 SECOND_TONE_HZ = 2.45e9
 IM3_IF_HZ = 250e6
 TWO_TONE_WINDOW_S = 20e-9       # whole periods of 250, 300 and 350 MHz and of both tones
-TWO_TONE_SETTLE_S = 5e-9        # the model's start from its operating point is gone by then
+TWO_TONE_SETTLE_S = 15e-9       # with the IF capacitor the start still moved IM3 by 1.2 dB after 5 ns at slow; gone by 10 ns
 STEP_S = 2.5e-12
 
 # parameters of model/micobal.va, in its order

@@ -44,25 +44,49 @@ The datasheet, with the pins, the operating range, every row at every corner
 from the extracted core and the model, its curves and what changed from the
 published design, is `doc/datasheet.md`.
 
-The table comes from the CI sign-off run at revision @@REV (`make test` on a
+The table comes from the CI sign-off run at revision 1ebd384 (`make test` on a
 clean clone), with the core drawn by `layout/core.py`, extracted with
 capacitance only and simulated with the LNA and bias in schematic. The model
 column is the model bench of the same run, at the corner named. Rows with
 samples show the worst of eight mismatch samples. The noise figure is an
 estimate from `.noise` on the schematic blocks, not a measurement.
 
-@@TABLE
+| Row | Limit | tt | slow | fast | slow_cold | Model |
+|---|---|---|---|---|---|---|
+| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.3 dB | 18.0 dB | 21.6 dB | 15.1 dB | 20.3 dB at tt |
+| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.0 dB | -16.5 dB | -19.0 dB | -14.7 dB | not modelled |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 39.3 dB | 36.4 dB | 42.7 dB | 35.3 dB | |
+| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.3 dB | 27.9 dB | 26.5 dB | 27.0 dB | |
+| DSB noise figure (estimate, schematic blocks) | at most 10 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB | not modelled |
+| Supply power, LO drive excluded | at most 8 mW at tt | 5.89 mW | | | | |
+| Bias settling after enable | at most 1 us | 0.54 us | 0.64 us | 0.44 us | 0.77 us | not modelled |
+| Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | not modelled |
+| Replica servo phase margin | at least 60 deg | 75.4 deg | 78.2 deg | 72.2 deg | 74.2 deg | not modelled |
+| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 45.4 dB | | | | not modelled |
+| Model gain against transistors | at most 1 dB | 0.08 dB | @@MS | 0.03 dB | @@MSC | |
+| IIP3 on the model (stretch) | at least -20 dBm | -17.0 dBm | @@IS | -18.0 dBm | @@ISC | |
 
 Our own rows hold the gate stress while powered down (1.32 V against the
-kit's 1.6 V), the trim residual (@@RESID uA at worst against 6 uA), the
-trim's largest step against its mean step (@@STEP LSB at worst against
+kit's 1.6 V), the trim residual (3.69 uA at worst against 6 uA), the
+trim's largest step against its mean step (0.082 LSB at worst against
 0.2 LSB), the trim's straightness against the line that the model assumes
-(@@INL LSB at worst against 0.5 LSB) and, in `signoff/micobal_core.toml`,
-the balance of the extracted TA and TB wires. The core passes DRC with no
+(0.017 LSB at worst against 0.5 LSB) and, in `signoff/micobal_core.toml`,
+the balance of the extracted TA and TB wires (0.008 fF apart against
+1 fF). The step from 0111 to 1000 over the 32 samples runs from 0.968 to
+1.031 LSB, and the half-LSB unit adds 0.507 to 0.519 LSB. The core passes DRC with no
 error and LVS with a match there, and its conversion gain with the LNA and
 bias in schematic is the locked row gain_core.
 
-@@OPEN
+In one sample of 32 (slow, sample 1) the code sensed from V(SA) - V(SB) is
+one off the code of least drain-current difference, which leaves row
+trim_sense open in `signoff/pending` as out of reach, with its three
+attempts' records. The pending list also holds the LO minimum's offset from
+the tail balance, the landed circuit's LO yield, which ran 36 of its 100
+seeds, two seed searches that were not run, the bench time of CI, the logic
+fault and the later trim loop. The verdict is therefore SIGNOFF OPEN. The
+bench time is the serious one. The CI run summed 315.9 core-minutes against
+the 200 that a 2-core machine needs to finish inside CI's 120 minutes, and
+the 32 LO-feedthrough runs alone took 185.9 of them.
 
 The LO rejection rides on three things. A differential capacitor of 0.4 pF
 between IFP and IFN puts the IF pole near 230 MHz, which costs about 3 dB of
@@ -89,7 +113,8 @@ one-finger devices, and the kit draws the width and length offsets for each,
 so the extracted samples average two draws where the schematic has one. The
 per-device length offset (2 nm) then counts 1/sqrt(2) as much in the
 extracted samples, while the threshold draw, which scales with each device's
-own area, is the same. @@EXTRACTED The design failures met so far, with their
+own area, is the same. The 100-seed search on the extracted core, which
+would show the difference, has not been run yet. The design failures met so far, with their
 causes and fixes, are in `doc/failures.md`, and the review of the plan with
 the test of each finding is in `doc/design_review.rst`.
 
