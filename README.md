@@ -136,9 +136,9 @@ supply ripple from 0.1 to 3 GHz) and keeps them in `doc/runs/`, and
 
 Two planted circuit faults in `tests/faults/` are caught by signoff's fault
 check. With the trim's bit pins reversed in `ip/core.spice` the model bench's
-row trim_linearity reads 9.0 LSB, and the fitted trim step falls from 8.28 to
-3.12 uA. With the LNA's source coil mistyped as 8.5 nH, row s11 reads about
--4 to -5 dB.
+row trim_linearity reads 9.0 LSB, and the fitted trim step falls from 8.72 to
+3.28 uA (model bench at tt on the extracted core). With the LNA's source coil
+mistyped as 8.5 nH, row s11 reads about -4 to -5 dB.
 
 ## Layout
 
@@ -237,4 +237,15 @@ four. The LO feedthrough runs keep eight IF periods and the 300 MHz ripple
 run six, because both residuals settle with the tail balance through the
 AC-coupled gates.
 
-@@RUNTIME
+The table gives the bench times of the CI run at revision @@CIREV on a clean
+clone with 8 cores (`python -m micobal.times`, wall seconds of each run with
+one ngspice thread, so their sum is core time).
+
+@@TIMES
+
+The sum is over the 200 core-minutes that a 2-core machine needs to finish
+inside CI's 120 minutes, and it stays open in `signoff/pending`. The landed
+circuit's CI runs took 2.5 to 3.4 minutes for an LO-feedthrough run, against
+5.8 minutes now. The reworked core's extraction holds 22% more coupling
+capacitors, and at slow_cold the balance now settles more slowly after the
+LO start (the VCAS bypass), but neither has been shown to be the cause.

@@ -52,9 +52,9 @@ and cold (1.08 V, -40 C), from the model bench's operating points.
 
 EN low turns off the bias and every branch. A divider then holds the quad's
 gate bias near VDD/2, so the LO may keep running, and no device sees more
-than 1.32 V between its gate and any other terminal at 1.32 V (row
+than 1.37 V between its gate and any other terminal at 1.32 V (row
 power_down_gate, against the kit's 1.6 V). After EN rises the supply current
-and the bias nodes settle within 0.62 us at worst.
+and the bias nodes settle within 0.77 us at worst.
 
 ## Setting the trim
 
@@ -92,7 +92,33 @@ on those fitted models (`python -m micobal.sweeps` on that run's folder,
 feedthrough is that of the residual left at the chosen code without
 mismatch.
 
-@@PERF
+| Row | Limit | From | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|---|
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.3 dB | 18.0 dB | 21.6 dB | 15.1 dB |
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.3 dB | @@MG_S | 21.6 dB | @@MG_SC |
+| S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.0 dB | -16.5 dB | -19.0 dB | -14.7 dB |
+| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 39.3 dB | 36.4 dB | 42.7 dB | 35.3 dB |
+| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.3 dB | 27.9 dB | 26.5 dB | 27.0 dB |
+| DSB noise figure (estimate) | at most 10 dB | schematic blocks | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
+| Supply power, LO drive excluded | at most 8 mW at tt | extracted | 5.89 mW |  |  |  |
+| Bias settling after enable | at most 1 us | extracted | 0.54 us | 0.64 us | 0.44 us | 0.77 us |
+| Current after a 10 us ramp, over its operating point | 0.95 to 1.05 | extracted | 1.00 | 1.00 | 1.00 | 1.00 |
+| Replica servo phase margin | at least 60 deg | extracted | 75.4 deg | 78.2 deg | 72.2 deg | 74.2 deg |
+| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 45.4 dB |  |  |  |
+| Model gain against the transistors | at most 1 dB | model and extracted | 0.08 dB | @@ME_S | 0.03 dB | @@ME_SC |
+| IIP3 (stretch) | at least -20 dBm | model | -17.0 dBm | @@IP_S | -18.0 dBm | @@IP_SC |
+| Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.37 V |  |
+| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 2.50 uA | 3.69 uA | 3.52 uA | 2.81 uA |
+| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.025 LSB | 0.035 LSB | 0.027 LSB | 0.082 LSB |
+| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.017 LSB | @@TL_S | 0.008 LSB | @@TL_SC |
+| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 8 of 8 | 7 of 8 | 8 of 8 | 8 of 8 |
+| Trim code at 0000 or 1111, 8 samples (own row) | none | extracted | none | none | none | none |
+
+The LO feedthrough at slow_cold is still rising by about 0.15 dB a window at
+the end of its run, because the tail balance settles more slowly there, so
+its figure is on the low side. The bias settles at slow_cold in 0.77 us, later
+than before the rework (0.62 us), because the follower that sets VCAS now
+charges 5.4 pF.
 
 The matched units of the schematic are two-finger devices with one mismatch
 draw each, while Magic extracts each as two one-finger devices with a draw

@@ -1,8 +1,8 @@
 # Design failures
 
 Each entry is a failure met while building the front-end, with its cause and
-what was done about it. Figures name the run that showed them. All of them
-come from the schematic.
+what was done about it. Figures name the run that showed them, and whether
+it ran on the schematic or on the extracted core.
 
 ## Cascodes too narrow for the tails
 
