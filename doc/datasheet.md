@@ -141,6 +141,12 @@ a 5 ps step, which puts it 0.03 dB under bench conv_gain's at tt.
 
 ## Curves
 
+The curves and the parameter table below were drawn from runs of the landed
+circuit, before the trim rework, the IF capacitor and the VCAS bypass, and
+have not been redrawn yet. Each names its run. With the IF capacitor the
+gains are about 3 dB lower, and the fitted c_if is about 0.95 pF (model bench
+at tt of the CI run above) rather than 0.13 pF.
+
 ![S11](curve_s11.png)
 
 S11 of bench s11 from 2.35 to 2.45 GHz, extracted core, run with
