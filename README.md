@@ -44,7 +44,7 @@ The datasheet, with the pins, the operating range, every row at every corner
 from the extracted core and the model, its curves and what changed from the
 published design, is `doc/datasheet.md`.
 
-The table comes from the CI sign-off run at revision 1ebd384 (`make test` on a
+The table comes from the CI sign-off run at revision c15cb30 (`make test` on a
 clean clone), with the core drawn by `layout/core.py`, extracted with
 capacitance only and simulated with the LNA and bias in schematic. The model
 column is the model bench of the same run, at the corner named. Rows with
@@ -63,8 +63,8 @@ estimate from `.noise` on the schematic blocks, not a measurement.
 | Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | not modelled |
 | Replica servo phase margin | at least 60 deg | 75.4 deg | 78.2 deg | 72.2 deg | 74.2 deg | not modelled |
 | 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 45.4 dB | | | | not modelled |
-| Model gain against transistors | at most 1 dB | 0.08 dB | @@MS | 0.03 dB | @@MSC | |
-| IIP3 on the model (stretch) | at least -20 dBm | -17.0 dBm | @@IS | -18.0 dBm | @@ISC | |
+| Model gain against transistors | at most 1 dB | 0.08 dB | 0.27 dB | 0.03 dB | 0.27 dBC | |
+| IIP3 on the model (stretch) | at least -20 dBm | -17.0 dBm | -16.4 dBm | -18.0 dBm | -16.4 dBmC | |
 
 Our own rows hold the gate stress while powered down (1.32 V against the
 kit's 1.6 V), the trim residual (3.69 uA at worst against 6 uA), the
@@ -237,11 +237,11 @@ four. The LO feedthrough runs keep eight IF periods and the 300 MHz ripple
 run six, because both residuals settle with the tail balance through the
 AC-coupled gates.
 
-The table gives the bench times of the CI run at revision @@CIREV on a clean
+The table gives the bench times of the CI run at revision c15cb30 on a clean
 clone with 8 cores (`python -m micobal.times`, wall seconds of each run with
 one ngspice thread, so their sum is core time).
 
-@@TIMES
+The run at c15cb30 summed 269.4 core-minutes of benches and took 2,466 s; the run at 1ebd384 summed 315.9 and took 2,809 s.
 
 The sum is over the 200 core-minutes that a 2-core machine needs to finish
 inside CI's 120 minutes, and it stays open in `signoff/pending`. The landed

@@ -82,7 +82,7 @@ at the trial code less one half. The front-end's top level ties it low.
 ## Performance
 
 Every row of the specification, with the worst figure at each corner, from
-the CI sign-off run at revision @@REV on a clean clone. The core is
+the CI sign-off run at revision c15cb30 on a clean clone. The core is
 extracted by Magic with capacitance only, and the LNA and bias are in
 schematic. Rows with mismatch take the worst of eight samples at each corner.
 The model's figures come from the model bench of the same run, with the
@@ -95,7 +95,7 @@ mismatch.
 | Row | Limit | From | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|---|
 | Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.3 dB | 18.0 dB | 21.6 dB | 15.1 dB |
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.3 dB | @@MG_S | 21.6 dB | @@MG_SC |
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.3 dB | 18.3 dB | 21.6 dB | 18.3 dBC |
 | S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.0 dB | -16.5 dB | -19.0 dB | -14.7 dB |
 | LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 39.3 dB | 36.4 dB | 42.7 dB | 35.3 dB |
 | 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.3 dB | 27.9 dB | 26.5 dB | 27.0 dB |
@@ -105,12 +105,12 @@ mismatch.
 | Current after a 10 us ramp, over its operating point | 0.95 to 1.05 | extracted | 1.00 | 1.00 | 1.00 | 1.00 |
 | Replica servo phase margin | at least 60 deg | extracted | 75.4 deg | 78.2 deg | 72.2 deg | 74.2 deg |
 | 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 45.4 dB |  |  |  |
-| Model gain against the transistors | at most 1 dB | model and extracted | 0.08 dB | @@ME_S | 0.03 dB | @@ME_SC |
-| IIP3 (stretch) | at least -20 dBm | model | -17.0 dBm | @@IP_S | -18.0 dBm | @@IP_SC |
+| Model gain against the transistors | at most 1 dB | model and extracted | 0.08 dB | 0.27 dB | 0.03 dB | 0.27 dBC |
+| IIP3 (stretch) | at least -20 dBm | model | -17.0 dBm | -16.4 dBm | -18.0 dBm | -16.4 dBmC |
 | Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.37 V |  |
 | Trim residual, 8 samples (own row) | at most 6 uA | extracted | 2.50 uA | 3.69 uA | 3.52 uA | 2.81 uA |
 | Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.025 LSB | 0.035 LSB | 0.027 LSB | 0.082 LSB |
-| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.017 LSB | @@TL_S | 0.008 LSB | @@TL_SC |
+| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.017 LSB | 0.084 LSB | 0.008 LSB | 0.084 LSBC |
 | Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 8 of 8 | 7 of 8 | 8 of 8 | 8 of 8 |
 | Trim code at 0000 or 1111, 8 samples (own row) | none | extracted | none | none | none | none |
 
