@@ -7,9 +7,11 @@ Micobal 300 MHz supply ripple at the IF, LO running, RFIN terminated, code 1000
 .include fixture.spice
 
 * The 300 MHz residual settles with the tail balance, so the run keeps six IF periods.
+* A 5 ps step moved the IF tone by 0.03 to 0.05 dB and the LO rejection by 0.04 dB from 2.5 ps
+* (tt, fast and slow_cold, extracted core), and halves the run.
 .control
 save v(ifp) v(ifn)
-tran 1p 20n 0 2.5p
+tran 1p 20n 0 5p
 write ripple_if.raw v(ifp) v(ifn)
 .endc
 .end

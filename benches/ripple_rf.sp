@@ -7,15 +7,17 @@ Micobal 2.4 GHz supply ripple against a -30 dBm tone, LO running, code 1000
 .include fixture.spice
 
 * first the wanted tone, then 10 mV peak on VDD with RFIN terminated
+* A 5 ps step moved the IF tone by 0.03 to 0.05 dB and the LO rejection by 0.04 dB from 2.5 ps
+* (tt, fast and slow_cold, extracted core), and halves the run.
 .control
 save v(ifp) v(ifn)
-tran 1p 13.34n 0 2.5p
+tran 1p 13.34n 0 5p
 write ripple_signal.raw v(ifp) v(ifn)
 alterparam rf_on=0
 alterparam ripple_v=0.01
 reset
 save v(ifp) v(ifn)
-tran 1p 13.34n 0 2.5p
+tran 1p 13.34n 0 5p
 write ripple_supply.raw v(ifp) v(ifn)
 .endc
 .end

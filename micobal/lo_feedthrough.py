@@ -1,12 +1,14 @@
 """LO feedthrough after the trim search, in one ngspice session.
 
 The search steps the code from 0 to 15 at the DC operating point and keeps the
-code whose V(SA) - V(SB) is smallest; the transient then runs at that code in
-the same session, so a mismatch sample keeps its draw. With the argument
-lo_only the RF source is at rest, and the bench prints the 4.2 GHz swing on
-the tails, the LNA output and the fold node beside the LO left at the IF.
-With search_only it runs the search alone, with the drain currents of MN and
-MM beside the sensed imbalance, which suits long mismatch runs.
+code whose V(SA) - V(SB) is smallest, with the drain currents of MN and MM
+beside the sensed imbalance and the half unit's step at code 0111; the
+transient then runs at the chosen code in the same session, so a mismatch
+sample keeps its draw, and the bench prints the search's figures beside the
+LO's. With the argument lo_only the RF source is at rest, and the bench prints
+the 4.2 GHz swing on the tails, the LNA output and the fold node beside the LO
+left at the IF. With search_only it runs the search alone, which suits long
+mismatch runs.
 """
 
 import math
@@ -23,49 +25,84 @@ TAIL_HZ = 2 * LO_HZ
 # the half-LSB unit's step is read beside code 0111, where most parts land
 HALF_CODE = 7
 
-# Eight IF periods: a well-trimmed LO tone is 50 dB under the IF, and at 20 ns
-# the slow settling of the tail balance still moved it by 0.5 dB per window.
-RUN_S = 8 * WINDOW_S
+# Six IF periods: the tail balance settles with the transconductor's gate bias (about
+# 3.8 ns), and the rejection in the sixth window was within 0.06 dB of the eighth's
+# (tt, 8 trimmed samples; slow_cold at code 1000; extracted core).
+RUN_S = 6 * WINDOW_S
 
-# A 2.5 ps limit left a 46.8 dB rejection 0.07 dB from its 1 ps value; 5 ps moved it 0.3 dB.
-STEP_S = 2.5e-12
+# A 5 ps limit moved the rejection by 0.04 dB and the IF tone by at most 0.05 dB from 2.5 ps
+# (tt sample 1 trimmed, fast and slow_cold at code 1000, extracted core), and halves the run.
+STEP_S = 5e-12
 
 # what each mode reads from the transient
 SAVED = "v(ifp) v(ifn) v(x1.xcore.sa) v(x1.xcore.sb)"
 SAVED_LO_ONLY = SAVED + " v(x1.xcore.ta) v(x1.xcore.tb) v(x1.rfout) v(x1.xcore.fp)"
 
 
-def search(session, corner, also=None):
+def swept(vectors, name):
+    """A saved device vector of a DC sweep, which spicelib names i(@device[ids])."""
+    return vectors[name.lower()] if name.lower() in vectors else raw.vector(vectors, f"i({name})")
+
+
+def search(session, corner, currents=None):
     """Imbalance V(SA) - V(SB) in volts for every code, and the chosen code.
 
-    also, if given, is called at each code's operating point and its results
-    come back as a third table.
+    The codes run as four DC sweeps of T0 and T1, one for each setting of T3 and
+    T2, so that each code starts from its neighbour's solution: a cold operating
+    point at every code took three times as long at slow_cold. currents, if
+    given, holds the channel-current vectors of MN's and MM's units (as
+    drain_currents gives them), and their difference at each code comes back as
+    a third table.
     """
+    pins = ["v(t3)", "v(t2)", "v(t1)", "v(t0)"]
+    probes = [frontend.SA, frontend.SB] + pins
+    if currents is not None:
+        probes += currents["mn"] + currents["mm"]
+    session.command("save " + " ".join(probes))
     table, extra = {}, {}
-    for code in trim.CODES:
-        frontend.set_code(session, code, corner.vdd)
-        session.command("op")
-        point = session.values(frontend.SA, frontend.SB)
-        table[code] = point[frontend.SA] - point[frontend.SB]
-        if also is not None:
-            extra[code] = also(session)
+    for high in range(4):
+        first = 4 * high
+        frontend.set_code(session, first, corner.vdd)
+        session.command(f"dc vt0 0 {corner.vdd:.6g} {corner.vdd:.6g} vt1 0 {corner.vdd:.6g} {corner.vdd:.6g}")
+        name = f"search_{first:02d}.raw"
+        session.command(f"write {name} " + " ".join(probes))
+        vectors = raw.read(session.workdir / name)
+        points = len(raw.vector(vectors, frontend.SA))
+        if points != 4:
+            raise SimulationError(f"the sweep from code {first} gave {points} points, not 4")
+        for index in range(4):
+            code = first + index
+            levels = [raw.vector(vectors, pin)[index] > corner.vdd / 2 for pin in pins]
+            if levels != [bool(bit) for bit in trim.code_bits(code)]:
+                raise SimulationError(f"point {index} of the sweep from code {first} is not code {code}")
+            table[code] = raw.vector(vectors, frontend.SA)[index] - raw.vector(vectors, frontend.SB)[index]
+            if currents is not None:
+                at_point = {name: swept(vectors, name)[index] for name in currents["mn"] + currents["mm"]}
+                extra[code] = drain_difference(at_point, currents)
+    session.command("delete all")
     return table, trim.choose_code(table), extra
 
 
 def simulate(corner, rf_on):
-    body = frontend.body(prf_dbm=-40, rf_on=rf_on)
+    """The search with its figures, then the transient at the chosen code, in one session.
+
+    The deck is the front-end with TH on a source of its own, held low except for
+    the half unit's one operating point, so the transient runs the front-end's circuit.
+    """
+    body = frontend.body_with_half_unit(prf_dbm=-40, rf_on=rf_on)
     path = deck.write(corner, "* Micobal LO feedthrough after trim", body)
+    vectors = drain_currents(corner)
     with Session(corner.workdir) as session:
         session.source(path.name)
-        table, code, _ = search(session, corner)
-        frontend.set_code(session, code, corner.vdd)
+        code, figures = search_figures(session, corner, vectors)
+        frontend.set_code(session, code, corner.vdd, half=False)
         session.command("op")
         point = session.values(frontend.SA, frontend.SB, frontend.VDDA, frontend.FP)
         saved = SAVED if rf_on else SAVED_LO_ONLY
         session.command(f"save {saved}")
         session.command(f"tran 1p {RUN_S:.6g} 0 {STEP_S:.6g}")
         session.command(f"write lo_feedthrough.raw {saved}")
-    return table, code, point, raw.read(corner.workdir / "lo_feedthrough.raw")
+    return figures, code, point, raw.read(corner.workdir / "lo_feedthrough.raw")
 
 
 def sense_units(cells_text):
@@ -97,22 +134,17 @@ def drain_difference(currents, vectors):
     return sum(currents[v] for v in vectors["mn"]) - sum(currents[v] for v in vectors["mm"])
 
 
-def search_only(corner):
-    """The search, with the true drain-current difference of MN and MM beside the sensed one."""
-    path = deck.write(corner, "* Micobal trim search", frontend.body_with_half_unit(rf_on=0, lo_amp=0))
-    vectors = drain_currents(corner)
+def search_figures(session, corner, vectors):
+    """The search, with the true drain-current difference of MN and MM beside the sensed one.
 
-    def at_point(session):
-        return drain_difference(session.many(vectors["mn"] + vectors["mm"]), vectors)
+    Also steps the half unit in at code 0111. Writes the trim table and returns
+    the chosen code and the figures.
+    """
+    sensed, code, true = search(session, corner, vectors)
+    frontend.set_code(session, HALF_CODE, corner.vdd, half=True)
+    session.command("op")
+    with_half = drain_difference(session.many(vectors["mn"] + vectors["mm"]), vectors)
 
-    with Session(corner.workdir) as session:
-        session.source(path.name)
-        sensed, code, true = search(session, corner, at_point)
-
-        # half unit at mid-scale
-        frontend.set_code(session, HALF_CODE, corner.vdd, half=True)
-        session.command("op")
-        with_half = at_point(session)
     ohm = sense_ohm(corner.res)
     true_code = trim.choose_code(true)
     step = trim.lsb(true)
@@ -137,6 +169,16 @@ def search_only(corner):
         table_file.write("code  sensed_uA  drain_uA\n")
         for table_code in trim.CODES:
             table_file.write(f"{table_code:4d} {1e6 * sensed[table_code] / ohm:10.2f} {1e6 * true[table_code]:9.2f}\n")
+    return code, figures
+
+
+def search_only(corner):
+    """The search and its figures alone, which suits long mismatch runs."""
+    path = deck.write(corner, "* Micobal trim search", frontend.body_with_half_unit(rf_on=0, lo_amp=0))
+    vectors = drain_currents(corner)
+    with Session(corner.workdir) as session:
+        session.source(path.name)
+        _, figures = search_figures(session, corner, vectors)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -150,7 +192,7 @@ def main(arguments):
         print("usage: python -m micobal.lo_feedthrough [lo_only | search_only]", file=sys.stderr)
         return 2
     corner = deck.Corner()
-    table, code, point, vectors = simulate(corner, rf_on=0 if lo_only else 1)
+    figures, code, point, vectors = simulate(corner, rf_on=0 if lo_only else 1)
 
     ohm = sense_ohm(corner.res)
     time = raw.vector(vectors, "time")
@@ -160,7 +202,6 @@ def main(arguments):
     running = (mean_over_last_window(vectors, "v(x1.xcore.sa)")
                - mean_over_last_window(vectors, "v(x1.xcore.sb)")) / ohm
 
-    figures = {}
     if lo_only:
         for net in ("ta", "tb", "rfout", "fp"):
             level = "x1" if net == "rfout" else "x1.xcore"
@@ -170,8 +211,6 @@ def main(arguments):
     else:
         wanted = spectrum.tone(time, output, IF_HZ)
         figures["rejection_db"] = spectrum.db(wanted / leak)
-    figures["code"] = code
-    figures["code_at_range_end"] = int(trim.at_range_end(code))
     figures["sa_mv"] = 1e3 * point[frontend.SA]
     figures["sb_mv"] = 1e3 * point[frontend.SB]
     figures["imbalance_ua"] = 1e6 * imbalance
@@ -179,9 +218,6 @@ def main(arguments):
     figures["vdda_fp_mv"] = 1e3 * (point[frontend.VDDA] - point[frontend.FP])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    with open(corner.workdir / "trim_table.txt", "w") as table_file:
-        for table_code, sensed in table.items():
-            table_file.write(f"{table_code:2d} {1e6 * sensed / ohm:9.2f} uA\n")
     return 0
 
 

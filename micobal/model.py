@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import behaviour, deck, fit, frontend, netlist, raw, spectrum, trim
-from .lo_feedthrough import drain_difference, drain_currents, search
+from .lo_feedthrough import drain_currents, search
 from .ngspice import Session, SimulationError
 from .post import IF_HZ, LO_HZ, RF_HZ, conv_gain
 from .sense import sense_ohm
@@ -110,9 +110,7 @@ def free_runs(corner, currents):
         session.source(path.name)
 
         # trim search, drain currents beside the sensed imbalance
-        def at_point(s):
-            return drain_difference(s.many(currents["mn"] + currents["mm"]), currents)
-        sensed, code, true = search(session, corner, at_point)
+        sensed, code, true = search(session, corner, currents)
         found.update(sensed=sensed, code=code, true=true)
 
         # operating point at code 1000
