@@ -77,7 +77,7 @@ def search(session, corner, currents=None):
                 raise SimulationError(f"point {index} of the sweep from code {first} is not code {code}")
             table[code] = raw.vector(vectors, frontend.SA)[index] - raw.vector(vectors, frontend.SB)[index]
             if currents is not None:
-                at_point = {name: swept(vectors, name)[index] for name in currents["mn"] + currents["mm"]}
+                at_point = {unit: swept(vectors, unit)[index] for unit in currents["mn"] + currents["mm"]}
                 extra[code] = drain_difference(at_point, currents)
     session.command("delete all")
     return table, trim.choose_code(table), extra

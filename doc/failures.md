@@ -463,3 +463,46 @@ seeds at slow on the extracted core (`make lo-yield`, revision 62aa71c) the
 worst part gives 35.7 dB, the median 44.5 dB, and none is under 33 dB
 (`doc/runs/lo_yield_slow_reworked.md`). The conversion gain paid about 3 dB
 for the capacitor.
+
+## Bench time over the budget after the rework
+
+The CI runs of the reworked circuit summed 315.9 and 269.4 core-minutes of
+benches against 200 (revisions 1ebd384 and c15cb30), `lo_feedthrough`'s 32
+runs 153 to 186 of them. The rework was not the cause: run side by side on
+this machine on 2026-12-24, eight samples of `lo_feedthrough` at tt took 45.7
+core-minutes at revision 3219dcc (the landed circuit) and 45.7 at revision
+2753ba9 (the reworked one). One run at tt with `rusage all` spent 299 s in
+the transient, 265 s of it loading devices: 10,680 time points at the 2.5 ps
+limit, 2.8 iterations each, and 820 MOS to evaluate, 229 of them the bias
+block's unit instances. Eight runs side by side each took about 40% longer
+than one alone. The search's cold operating point at each code needed gmin
+stepping at slow_cold, 3.6 s a code.
+
+Four changes, each measured on the extracted core before it was taken:
+
+- The bias's arrays of equal units are written as one device each with the
+  units' fingers, 40 MOS instead of 229. The kit scales its threshold and
+  mobility draws by the whole gate area, as for separate units; its 2 nm
+  width and length draws fall once a device rather than once a unit, so the
+  bias levels spread a little more than drawn units would (ip/bias.spice
+  says so). The transient's load time fell from 250 s to 199 s.
+- A 5 ps step instead of 2.5 ps in every front-end transient. Against 2.5 ps
+  it moved the rejection by 0.04 dB (tt sample 1 trimmed, 42.22 against
+  42.18 dB; fast and slow_cold sample 1 at code 1000, 0.03 and 0.04 dB) and
+  the IF tone by 0.03 to 0.05 dB; 3.33 ps moved it 0.01 dB, and leaving the
+  step to the error control with a 10 ps limit moved it 0.3 dB. It halves the
+  time points.
+- The search steps the codes as four DC sweeps of T0 and T1, one for each
+  setting of T3 and T2, so each code starts from its neighbour's solution:
+  17.3 s for the sixteen codes at slow_cold against 60.6 s, and the same trim
+  table to the printed digit.
+- `lo_feedthrough` runs six IF periods instead of eight: over the eight
+  trimmed samples at tt the rejection in the sixth window was within 0.06 dB
+  of the eighth's, and 0.04 dB at slow_cold at code 1000. Rows trim_sense,
+  trim_step and trim_residual read the figures of `lo_feedthrough`'s own
+  search, which prints what bench `trim_search` printed, so CI no longer runs
+  the search twice; `trim_search` stays for the long mismatch runs.
+
+With the first three changes, eight samples of `lo_feedthrough` at tt took
+22.6 core-minutes (was 45.7), with every row met. The bias change gives the samples other draws, so
+their figures are not the earlier ones. The CI run's sum is in the README.
