@@ -336,8 +336,9 @@ the trim tables and figures of all 32 LO-feedthrough runs of its CI run.
        trim now reaches 4.26 sigma below the mean (``make mismatch300``,
        ``doc/runs/mismatch300.md``).
      - Row ``trim_step`` (largest step against the mean step, at most
-       0.2 LSB) at every corner with 8 samples; bench ``trim_search`` prints
-       ``midscale_step_lsb`` and ``half_step_lsb``.
+       0.2 LSB) at every corner with 8 samples; bench ``lo_feedthrough``
+       prints ``midscale_step_lsb`` and ``half_step_lsb`` from its search
+       (and bench ``trim_search`` for the long mismatch runs).
    * - 32
      - Extracted core: Magic extracts each two-finger unit as two one-finger
        devices, and the kit draws its length and width offsets for each, so

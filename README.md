@@ -98,10 +98,10 @@ which keeps the 4.2 GHz tail swing off the fold node and moves the LO
 minimum towards zero tail difference. Over 100 seeds at slow on the extracted
 core (`make lo-yield`, revision 62aa71c) the worst part gives 35.7 dB and the
 median 44.5 dB, and none is under 33 dB
-(`doc/runs/lo_yield_slow_reworked.md`). The landed circuit gave 30.75 dB at
-worst and 37.9 dB as the median over the 36 seeds of its run that finished,
-seven of them under 33 dB (`doc/runs/lo_yield_slow_landed.md`, revision
-3219dcc).
+(`doc/runs/lo_yield_slow_reworked.md`). The landed circuit gave 30.30 dB at
+worst and 38.0 dB as the median over 100 seeds, nine of them under 33 dB
+(`doc/runs/lo_yield_slow_landed.md`, revision 3219dcc, in two runs: 36 seeds
+of the first and 64 further seeds drawn alone on the machine).
 
 The rework of the transconductor put matched, bypassed rppd under every
 matched source. Over 300 seeds at tt on the schematic the untrimmed tail

@@ -1,21 +1,21 @@
-# LO yield at slow, extracted core, landed circuit (the command of make lo-yield, run at revision 3219dcc before that target existed; summarised by python -m micobal.lo_yield)
+# LO yield at slow, extracted core, landed circuit (revision 3219dcc; the command of make lo-yield, run before that target existed, then signoff sim ... lo_feedthrough --corner slow --samples 64 --seed 1; summarised by python -m micobal.lo_yield)
 
-The run shared the machine with the reworked circuit's runs. Some samples ran past the bench's 15-minute limit under that load and gave no figures, and the run was ended after 57 samples had started, to leave the machine to the reworked circuit's run. Every sample that finished gave its figures.
+The first run (seeds 1 to 100) shared the machine with the reworked circuit's runs; 64 of its samples ran past the bench's 15-minute limit or never started, and it was ended. Those 64 seeds are listed below as not run. In their place the second run, alone on the machine on 2026-12-24, drew the 64 seeds 10001 to 10064 at the same revision, so the record holds 100 seeds, each with its figures.
 
 Not run: 64 samples were cut off or never started before the run was ended (16, 17, 19, 27, 28, 29, 30, 31, 32, 33, 34, 35, 36, 37, 38, 52, 53, 54, 55, 56, 57, 58, 59, 60, 61, 62, 63, 64, 65, 66, 67, 68, 69, 70, 71, 72, 73, 74, 75, 76, 77, 78, 79, 80, 81, 82, 83, 84, 85, 86, 87, 88, 89, 90, 91, 92, 93, 94, 95, 96, 97, 98, 99, 100). The figures below are those of the others.
 
-Samples: 36. Worst rejection 30.75 dB (sample 6), median 37.90 dB.
-Under 30 dB: 0 of 36 (0.0%). Under 33 dB: 7 of 36 (19.4%).
+Samples: 100. Worst rejection 30.30 dB (sample 10008), median 37.98 dB.
+Under 30 dB: 0 of 100 (0.0%). Under 33 dB: 9 of 100 (9.0%).
 
 | Rejection, dB | Samples |
 |---|---|
-| 30 to 32 | 4 |
-| 32 to 34 | 4 |
-| 34 to 36 | 7 |
-| 36 to 38 | 4 |
-| 38 to 40 | 9 |
-| 40 to 42 | 7 |
-| 42 to 44 | 1 |
+| 30 to 32 | 6 |
+| 32 to 34 | 7 |
+| 34 to 36 | 15 |
+| 36 to 38 | 22 |
+| 38 to 40 | 28 |
+| 40 to 42 | 20 |
+| 42 to 44 | 2 |
 
 | Sample | Code | Residual at the search, uA | Residual with the LO running, uA | Rejection, dB |
 |---|---|---|---|---|
@@ -55,3 +55,67 @@ Under 30 dB: 0 of 36 (0.0%). Under 33 dB: 7 of 36 (19.4%).
 | 49 | 0111 | -2.55 | -2.78 | 34.18 |
 | 50 | 1000 | -1.59 | -1.66 | 34.04 |
 | 51 | 0110 | -0.74 | -0.61 | 40.06 |
+| 10001 | 0110 | 0.72 | 1.00 | 43.75 |
+| 10002 | 1000 | 2.21 | 2.44 | 38.11 |
+| 10003 | 1000 | -0.63 | -0.46 | 39.37 |
+| 10004 | 1000 | 1.84 | 1.74 | 41.98 |
+| 10005 | 1000 | 1.35 | 1.13 | 40.81 |
+| 10006 | 0110 | -2.09 | -2.08 | 36.65 |
+| 10007 | 1000 | 0.74 | 0.77 | 39.68 |
+| 10008 | 1000 | -4.13 | -4.46 | 30.30 |
+| 10009 | 0111 | -0.71 | -0.78 | 37.65 |
+| 10010 | 0110 | 0.06 | -0.02 | 39.07 |
+| 10011 | 0111 | 2.14 | 1.82 | 40.36 |
+| 10012 | 1000 | 2.33 | 2.60 | 40.39 |
+| 10013 | 1000 | -0.09 | -0.07 | 37.84 |
+| 10014 | 0111 | 0.42 | 1.10 | 39.80 |
+| 10015 | 1000 | -0.45 | -0.54 | 38.01 |
+| 10016 | 1000 | -3.91 | -4.15 | 31.57 |
+| 10017 | 1000 | -2.83 | -3.26 | 33.09 |
+| 10018 | 0110 | -1.48 | -1.94 | 35.13 |
+| 10019 | 1001 | 3.64 | 3.46 | 38.46 |
+| 10020 | 0110 | 1.41 | 1.06 | 38.44 |
+| 10021 | 0101 | 0.41 | 0.16 | 37.72 |
+| 10022 | 1000 | 3.27 | 3.60 | 37.96 |
+| 10023 | 1010 | 3.05 | 3.39 | 38.32 |
+| 10024 | 1000 | 0.06 | -0.15 | 37.50 |
+| 10025 | 1000 | -2.77 | -2.07 | 34.81 |
+| 10026 | 1000 | 0.41 | -0.12 | 37.95 |
+| 10027 | 0110 | -3.00 | -2.92 | 34.46 |
+| 10028 | 0111 | -3.68 | -3.26 | 35.06 |
+| 10029 | 1000 | 1.02 | 1.29 | 40.50 |
+| 10030 | 1001 | 3.63 | 3.51 | 37.43 |
+| 10031 | 1000 | 0.96 | 0.90 | 41.78 |
+| 10032 | 1001 | 0.20 | 0.83 | 38.04 |
+| 10033 | 1000 | 2.00 | 2.16 | 39.08 |
+| 10034 | 1001 | 3.30 | 3.35 | 38.60 |
+| 10035 | 1001 | -0.32 | -0.60 | 37.60 |
+| 10036 | 0111 | -0.60 | -0.23 | 37.80 |
+| 10037 | 1000 | 1.01 | 1.15 | 39.14 |
+| 10038 | 0111 | 0.46 | 0.05 | 39.45 |
+| 10039 | 0100 | 3.62 | 3.85 | 37.87 |
+| 10040 | 0111 | 0.59 | 0.64 | 38.04 |
+| 10041 | 0111 | -2.36 | -2.23 | 35.61 |
+| 10042 | 0111 | 2.66 | 2.55 | 41.61 |
+| 10043 | 1010 | -1.85 | -1.87 | 34.11 |
+| 10044 | 1000 | 1.86 | 1.70 | 39.11 |
+| 10045 | 1001 | -2.68 | -2.68 | 33.55 |
+| 10046 | 0110 | -3.99 | -3.60 | 34.12 |
+| 10047 | 1001 | 2.02 | 2.04 | 41.01 |
+| 10048 | 1000 | 3.79 | 3.85 | 38.46 |
+| 10049 | 1001 | -2.66 | -2.25 | 36.79 |
+| 10050 | 1000 | 0.87 | 0.86 | 41.07 |
+| 10051 | 0110 | 0.53 | 0.50 | 39.24 |
+| 10052 | 0110 | -1.66 | -1.79 | 35.01 |
+| 10053 | 0111 | -1.17 | -0.96 | 37.15 |
+| 10054 | 1001 | 3.17 | 3.25 | 37.39 |
+| 10055 | 0111 | 3.25 | 3.03 | 39.54 |
+| 10056 | 0111 | -1.33 | -1.66 | 36.68 |
+| 10057 | 0111 | 1.11 | 0.81 | 41.34 |
+| 10058 | 1001 | -2.11 | -2.62 | 33.07 |
+| 10059 | 1001 | 3.20 | 3.12 | 37.76 |
+| 10060 | 0110 | 3.12 | 3.83 | 36.75 |
+| 10061 | 1000 | 0.53 | 0.27 | 37.95 |
+| 10062 | 1000 | 1.57 | 1.46 | 41.22 |
+| 10063 | 1000 | 1.20 | 1.12 | 40.54 |
+| 10064 | 1001 | 0.06 | 0.21 | 41.11 |
