@@ -318,9 +318,11 @@ the trim tables and figures of all 32 LO-feedthrough runs of its CI run.
        puts the IF pole near 230 MHz and takes about 9 dB off every LO term
        for about 3 dB of IF gain. With the trim's smaller mid-scale step
        (row 31) and the VCAS bypass (row 35), the 32 CI samples on the
-       extracted core give 35.3 dB at worst (slow_cold) and 36.4 dB at slow,
-       and 100 seeds at slow give 35.7 dB at worst, none under 33 dB. The
-       conversion gain is 15.1 dB at worst (slow_cold) and 20.3 dB at tt.
+       extracted core give 36.7 dB at worst (slow_cold) and 38.4 dB at slow
+       (CI at revision b5b1218), and 100 seeds at slow give 35.7 dB at worst,
+       none under 33 dB, where the landed circuit gave 30.30 dB and 9 under
+       33 dB. The conversion gain is 15.1 dB at worst (slow_cold) and
+       20.3 dB at tt.
      - Row ``lo_feedthrough`` in CI (32 runs on the extracted core);
        ``make lo-yield``, 100 seeds at slow on the extracted core
        (``doc/runs/lo_yield_slow_landed.md``, ``doc/runs/lo_yield_slow_reworked.md``).

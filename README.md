@@ -44,7 +44,7 @@ The datasheet, with the pins, the operating range, every row at every corner
 from the extracted core and the model, its curves and what changed from the
 published design, is `doc/datasheet.md`.
 
-The table comes from the CI sign-off run at revision c15cb30 (`make test` on a
+The table comes from the CI sign-off run at revision b5b1218 (`make test` on a
 clean clone), with the core drawn by `layout/core.py`, extracted with
 capacitance only and simulated with the LNA and bias in schematic. The model
 column is the model bench of the same run, at the corner named. Rows with
@@ -54,39 +54,36 @@ estimate from `.noise` on the schematic blocks, not a measurement.
 | Row | Limit | tt | slow | fast | slow_cold | Model |
 |---|---|---|---|---|---|---|
 | Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.3 dB | 18.0 dB | 21.6 dB | 15.1 dB | 20.3 dB at tt |
-| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.0 dB | -16.5 dB | -19.0 dB | -14.7 dB | not modelled |
-| LO feedthrough after trim, 8 samples | at least 30 dB | 39.3 dB | 36.4 dB | 42.7 dB | 35.3 dB | |
-| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.3 dB | 27.9 dB | 26.5 dB | 27.0 dB | |
+| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB | not modelled |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 37.8 dB | 38.4 dB | 39.1 dB | 36.7 dB | |
+| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.5 dB | 28.1 dB | 26.6 dB | 27.2 dB | |
 | DSB noise figure (estimate, schematic blocks) | at most 10 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB | not modelled |
 | Supply power, LO drive excluded | at most 8 mW at tt | 5.89 mW | | | | |
 | Bias settling after enable | at most 1 us | 0.54 us | 0.64 us | 0.44 us | 0.77 us | not modelled |
 | Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | not modelled |
 | Replica servo phase margin | at least 60 deg | 75.4 deg | 78.2 deg | 72.2 deg | 74.2 deg | not modelled |
-| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 45.4 dB | | | | not modelled |
-| Model gain against transistors | at most 1 dB | 0.08 dB | 0.27 dB | 0.03 dB | 0.27 dBC | |
-| IIP3 on the model (stretch) | at least -20 dBm | -17.0 dBm | -16.4 dBm | -18.0 dBm | -16.4 dBmC | |
+| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 45.3 dB | | | | not modelled |
+| Model gain against transistors | at most 1 dB | 0.08 dB | 0.27 dB | 0.03 dB | 0.11 dB | |
+| IIP3 on the model (stretch) | at least -20 dBm | -17.0 dBm | -16.4 dBm | -18.0 dBm | -17.6 dBm | |
 
 Our own rows hold the gate stress while powered down (1.32 V against the
-kit's 1.6 V), the trim residual (3.69 uA at worst against 6 uA), the
-trim's largest step against its mean step (0.082 LSB at worst against
+kit's 1.6 V), the trim residual (4.64 uA at worst against 6 uA), the
+trim's largest step against its mean step (0.044 LSB at worst against
 0.2 LSB), the trim's straightness against the line that the model assumes
 (0.017 LSB at worst against 0.5 LSB) and, in `signoff/micobal_core.toml`,
 the balance of the extracted TA and TB wires (0.008 fF apart against
-1 fF). The step from 0111 to 1000 over the 32 samples runs from 0.968 to
-1.031 LSB, and the half-LSB unit adds 0.507 to 0.519 LSB. The core passes DRC with no
+1 fF). The step from 0111 to 1000 over the 32 samples runs from 0.969 to
+1.031 LSB, and the half-LSB unit adds 0.506 to 0.518 LSB. The core passes DRC with no
 error and LVS with a match there, and its conversion gain with the LNA and
 bias in schematic is the locked row gain_core.
 
-In one sample of 32 (slow, sample 1) the code sensed from V(SA) - V(SB) is
+In two samples of 32 (fast and slow_cold, sample 6 each) the code sensed from V(SA) - V(SB) is
 one off the code of least drain-current difference, which leaves row
 trim_sense open in `signoff/pending` as out of reach, with its three
 attempts' records. The pending list also holds the LO minimum's offset from
-the tail balance, the landed circuit's LO yield, which ran 36 of its 100
-seeds, two seed searches that were not run, the bench time of CI, the logic
-fault and the later trim loop. The verdict is therefore SIGNOFF OPEN. The
-bench time is the serious one. The CI run summed 315.9 core-minutes against
-the 200 that a 2-core machine needs to finish inside CI's 120 minutes, and
-the 32 LO-feedthrough runs alone took 185.9 of them.
+the tail balance, two seed searches that were not run, the datasheet's
+curves that are not redrawn yet, the logic fault and the later trim loop.
+The verdict is therefore SIGNOFF OPEN.
 
 The LO rejection rides on three things. A differential capacitor of 0.4 pF
 between IFP and IFN puts the IF pole near 230 MHz, which costs about 3 dB of
@@ -226,26 +223,32 @@ Switch noise and harmonic folding are left out.
 
 ## Run time
 
-Every transient runs with a maximum step of 2.5 ps, saves only the vectors
-that its measurement reads, and factors its matrix with KLU, which the
-extracted core's coupling capacitors make dense (the noise estimate keeps
-ngspice's default solver, because KLU breaks `.noise`). Against a 1 ps run
-the step moved LO rejection by 0.07 dB at 46.8 dB and the 300 MHz ripple by
-0.005 dB at 42.1 dB (schematic, revision 7f3454c). The conversion gain and
-the 2.4 GHz ripple settle within two IF periods, so their runs end after
-four. The LO feedthrough runs keep eight IF periods and the 300 MHz ripple
-run six, because both residuals settle with the tail balance through the
-AC-coupled gates.
+Every front-end transient runs with a maximum step of 5 ps, saves only the
+vectors that its measurement reads, and factors its matrix with KLU, which
+the extracted core's coupling capacitors make dense (the noise estimate keeps
+ngspice's default solver, because KLU breaks `.noise`). Against 2.5 ps the
+step moved LO rejection by 0.04 dB and the IF tone by 0.03 to 0.05 dB (tt,
+fast and slow_cold, extracted core, 2026-12-24). The conversion gain and the
+2.4 GHz ripple settle within two IF periods, so their runs end after four.
+The LO-feedthrough runs keep six IF periods and the 300 MHz ripple run six,
+because both residuals settle with the tail balance through the AC-coupled
+gates. The trim search steps its codes as DC sweeps, each code starting from
+its neighbour's solution, and the bias's arrays of equal units are
+multi-finger devices (see the design failures for what each change moved).
 
-The table gives the bench times of the CI run at revision c15cb30 on a clean
-clone with 8 cores (`python -m micobal.times`, wall seconds of each run with
-one ngspice thread, so their sum is core time).
+The CI run at revision b5b1218 on a clean clone with 8 cores summed 144.2
+core-minutes of benches (wall seconds of each run with one ngspice thread)
+and took 1,612 s:
 
-The run at c15cb30 summed 269.4 core-minutes of benches and took 2,466 s; the run at 1ebd384 summed 315.9 and took 2,809 s.
-
-The sum is over the 200 core-minutes that a 2-core machine needs to finish
-inside CI's 120 minutes, and it stays open in `signoff/pending`. The landed
-circuit's CI runs took 2.5 to 3.4 minutes for an LO-feedthrough run, against
-5.8 minutes now. The reworked core's extraction holds 22% more coupling
-capacitors, and at slow_cold the balance now settles more slowly after the
-LO start (the VCAS bypass), but neither has been shown to be the cause.
+| Bench | Runs | Seconds | Longest run, s |
+|---|---|---|---|
+| lo_feedthrough | 32 | 4,288.6 | 155.2 |
+| model | 4 | 1,440.8 | 407.2 |
+| ripple_if | 8 | 819.2 | 110.4 |
+| ripple_rf | 4 | 591.0 | 150.8 |
+| bias_enable | 4 | 305.3 | 84.8 |
+| conv_gain | 4 | 292.2 | 79.8 |
+| bias_startup | 4 | 290.1 | 77.8 |
+| power_down | 4 | 230.4 | 74.6 |
+| micobal_core conv_gain | 4 | 210.1 | 53.3 |
+| noise, replica_loop, s11, core_wires | 13 | 186.2 | 24.7 |

@@ -82,7 +82,7 @@ at the trial code less one half. The front-end's top level ties it low.
 ## Performance
 
 Every row of the specification, with the worst figure at each corner, from
-the CI sign-off run at revision c15cb30 on a clean clone. The core is
+the CI sign-off run at revision b5b1218 on a clean clone. The core is
 extracted by Magic with capacitance only, and the LNA and bias are in
 schematic. Rows with mismatch take the worst of eight samples at each corner.
 The model's figures come from the model bench of the same run, with the
@@ -95,28 +95,28 @@ mismatch.
 | Row | Limit | From | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|---|
 | Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.3 dB | 18.0 dB | 21.6 dB | 15.1 dB |
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.3 dB | 18.3 dB | 21.6 dB | 18.3 dBC |
-| S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.0 dB | -16.5 dB | -19.0 dB | -14.7 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 39.3 dB | 36.4 dB | 42.7 dB | 35.3 dB |
-| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.3 dB | 27.9 dB | 26.5 dB | 27.0 dB |
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.4 dB | 18.3 dB | 21.6 dB | 15.2 dB |
+| S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB |
+| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 37.8 dB | 38.4 dB | 39.1 dB | 36.7 dB |
+| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.5 dB | 28.1 dB | 26.6 dB | 27.2 dB |
 | DSB noise figure (estimate) | at most 10 dB | schematic blocks | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
 | Supply power, LO drive excluded | at most 8 mW at tt | extracted | 5.89 mW |  |  |  |
 | Bias settling after enable | at most 1 us | extracted | 0.54 us | 0.64 us | 0.44 us | 0.77 us |
 | Current after a 10 us ramp, over its operating point | 0.95 to 1.05 | extracted | 1.00 | 1.00 | 1.00 | 1.00 |
 | Replica servo phase margin | at least 60 deg | extracted | 75.4 deg | 78.2 deg | 72.2 deg | 74.2 deg |
-| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 45.4 dB |  |  |  |
-| Model gain against the transistors | at most 1 dB | model and extracted | 0.08 dB | 0.27 dB | 0.03 dB | 0.27 dBC |
-| IIP3 (stretch) | at least -20 dBm | model | -17.0 dBm | -16.4 dBm | -18.0 dBm | -16.4 dBmC |
-| Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.37 V |  |
-| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 2.50 uA | 3.69 uA | 3.52 uA | 2.81 uA |
-| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.025 LSB | 0.035 LSB | 0.027 LSB | 0.082 LSB |
-| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.017 LSB | 0.084 LSB | 0.008 LSB | 0.084 LSBC |
-| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 8 of 8 | 7 of 8 | 8 of 8 | 8 of 8 |
+| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 45.3 dB |  |  |  |
+| Model gain against the transistors | at most 1 dB | model and extracted | 0.08 dB | 0.27 dB | 0.03 dB | 0.11 dB |
+| IIP3 (stretch) | at least -20 dBm | model | -17.0 dBm | -16.4 dBm | -18.0 dBm | -17.6 dBm |
+| Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.32 V |  |
+| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 3.91 uA | 2.56 uA | 4.64 uA | 2.76 uA |
+| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.025 LSB | 0.029 LSB | 0.027 LSB | 0.044 LSB |
+| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.017 LSB | 0.085 LSB | 0.008 LSB | 0.076 LSB |
+| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 8 of 8 | 8 of 8 | 7 of 8 | 7 of 8 |
 | Trim code at 0000 or 1111, 8 samples (own row) | none | extracted | none | none | none | none |
 
-The LO feedthrough at slow_cold is still rising by about 0.15 dB a window at
-the end of its run, because the tail balance settles more slowly there, so
-its figure is on the low side. The bias settles at slow_cold in 0.77 us, later
+The LO-feedthrough runs end after six IF periods; in the runs that set that
+length the rejection in the sixth window was within 0.06 dB of the eighth's
+(see the design failures). The bias settles at slow_cold in 0.77 us, later
 than before the rework (0.62 us), because the follower that sets VCAS now
 charges 5.4 pF.
 
