@@ -53,7 +53,7 @@ estimate from `.noise` on the schematic blocks, not a measurement.
 
 | Row | Limit | tt | slow | fast | slow_cold | Model |
 |---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.3 dB | 18.0 dB | 21.6 dB | 15.1 dB | 20.3 dB at tt |
+| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.3 dB | 18.0 dB | 21.6 dB | 15.1 dB | 20.4 dB at tt |
 | S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB | not modelled |
 | LO feedthrough after trim, 8 samples | at least 30 dB | 37.8 dB | 38.4 dB | 39.1 dB | 36.7 dB | |
 | 2.4 GHz supply ripple, before trim | at least 20 dB | 27.5 dB | 28.1 dB | 26.6 dB | 27.2 dB | |

@@ -86,9 +86,9 @@ the CI sign-off run at revision b5b1218 on a clean clone. The core is
 extracted by Magic with capacitance only, and the LNA and bias are in
 schematic. Rows with mismatch take the worst of eight samples at each corner.
 The model's figures come from the model bench of the same run, with the
-parameters fitted at that corner on the extracted core, and from the sweeps
-on those fitted models (`python -m micobal.sweeps` on that run's folder,
-`doc/runs/model_sweeps.md`). The model has no mismatch, so its LO
+parameters fitted at that corner on the extracted core. The sweeps on the
+fitted models in `doc/runs/model_sweeps.md` are from an earlier run
+(revision 9b22fda), as the curves below are. The model has no mismatch, so its LO
 feedthrough is that of the residual left at the chosen code without
 mismatch.
 
