@@ -52,7 +52,7 @@ def search(session, corner, currents=None):
     point at every code took three times as long at slow_cold. currents, if
     given, holds the channel-current vectors of MN's and MM's units (as
     drain_currents gives them), and their difference at each code comes back as
-    a third table.
+    a third table. It ends with 'delete all', so a save list set before it is gone.
     """
     pins = ["v(t3)", "v(t2)", "v(t1)", "v(t0)"]
     probes = [frontend.SA, frontend.SB] + pins
