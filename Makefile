@@ -8,9 +8,9 @@ CORE_CONFIG := signoff/micobal_core.toml
 CORNER ?= tt
 CROSSINGS := ss_cold,ff_hot_low,ff_wcs,ss_bcs
 BENCHES := conv_gain s11 lo_feedthrough ripple_rf ripple_if noise bias_enable bias_startup \
-           replica_loop gm_ac lo_only power_down trim_search model
+           replica_loop gm_ac lo_only power_down trim_search model comp logic flow trim_loop
 
-.PHONY: all gain test pytest signoff venv tools clean layout picture model model-sweeps curves $(addprefix bench-,$(BENCHES)) \
+.PHONY: all gain test pytest signoff venv tools clean layout logic picture model model-sweeps curves $(addprefix bench-,$(BENCHES)) \
         mismatch300 mismatch100-extracted sense-records lo-yield lo-term crossings flat-core
 
 all: gain
@@ -29,6 +29,9 @@ tools:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing PDK: $$PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
 	@command -v openvaf >/dev/null || { echo "missing tool: openvaf" >&2; exit 1; }
+	@for tool in iverilog vvp yosys openroad klayout; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || { echo "missing OpenROAD flow: $${FLOW_HOME:-/opt/orfs/flow}" >&2; exit 1; }
 
 # behavioural model, compiled from source
 MODEL_OSDI := build/model/micobal.osdi
@@ -49,6 +52,10 @@ $(LAYOUT_GDS): layout/core.py $(CORE_SCHEMATIC)
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
+# trim loop logic through the OpenROAD flow, into build/logic
+logic:
+	$(MAKE) -C flow
+
 # main job: conversion gain at the typical corner
 gain: venv tools model
 	signoff sim $(CONFIG) conv_gain --corner tt
@@ -60,7 +67,7 @@ pytest: venv tools model
 	$(PYTHON) -m pytest -q tests
 
 # both configurations, the core's drawn from source first
-signoff: venv tools layout model
+signoff: venv tools layout logic model
 	status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE_CONFIG) || status=1; exit $$status
 
 # picture of the drawn core for the docs (committed, made by layout/picture.py)

@@ -9,11 +9,11 @@ Micobal bias settling after enable, LO and RF at rest
 * operating point with EN high, then the run from EN low
 .control
 op
-write bias_enable_op.raw i(vsupply) v(x1.xcore.sa) v(x1.xcore.sb) v(x1.vlo) v(x1.vcas)
+write bias_enable_op.raw i(vsupply) v(x1.sa) v(x1.sb) v(x1.vlo) v(x1.vcas)
 alterparam en_start=0
 reset
-save v(en) i(vsupply) v(x1.xcore.sa) v(x1.xcore.sb) v(x1.vlo) v(x1.vcas)
+save v(en) i(vsupply) v(x1.sa) v(x1.sb) v(x1.vlo) v(x1.vcas)
 tran 100p 3u 0 1n
-write bias_enable.raw v(en) i(vsupply) v(x1.xcore.sa) v(x1.xcore.sb) v(x1.vlo) v(x1.vcas)
+write bias_enable.raw v(en) i(vsupply) v(x1.sa) v(x1.sb) v(x1.vlo) v(x1.vcas)
 .endc
 .end

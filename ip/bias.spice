@@ -4,7 +4,7 @@
 * as for separate units, but its 2 nm width and length draws once a device rather than
 * once a unit, so the bias levels spread a little more than drawn units would. Forty
 * devices instead of 229 take a fifth off every transient of the front-end.
-.subckt bias EN IBLNA IBN IBP VLO VCAS VDD VSS
+.subckt bias EN IBLNA IBN IBP VLO VCAS IBC PG VDD VSS
 
 * enable inverter
 XINVP enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -47,6 +47,18 @@ XOL IBLNA vgp VDD VDD sg13_lv_pmos w=40u l=1u ng=20
 XON IBN vgp VDD VDD sg13_lv_pmos w=240u l=1u ng=120
 * IBP, 135 uA
 XOP IBP vgp VDD VDD sg13_lv_pmos w=108u l=1u ng=54
+* IBC, 5 uA for the comparator
+XOC IBC vgp VDD VDD sg13_lv_pmos w=4u l=1u ng=2
+
+* power good
+* PG rises once the mirror outruns the long pull-down, at a fraction of the bias current,
+* so it stays low through a supply ramp until the beta multiplier has started.
+XPGM pgs vgp VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ; 2.5 uA
+XPGL pgs VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ; about 0.5 uA
+XPGIP pgb pgs VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XPGIN pgb pgs VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XPGOP PG pgb VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPGON PG pgb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * MN replica, gate voltage for the tail copy
 * 20 uA
@@ -103,6 +115,8 @@ CWIBN IBN VSS 20f
 CWIBP IBP VSS 20f
 CWVLO VLO VSS 20f
 CWVCAS VCAS VSS 20f
+CWIBC IBC VSS 20f
+CWPG PG VSS 5f
 CWenb enb VSS 5f
 CWvgn vgn VSS 5f
 CWvgp vgp VSS 5f
@@ -121,4 +135,6 @@ CWtr tr VSS 5f
 CWdr dr VSS 5f
 CWhp hp VSS 5f
 CWhn hn VSS 5f
+CWpgs pgs VSS 5f
+CWpgb pgb VSS 5f
 .ends bias

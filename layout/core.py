@@ -9,8 +9,8 @@ SCHEMATIC = ['ip/core.spice', 'ip/gm.spice', 'ip/quad.spice', 'ip/trim.spice']
 GDS = 'build/gds/core.gds'
 TOP = 'core'
 
-PORTS = 'RF LOP LON VLO IFP IFN T0 T1 T2 T3 TH VCAS IBN IBP VDD VDDA VSS'.split()
-PROBES = 'SA SB SD TA TB FP VBP GP GN'.split()
+PORTS = 'RF LOP LON VLO IFP IFN T0 T1 T2 T3 TH VCAS IBN IBP SA SB VDD VDDA VSS'.split()
+PROBES = 'SD TA TB FP VBP GP GN'.split()
 
 
 # Placement

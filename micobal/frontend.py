@@ -17,8 +17,8 @@ CORE_TH = " T0 T1 T2 T3 TH VCAS "
 TOP_NETS = ["rfin", "lop", "lon", "ifp", "ifn", "t3", "t2", "t1", "t0", "en", "vdd", "0"]
 
 # nets of the front-end that benches read
-SA_NET = "x1.xcore.sa"
-SB_NET = "x1.xcore.sb"
+SA_NET = "x1.sa"
+SB_NET = "x1.sb"
 SA = f"v({SA_NET})"
 SB = f"v({SB_NET})"
 VDDA = "v(x1.vdda)"

@@ -14,7 +14,7 @@ mismatch runs.
 import math
 import sys
 
-from . import deck, frontend, netlist, raw, spectrum, trim
+from . import deck, frontend, netlist, raw, spectrum, strobe, trim
 from .ngspice import Session, SimulationError
 from .post import IF_HZ, LO_HZ, if_differential, mean_over_last_window
 from .spectrum import WINDOW_S
@@ -35,7 +35,7 @@ RUN_S = 6 * WINDOW_S
 STEP_S = 5e-12
 
 # what each mode reads from the transient
-SAVED = "v(ifp) v(ifn) v(x1.xcore.sa) v(x1.xcore.sb)"
+SAVED = "v(ifp) v(ifn) v(x1.sa) v(x1.sb)"
 SAVED_LO_ONLY = SAVED + " v(x1.xcore.ta) v(x1.xcore.tb) v(x1.rfout) v(x1.xcore.fp)"
 
 
@@ -86,15 +86,21 @@ def search(session, corner, currents=None):
 def simulate(corner, rf_on):
     """The search with its figures, then the transient at the chosen code, in one session.
 
-    The deck is the front-end with TH on a source of its own, held low except for
-    the half unit's one operating point, so the transient runs the front-end's circuit.
+    The deck is the front-end with TH on a source of its own and the trim loop's
+    comparator on its sense nets. TH is held low except for the half unit's one
+    operating point and the comparator's strobes, and the comparator is off for
+    the transient, as it is once the loop is done.
     """
-    body = frontend.body_with_half_unit(prf_dbm=-40, rf_on=rf_on)
+    body = frontend.body_with_half_unit(prf_dbm=-40, rf_on=rf_on) + strobe.COMPARATOR
     path = deck.write(corner, "* Micobal LO feedthrough after trim", body)
     vectors = drain_currents(corner)
     with Session(corner.workdir) as session:
         session.source(path.name)
-        code, figures = search_figures(session, corner, vectors)
+        code, figures, drain = search_figures(session, corner, vectors)
+        if rf_on:
+            figures.update(strobe.figures(session, corner.vdd, code, drain))
+        else:
+            strobe.comparator_off(session)
         frontend.set_code(session, code, corner.vdd, half=False)
         session.command("op")
         point = session.values(frontend.SA, frontend.SB, frontend.VDDA, frontend.FP)
@@ -138,7 +144,7 @@ def search_figures(session, corner, vectors):
     """The search, with the true drain-current difference of MN and MM beside the sensed one.
 
     Also steps the half unit in at code 0111. Writes the trim table and returns
-    the chosen code and the figures.
+    the chosen code, the figures and the drain-current difference by code.
     """
     sensed, code, true = search(session, corner, vectors)
     frontend.set_code(session, HALF_CODE, corner.vdd, half=True)
@@ -169,16 +175,18 @@ def search_figures(session, corner, vectors):
         table_file.write("code  sensed_uA  drain_uA\n")
         for table_code in trim.CODES:
             table_file.write(f"{table_code:4d} {1e6 * sensed[table_code] / ohm:10.2f} {1e6 * true[table_code]:9.2f}\n")
-    return code, figures
+    return code, figures, true
 
 
 def search_only(corner):
-    """The search and its figures alone, which suits long mismatch runs."""
-    path = deck.write(corner, "* Micobal trim search", frontend.body_with_half_unit(rf_on=0, lo_amp=0))
+    """The search and the loop's decisions with their figures, which suits long mismatch runs."""
+    body = frontend.body_with_half_unit(rf_on=0, lo_amp=0) + strobe.COMPARATOR
+    path = deck.write(corner, "* Micobal trim search", body)
     vectors = drain_currents(corner)
     with Session(corner.workdir) as session:
         session.source(path.name)
-        _, figures = search_figures(session, corner, vectors)
+        code, figures, drain = search_figures(session, corner, vectors)
+        figures.update(strobe.figures(session, corner.vdd, code, drain))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -199,8 +207,8 @@ def main(arguments):
     output = if_differential(vectors)
     leak = spectrum.tone(time, output, LO_HZ)
     imbalance = (point[frontend.SA] - point[frontend.SB]) / ohm
-    running = (mean_over_last_window(vectors, "v(x1.xcore.sa)")
-               - mean_over_last_window(vectors, "v(x1.xcore.sb)")) / ohm
+    running = (mean_over_last_window(vectors, "v(x1.sa)")
+               - mean_over_last_window(vectors, "v(x1.sb)")) / ohm
 
     if lo_only:
         for net in ("ta", "tb", "rfout", "fp"):

@@ -75,8 +75,8 @@ def measure(corner, currents_ua):
     running, tones = [], []
     for vectors in runs:
         time = raw.vector(vectors, "time")
-        running.append((mean_over_last_window(vectors, "v(x1.xcore.sa)")
-                        - mean_over_last_window(vectors, "v(x1.xcore.sb)")) / ohm)
+        running.append((mean_over_last_window(vectors, "v(x1.sa)")
+                        - mean_over_last_window(vectors, "v(x1.sb)")) / ohm)
         tones.append(spectrum.phasor(time, if_differential(vectors), LO_HZ))
     slope, offset, best, left = fit_line(running, tones)
     ideal = 4 / math.pi * load_ohm(corner.res, LO_HZ)

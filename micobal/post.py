@@ -77,8 +77,8 @@ def ripple_if(folder, ripple_v=10e-3):
 
 SETTLE_BANDS = (
     ("i(vsupply)", "relative", 0.01),
-    ("v(x1.xcore.sa)", "relative", 0.01),
-    ("v(x1.xcore.sb)", "relative", 0.01),
+    ("v(x1.sa)", "relative", 0.01),
+    ("v(x1.sb)", "relative", 0.01),
     ("v(x1.vlo)", "absolute", 2e-3),
     ("v(x1.vcas)", "absolute", 2e-3),
 )

@@ -99,9 +99,16 @@ def test_gate_stress_sees_every_core_device(schematic, flat):
     assert len(stressed_devices(flat)) == len(stressed_devices(schematic)) > 100
 
 
-def probe_nets():
-    texts = [path.read_text() for path in (ROOT / "benches").glob("*.sp")]
-    texts += [path.read_text() for path in (ROOT / "micobal").glob("*.py")]
+# benches that probe the top level with the trim loop rather than the front-end's
+LOOP_BENCHES = ("trim_loop.py", "loop_plot.py")
+
+
+def probe_nets(loop=False):
+    if loop:
+        texts = [(ROOT / "micobal" / name).read_text() for name in LOOP_BENCHES]
+    else:
+        texts = [path.read_text() for path in (ROOT / "benches").glob("*.sp")]
+        texts += [path.read_text() for path in (ROOT / "micobal").glob("*.py") if path.name not in LOOP_BENCHES]
     found = set()
     for text in texts:
         found.update(PROBE.findall(text))
@@ -119,7 +126,7 @@ def level_nets(text, cell):
 
 def test_probes_name_nets_of_the_core_and_the_top_level(flat):
     probes = probe_nets()
-    assert ("xcore", "sa") in probes and ("", "vdda") in probes
+    assert ("xcore", "gp") in probes and ("", "sa") in probes and ("", "vdda") in probes
     core = {"schematic": level_nets(schematic_text(), "core"), "flat": level_nets(flat, "core")}
     top = level_nets(frontend.TOP_LEVEL.read_text(), "frontend")
     for level, net in probes:
@@ -127,6 +134,14 @@ def test_probes_name_nets_of_the_core_and_the_top_level(flat):
             assert net in core["schematic"] and net in core["flat"], net
         else:
             assert net in top, net
+
+
+def test_loop_probes_name_nets_of_the_top_level_with_the_loop():
+    probes = probe_nets(loop=True)
+    assert ("", "az") in probes
+    top = level_nets((ROOT / "ip" / "micobal.spice").read_text(), "micobal")
+    for level, net in probes:
+        assert not level and net in top, net
 
 
 @pytest.mark.parametrize("deck", ["noise", "gm_ac.sp"])

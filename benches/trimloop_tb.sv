@@ -1,0 +1,436 @@
+`timescale 1ns/1ps
+
+// Self-checking testbench of the trim loop's logic, run on the RTL and on the flow's netlist
+
+`ifndef DUT
+`define DUT trimloop
+`endif
+
+module trimloop_tb;
+
+    localparam real PERIOD = 62.5;
+    localparam real CMP_DELAY = 5.0;
+    localparam real DONE_LIMIT = 10000.0;
+    localparam int DONE_CYCLES = 200;
+    localparam int PHASES = 25;
+    localparam real WATCHDOG = 5.0e6;
+
+    logic clk = 1'b0;
+    logic clock_on = 1'b1;
+    logic en = 1'b1;
+    logic pg = 1'b1;
+    logic cal = 1'b1;
+    logic [3:0] t = 4'b0101;
+    logic cmp = 1'b0;
+    wire [3:0] trim, q;
+    wire th, az, lat, cen, done;
+
+    `DUT dut (
+        .clk(clk), .en(en), .pg(pg), .cal(cal), .t(t), .cmp(cmp),
+        .trim(trim), .th(th), .az(az), .lat(lat), .cen(cen), .done(done), .q(q)
+    );
+
+    always #(PERIOD / 2) if (clock_on) clk = !clk;
+
+    integer failures = 0;
+    integer runs = 0;
+    realtime longest = 0;
+    real balance = 7.3;
+
+    task automatic fail(input string message);
+        failures = failures + 1;
+        $display("FAIL at %0t ps: %s (balance %0.2f)", $time, message, balance);
+    endtask
+
+    // comparator model
+    always @(posedge lat) begin : comparator
+        logic decision;
+        if ((^{trim, th}) === 1'bx)
+            decision = 1'bx;
+        else
+            decision = trim + 0.5 * th < balance;
+        cmp <= #(CMP_DELAY) decision;
+    end
+
+    // reference search, followed bit by bit
+    localparam int SETTLE_CYCLES = 48;
+    localparam int AZ_CYCLES = 12;
+    localparam int AMP_CYCLES = 4;
+    localparam int LAT_CYCLES = 2;
+    localparam int READ_CYCLES = 2;
+
+    logic tracking = 1'b0;
+    logic bit_open = 1'b0;
+    logic bit_flagged = 1'b0;
+    integer bit_now = 0;
+    integer strobes = 0;
+    integer strobes_in_bit = 0;
+    integer settle_cycles = 0;
+    integer az_cycles, amp_cycles, lat_cycles, read_cycles;
+    logic [3:0] ref_code = 4'b0000;
+    logic [3:0] applied = 4'b0000;
+    logic az_before = 1'b0;
+    logic th_before = 1'b0;
+
+    task automatic close_bit;
+        if (strobes_in_bit != 1)
+            fail($sformatf("bit %0d took %0d strobes", bit_now, strobes_in_bit));
+        if (az_cycles != AZ_CYCLES || amp_cycles != AMP_CYCLES || lat_cycles != LAT_CYCLES
+                || read_cycles != READ_CYCLES)
+            fail($sformatf("bit %0d ran %0d, %0d, %0d and %0d cycles of auto-zero, settling, strobe and read",
+                           bit_now, az_cycles, amp_cycles, lat_cycles, read_cycles));
+        bit_open = 1'b0;
+    endtask
+
+    always @(negedge clk) begin
+        if (cen !== 1'b1 && done !== 1'b1) begin
+            tracking = 1'b0;
+            bit_open = 1'b0;
+            settle_cycles = 0;
+        end else if (th === 1'b1 && az === 1'b1 && (az_before !== 1'b1 || th_before !== 1'b1)) begin
+            if (!tracking) begin
+                if (settle_cycles != SETTLE_CYCLES)
+                    fail($sformatf("search began %0d cycles after cen rose", settle_cycles));
+                tracking = 1'b1;
+                bit_now = 3;
+                ref_code = 4'b0000;
+                strobes = 0;
+            end else begin
+                if (bit_open)
+                    close_bit;
+                bit_now = bit_now - 1;
+            end
+            bit_open = 1'b1;
+            bit_flagged = 1'b0;
+            strobes_in_bit = 0;
+            az_cycles = 0;
+            amp_cycles = 0;
+            lat_cycles = 0;
+            read_cycles = 0;
+            if (bit_now < 0)
+                fail("more than four bits in one search");
+            applied = (ref_code | (4'b0001 << bit_now)) - 4'd1;
+        end else if (done === 1'b1 && bit_open) begin
+            close_bit;
+        end
+
+        if (!tracking && cen === 1'b1 && th !== 1'b1)
+            settle_cycles = settle_cycles + 1;
+
+        // one failure a bit for a wrong or missing trial
+        if (th === 1'b1) begin
+            if (!tracking && !bit_flagged) begin
+                fail("th on outside a search");
+                bit_flagged = 1'b1;
+            end else if (tracking && trim !== applied && !bit_flagged) begin
+                fail($sformatf("bit %0d applies trim %b, not trial - 1 = %b", bit_now, trim, applied));
+                bit_flagged = 1'b1;
+            end
+            if (az === 1'b1)
+                az_cycles = az_cycles + 1;
+            else if (lat === 1'b1)
+                lat_cycles = lat_cycles + 1;
+            else if (strobes_in_bit == 0)
+                amp_cycles = amp_cycles + 1;
+            else
+                read_cycles = read_cycles + 1;
+        end else if (tracking && done !== 1'b1 && !bit_flagged) begin
+            fail($sformatf("th %b in mid-search", th));
+            bit_flagged = 1'b1;
+        end
+        az_before = az;
+        th_before = th;
+    end
+
+    always @(posedge lat) begin : strobe_check
+        logic [3:0] trial;
+        if (!tracking || th !== 1'b1 || az !== 1'b0 || trim !== applied)
+            fail($sformatf("strobe with th %b, az %b, trim %b (expected %b)", th, az, trim, applied));
+        if (tracking) begin
+            strobes = strobes + 1;
+            strobes_in_bit = strobes_in_bit + 1;
+            trial = ref_code | (4'b0001 << bit_now);
+            if (trial - 0.5 < balance)
+                ref_code = trial;
+        end
+    end
+
+    // helpers
+    function automatic logic [3:0] nearest(input real b);
+        real rounded;
+        rounded = $floor(b + 0.5);
+        if (rounded < 0.0)
+            return 4'd0;
+        if (rounded > 15.0)
+            return 4'd15;
+        return $rtoi(rounded);
+    endfunction
+
+    task automatic cycles(input integer n);
+        repeat (n) @(posedge clk);
+    endtask
+
+    task automatic stop_clock;
+        @(negedge clk);
+        clock_on = 1'b0;
+    endtask
+
+    task automatic start_clock;
+        clock_on = 1'b1;
+    endtask
+
+    task automatic check_manual(input string where);
+        #1;
+        if (trim !== t || q !== t || {th, az, lat, cen, done} !== 5'b00000)
+            fail($sformatf("%s: manual mode gives trim %b, q %b, th az lat cen done %b%b%b%b%b with t %b",
+                           where, trim, q, th, az, lat, cen, done, t));
+    endtask
+
+    task automatic check_off(input string where);
+        #1;
+        if ({th, az, lat, cen, done} !== 5'b00000)
+            fail($sformatf("%s: th az lat cen done %b%b%b%b%b", where, th, az, lat, cen, done));
+    endtask
+
+    task automatic check_held(input string where, input logic [3:0] code);
+        if (done !== 1'b1 || trim !== code || q !== trim || {th, az, lat, cen} !== 4'b0000)
+            fail($sformatf("%s: after done trim %b, q %b, th az lat cen done %b%b%b%b%b, expected code %b",
+                           where, trim, q, th, az, lat, cen, done, code));
+    endtask
+
+    // wait for done after a start at time started, then check the code and the hold
+    task automatic finish(input string where, input realtime started);
+        integer n;
+        logic [3:0] expected;
+        expected = nearest(balance);
+        if ($floor(balance + 0.5) == balance + 0.5)
+            fail($sformatf("%s: balance point halfway between two codes", where));
+        runs = runs + 1;
+        n = 0;
+        while (done !== 1'b1 && n < DONE_CYCLES) begin
+            @(negedge clk);
+            n = n + 1;
+        end
+        if (done !== 1'b1) begin
+            fail($sformatf("%s: no done %0d cycles after the start", where, DONE_CYCLES));
+            return;
+        end
+        if ($realtime - started > DONE_LIMIT)
+            fail($sformatf("%s: done %0.1f ns after the start", where, $realtime - started));
+        if ($realtime - started > longest)
+            longest = $realtime - started;
+        if (!tracking || strobes != 4 || bit_now != 0 || ref_code !== expected)
+            fail($sformatf("%s: reference search saw %0d strobes and code %b", where, strobes, ref_code));
+        check_held(where, expected);
+        cycles(3);
+        #1;
+        check_held(where, expected);
+    endtask
+
+    // reset by en, then a whole calibration
+    task automatic calibrate(input string where, input real b);
+        @(negedge clk);
+        en = 1'b0;
+        cycles(3);
+        balance = b;
+        @(negedge clk);
+        en = 1'b1;
+        finish(where, $realtime);
+    endtask
+
+    real fractions[4] = '{-0.4, -0.1, 0.1, 0.4};
+    realtime search_start, stopped;
+
+    initial begin : stimulus
+        integer c, k, i, n;
+        real offset;
+
+        // start from unknown registers, cleared by a pg pulse
+        balance = 9.4;
+        cycles(10);
+        pg = 1'b0;
+        cycles(3);
+        #13;
+        pg = 1'b1;
+        finish("start from unknown registers", $realtime);
+
+        // every code as the balance point, a tenth and four tenths of an LSB either side
+        for (c = 0; c < 16; c = c + 1)
+            for (k = 0; k < 4; k = k + 1)
+                calibrate($sformatf("balance sweep at code %0d", c), c + fractions[k]);
+        calibrate("balance below the range", -1.3);
+        calibrate("balance above the range", 16.7);
+
+        // en dropped in mid-search, and after done
+        for (i = 0; i < 9; i = i + 1) begin
+            n = 1 + 16 * i;
+            @(negedge clk);
+            en = 1'b0;
+            cycles(3);
+            balance = 2.6 + 1.4 * i;
+            @(negedge clk);
+            en = 1'b1;
+            cycles(n);
+            #7;
+            en = 1'b0;
+            check_off($sformatf("en dropped %0d cycles after release", n));
+            cycles(4);
+            #3;
+            balance = 12.9 - 1.15 * i;
+            en = 1'b1;
+            finish($sformatf("en dropped %0d cycles after release", n), $realtime);
+        end
+
+        // pg dropped in mid-search
+        calibrate("before the pg drop", 5.6);
+        en = 1'b0;
+        cycles(2);
+        en = 1'b1;
+        cycles(60);
+        pg = 1'b0;
+        check_off("pg dropped in mid-search");
+        cycles(5);
+        pg = 1'b1;
+        finish("pg dropped in mid-search", $realtime);
+
+        // cal dropped in mid-search
+        for (i = 0; i < 4; i = i + 1) begin
+            calibrate("before the cal drop", 3.1 + 3.0 * i);
+            @(negedge clk);
+            en = 1'b0;
+            cycles(2);
+            en = 1'b1;
+            cycles(25 + 25 * i);
+            #11;
+            cal = 1'b0;
+            for (k = 0; k < 16; k = k + 5) begin
+                t = k;
+                check_manual($sformatf("cal dropped after %0d cycles", 25 + 25 * i));
+            end
+            cycles(4);
+            balance = 14.4 - 3.0 * i;
+            #5;
+            cal = 1'b1;
+            finish($sformatf("cal raised again after %0d cycles", 25 + 25 * i), $realtime);
+        end
+
+        // cal low with the clock stopped in mid-search
+        balance = 6.6;
+        @(negedge clk);
+        en = 1'b0;
+        cycles(2);
+        en = 1'b1;
+        search_start = $realtime;
+        // stopped in the settling phase of bit 2, between its auto-zero and its strobe
+        cycles(SETTLE_CYCLES + 38);
+        stop_clock;
+        stopped = $realtime;
+        #100;
+        cal = 1'b0;
+        for (k = 0; k < 16; k = k + 1) begin
+            t = k;
+            check_manual("cal low with the clock stopped");
+            #50;
+        end
+        cal = 1'b1;
+        #100;
+        start_clock;
+        search_start = search_start + ($realtime - stopped);
+        finish("search resumed after the stopped clock", search_start);
+
+        // cal low after done
+        calibrate("before cal low after done", 11.1);
+        cal = 1'b0;
+        t = 4'b1001;
+        check_manual("cal low after done");
+        stop_clock;
+        t = 4'b0110;
+        check_manual("cal low after done, clock stopped");
+        start_clock;
+        cycles(5);
+        balance = 1.4;
+        #9;
+        cal = 1'b1;
+        finish("cal raised again after done", $realtime);
+
+        // manual mode while en is low
+        en = 1'b0;
+        cal = 1'b0;
+        t = 4'b1110;
+        check_manual("cal low with en low");
+        stop_clock;
+        t = 4'b0011;
+        check_manual("cal low with en low, clock stopped");
+        start_clock;
+        cycles(3);
+        balance = 8.9;
+        cal = 1'b1;
+        en = 1'b1;
+        finish("cal and en raised together", $realtime);
+
+        // en and cal changed at every phase of the clock
+        for (i = 0; i < PHASES; i = i + 1) begin
+            offset = PERIOD * i / PHASES;
+            balance = 15.6 * ((i * 7) % PHASES) / PHASES;
+            calibrate("before the phase sweep", balance);
+            en = 1'b0;
+            cycles(2);
+            @(posedge clk);
+            #(offset);
+            en = 1'b1;
+            cycles(5 + 4 * i);
+            #(offset);
+            en = 1'b0;
+            check_off($sformatf("en dropped at %0.1f ns after the edge", offset));
+            cycles(3);
+            balance = 15.6 * ((i * 11 + 3) % PHASES) / PHASES - 0.3;
+            #(offset);
+            en = 1'b1;
+            finish($sformatf("en changed at %0.1f ns after the edge", offset), $realtime);
+
+            cycles(2);
+            @(posedge clk);
+            #(offset);
+            cal = 1'b0;
+            check_manual($sformatf("cal dropped at %0.1f ns after the edge", offset));
+            cycles(3);
+            balance = 15.6 * ((i * 13 + 5) % PHASES) / PHASES;
+            #(offset);
+            cal = 1'b1;
+            cycles(7 + 4 * i);
+            #(offset);
+            cal = 1'b0;
+            check_manual($sformatf("cal dropped in mid-search at %0.1f ns after the edge", offset));
+            cycles(4);
+            #(offset);
+            cal = 1'b1;
+            finish($sformatf("cal changed at %0.1f ns after the edge", offset), $realtime);
+        end
+
+        // outputs held with the clock stopped after done
+        calibrate("before the clock stop", 10.4);
+        stop_clock;
+        t = 4'b0000;
+        for (k = 0; k < 10; k = k + 1) begin
+            #500;
+            check_held("clock stopped after done", nearest(balance));
+        end
+        start_clock;
+        cycles(10);
+        #1;
+        check_held("clock restarted after done", nearest(balance));
+
+        $display("runs = %0d", runs);
+        $display("longest_done_ns = %0.1f", longest);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin : watchdog
+        #(WATCHDOG);
+        fail("bench still running at the watchdog");
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,17 @@
+module trimloop (az, cal, cen, clk, cmp, done, en, lat, pg, th, q, t, trim);
+ output az;
+ input cal;
+ output cen;
+ input clk;
+ input cmp;
+ output done;
+ input en;
+ output lat;
+ input pg;
+ output th;
+ output [3:0] q;
+ input [3:0] t;
+ output [3:0] trim;
+
+ sg13g2_inv_1 _100_ (.A(en), .Y(done));
+endmodule
