@@ -293,6 +293,90 @@ cases came out of it. The last column names the run that shows each fix.
      - The planted fault ``tests/faults/trim_bits_reversed.patch``, caught
        by signoff's fault check.
 
+Review of the trim loop plan
+----------------------------
+
+The plan of the on-chip trim loop was reviewed in the same way before its
+comparator, logic and benches were built. The runs named below are those of
+the CI run at revision ce8c39b on a clean clone, extracted core, which was
+stopped during its fault checks; the datasheet lists what it did not finish.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Fast, no mismatch (balance at 7.28 codes). A successive-approximation
+       search that keeps the largest code still short of the balance, with
+       the half-LSB unit added to the trial code, decides at the code plus
+       one half and ends on 0110 with 10.4 uA left, against the search's
+       0111 with 2.3 uA. With mismatch the residual is 1/2 to 1 1/2 LSB.
+     - high
+     - Each bit is decided at its trial code minus one half: the bank gets
+       the trial code less one with TH on, and the final code is held with
+       TH off.
+     - Rows ``logic_rtl`` and ``logic_netlist`` (balance points 0.1 and
+       0.4 LSB either side of every code, on the RTL and the flow's
+       netlist); the planted fault ``tests/faults/logic_trial_code.patch``;
+       row ``loop_start_code`` at fast without mismatch (0111 from the whole loop,
+       as the search).
+   * - 26
+     - A 10 us loop transient on the extracted core costs 2.3 to 3.7 minutes,
+       so 32 of them would take the CI run over its 200 core-minutes.
+     - high
+     - The whole loop is co-simulated from a supply ramp once a corner,
+       without mismatch, in bench ``trim_loop``; every mismatch sample is
+       decided by the transistor comparator at the loop's trial codes in
+       short strobe transients inside bench ``lo_feedthrough``'s session,
+       where the sign-off search already runs. One whole run at slow_cold
+       was timed first (4 minutes 41 s). The co-simulation at slow did not
+       finish within 15 minutes, and the CI run summed 246 core-minutes
+       with the strobes still on the whole front-end, so this finding is
+       open (``signoff/pending``).
+     - CI prints each bench's time and their sum (246.0 core-minutes at
+       ce8c39b, with ``trim_loop`` 21.5 and ``comp`` 29.0).
+   * - 27
+     - A supply ramp with EN tied high never asserts the reset, so the
+       registers start unknown and the loop may stall or end on any code.
+     - medium
+     - The reset is asserted while EN is low or until the bias block's
+       power-good PG rises, and released through two flops.
+     - The logic testbench starts from unknown registers with EN high and a
+       PG pulse (rows ``logic_rtl`` and ``logic_netlist``); rows
+       ``loop_done`` and ``loop_start_code`` from a 1 us supply ramp with EN
+       and CAL tied high at every corner.
+   * - 28
+     - ngspice's transient devices make no noise, so an undersized
+       comparator passes the loop bench while its kT/C and input noise reach
+       0.45 mV at 3 sigma.
+     - medium
+     - Bench ``comp`` prints the residue measured in transient and a noise
+       estimate (kT/C of the storage capacitors and ``.noise`` at the
+       amplify and auto-zero operating points, 3 sigma at 85 C) apart, and
+       their sum.
+     - Row ``comp_error`` (at most 100 uV, 8 samples at every corner; worst
+       94.8 uV at slow sample 5) and ``comp_error_nominal``; the planted fault
+       ``tests/faults/comp_az_open.patch``.
+   * - 29
+     - The logic's figures were the flow's own: slack without derate, a GDS
+       checked against no DRC deck, and EN and CAL arriving at any phase of
+       CLK.
+     - medium
+     - Bench ``flow`` times the routed result at the slow and fast Liberty
+       with the 5% derate of the SDC and runs the kit's KLayout DRC (main
+       deck) on the GDS; CAL and CMP enter through synchronising flops and
+       the reset leaves through two; the testbench changes EN and CAL at 25
+       phases of CLK.
+     - Rows ``logic_setup_slow``, ``logic_hold_slow``, ``logic_setup_fast``,
+       ``logic_hold_fast`` and ``logic_drc``; rows ``logic_rtl`` and
+       ``logic_netlist``. The flow's LVS and the density deck are not run,
+       as ``signoff/pending`` says.
+
 Review of the extracted core and the model
 ------------------------------------------
 

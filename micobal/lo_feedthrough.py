@@ -86,21 +86,19 @@ def search(session, corner, currents=None):
 def simulate(corner, rf_on):
     """The search with its figures, then the transient at the chosen code, in one session.
 
-    The deck is the front-end with TH on a source of its own and the trim loop's
-    comparator on its sense nets. TH is held low except for the half unit's one
-    operating point and the comparator's strobes, and the comparator is off for
-    the transient, as it is once the loop is done.
+    The deck is the front-end with TH on a source of its own, held low except for
+    the half unit's one operating point and the trim loop's trials, so the
+    transient runs the front-end's circuit.
     """
-    body = frontend.body_with_half_unit(prf_dbm=-40, rf_on=rf_on) + strobe.COMPARATOR
+    body = frontend.body_with_half_unit(prf_dbm=-40, rf_on=rf_on)
     path = deck.write(corner, "* Micobal LO feedthrough after trim", body)
     vectors = drain_currents(corner)
     with Session(corner.workdir) as session:
         session.source(path.name)
         code, figures, drain = search_figures(session, corner, vectors)
         if rf_on:
+            strobe.load(session, corner)
             figures.update(strobe.figures(session, corner.vdd, code, drain))
-        else:
-            strobe.comparator_off(session)
         frontend.set_code(session, code, corner.vdd, half=False)
         session.command("op")
         point = session.values(frontend.SA, frontend.SB, frontend.VDDA, frontend.FP)
@@ -180,12 +178,12 @@ def search_figures(session, corner, vectors):
 
 def search_only(corner):
     """The search and the loop's decisions with their figures, which suits long mismatch runs."""
-    body = frontend.body_with_half_unit(rf_on=0, lo_amp=0) + strobe.COMPARATOR
-    path = deck.write(corner, "* Micobal trim search", body)
+    path = deck.write(corner, "* Micobal trim search", frontend.body_with_half_unit(rf_on=0, lo_amp=0))
     vectors = drain_currents(corner)
     with Session(corner.workdir) as session:
         session.source(path.name)
         code, figures, drain = search_figures(session, corner, vectors)
+        strobe.load(session, corner)
         figures.update(strobe.figures(session, corner.vdd, code, drain))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,13 +1,19 @@
 """The trim loop's search decided by the transistor comparator, inside the sign-off search's session.
 
-The comparator sits on the front-end's sense nets with its bias from the bias
-block's IBC. Each bit is a short transient that starts from the operating point
-at the trial code less one with the half unit on, AZ high, then runs the
-logic's amplification and strobe phases and reads the comparator's output.
+The session holds two circuits: the front-end of the search, and the
+comparator with the bias block that feeds its IBC. For each bit the
+front-end's operating point at the trial code less one, half unit on, gives
+V(SA) and V(SB); the comparator then sees them through the sense resistance in
+a short transient that starts auto-zeroed, runs the logic's amplification and
+strobe phases, and reads the output. A strobe transient of the whole extracted
+front-end cost about as much as its LO transient, so the front-end stays at
+its operating point. Bench trim_loop runs the comparator on the sense nets
+themselves, from a supply ramp to DONE.
 """
 
-from . import frontend, raw
+from . import deck, frontend, raw
 from .ngspice import SimulationError
+from .sense import sense_ohm
 
 CLOCK_HZ = 16e6
 CYCLE_S = 1 / CLOCK_HZ
@@ -16,57 +22,65 @@ CYCLE_S = 1 / CLOCK_HZ
 AZ_CYCLES = 12
 AMP_CYCLES = 4
 
-# The operating point holds the stored offset and the settled code, so AZ only has to
-# fall; the output is read 60 ns into the strobe, well before the logic samples it.
+# The operating point holds the stored offset, so AZ only has to fall; the output is
+# read 60 ns into the strobe, well before the logic samples it.
 AZ_HOLD_S = 20e-9
 EDGE_S = 100e-12
 READ_S = 60e-9
 STROBE_S = AZ_HOLD_S + AMP_CYCLES * CYCLE_S + READ_S
 
-# AZ and LAT are gated by Vstrobing, so the same deck runs the LO transient with the comparator off
+# circuits of the session, most recently loaded first
+COMPARATOR_CIRCUIT = 1
+FRONT_END_CIRCUIT = 2
+
 COMPARATOR = f"""
-Xcomp {frontend.SA_NET} {frontend.SB_NET} az lat cen cmp x1.ibc vdd 0 comp
+Vsupply vdd 0 {{vdd}}
+Xbias vdd iblna ibn ibp vlo vcas ibc pg vdd 0 bias
+Viblna iblna 0 {{vdd/2}}
+Vibn ibn 0 {{vdd/2}}
+Vibp ibp 0 {{vdd/2}}
+Vsa sa_src 0 dc 0.06
+Vsb sb_src 0 dc 0.06
+Rsa sa_src sa SENSE_OHM
+Rsb sb_src sb SENSE_OHM
+Xcomp sa sb az lat cen cmp ibc vdd 0 comp
 Ccmp cmp 0 10f
 Vcen cen 0 dc {{vdd}}
-Vstrobing strobing 0 dc 1
-Vaz_phase az_phase 0 dc 1 pwl(0 1 {AZ_HOLD_S:.6g} 1 {AZ_HOLD_S + EDGE_S:.6g} 0)
-Vlat_phase lat_phase 0 dc 0 pwl(0 0 {AZ_HOLD_S + AMP_CYCLES * CYCLE_S:.6g} 0 {AZ_HOLD_S + AMP_CYCLES * CYCLE_S + EDGE_S:.6g} 1)
-Baz az 0 V = {{vdd}} * V(az_phase) * V(strobing)
-Blat lat 0 V = {{vdd}} * V(lat_phase) * V(strobing)
+Vaz az 0 dc {{vdd}} pwl(0 {{vdd}} {AZ_HOLD_S:.6g} {{vdd}} {AZ_HOLD_S + EDGE_S:.6g} 0)
+Vlat lat 0 dc 0 pwl(0 0 {AZ_HOLD_S + AMP_CYCLES * CYCLE_S:.6g} 0 {AZ_HOLD_S + AMP_CYCLES * CYCLE_S + EDGE_S:.6g} {{vdd}})
 """
 OUTPUT = "v(cmp)"
 
-# the fixture's running sources, at rest while the loop runs
-RUNNING = ("vlop", "vlon", "vrf")
+
+def load(session, corner):
+    """Add the comparator's circuit to a session that holds the front-end, and return to the front-end."""
+    body = COMPARATOR.replace("SENSE_OHM", f"{sense_ohm(corner.res):.6g}")
+    path = deck.write(corner, "* Micobal trim loop comparator", body, name="comparator.cir")
+    session.source(path.name)
+    session.command(f"setcirc {FRONT_END_CIRCUIT}")
 
 
 def strobe(session, vdd, applied, half):
     """One decision at a code: whether the comparator finds V(SA) above V(SB), and V(SA) - V(SB)."""
     frontend.set_code(session, applied, vdd, half=half)
-    probes = f"{OUTPUT} {frontend.SA} {frontend.SB}"
-    session.command(f"save {probes}")
+    session.command("op")
+    point = session.values(frontend.SA, frontend.SB)
+    session.command(f"setcirc {COMPARATOR_CIRCUIT}")
+    session.command(f"alter vsa dc = {point[frontend.SA]:.9g}")
+    session.command(f"alter vsb dc = {point[frontend.SB]:.9g}")
+    session.command(f"save {OUTPUT}")
     session.command(f"tran 2n {STROBE_S:.6g} 0 5n")
-    session.command(f"write strobe.raw {probes}")
+    session.command(f"write strobe.raw {OUTPUT}")
     session.command("delete all")
-    vectors = raw.read(session.workdir / "strobe.raw")
-    level = raw.vector(vectors, OUTPUT)[-1]
-    sensed = raw.vector(vectors, frontend.SA)[0] - raw.vector(vectors, frontend.SB)[0]
+    session.command(f"setcirc {FRONT_END_CIRCUIT}")
+    level = raw.vector(raw.read(session.workdir / "strobe.raw"), OUTPUT)[-1]
     if 0.2 * vdd < level < 0.8 * vdd:
         raise SimulationError(f"the comparator's output ends at {level:.3f} V at code {applied}, at neither level")
-    return level > vdd / 2, sensed
+    return level > vdd / 2, point[frontend.SA] - point[frontend.SB]
 
 
 def search(session, vdd):
-    """The logic's search: each bit kept if the code less one half is still short of the balance.
-
-    The LO and RF sources rest meanwhile, as at start-up, and run again afterwards.
-    """
-    waves = {name: session.command(f"echo $&@{name}[sin]")[-1].split() for name in RUNNING}
-    for name, wave in waves.items():
-        if len(wave) < 3:
-            raise SimulationError(f"could not read the sine of {name}: {wave!r}")
-        session.command(f"alter @{name}[sin] = [ {wave[0]} 0 {' '.join(wave[2:])} ]")
-
+    """The logic's search: each bit kept if the code less one half is still short of the balance."""
     code, decisions = 0, []
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
@@ -74,9 +88,6 @@ def search(session, vdd):
         decisions.append((trial, short, sensed))
         if short:
             code = trial
-
-    for name, wave in waves.items():
-        session.command(f"alter @{name}[sin] = [ {' '.join(wave)} ]")
     return code, decisions
 
 
@@ -84,10 +95,8 @@ def figures(session, vdd, search_code, drain_by_code):
     """The loop's code and what it leaves, beside the sign-off search's code.
 
     drain_by_code holds the drain-current difference of MN and MM in amperes by code.
-    Leaves the comparator off, as the logic does once DONE is high.
     """
     code, decisions = search(session, vdd)
-    comparator_off(session)
     return {
         "loop_code": code,
         "loop_code_error": abs(code - search_code),
@@ -96,8 +105,3 @@ def figures(session, vdd, search_code, drain_by_code):
         "loop_margin_uv": min(1e6 * abs(sensed) for _, _, sensed in decisions),
         "loop_against_sense": sum(int(short != (sensed > 0)) for _, short, sensed in decisions),
     }
-
-
-def comparator_off(session):
-    session.command("alter vstrobing dc = 0")
-    session.command("alter vcen dc = 0")

@@ -140,12 +140,13 @@ def main(arguments):
         print("usage: python -m micobal.trim_loop", file=sys.stderr)
         return 2
     corner = deck.Corner()
-    body = frontend.body_with_half_unit(rf_on=0, lo_amp=0) + strobe.COMPARATOR
+    body = frontend.body_with_half_unit(rf_on=0, lo_amp=0)
     path = deck.write(corner, "* Micobal trim search and the loop's decisions", body)
     units = drain_currents(corner)
     with Session(corner.workdir) as session:
         session.source(path.name)
         code, figures, drain = search_figures(session, corner, units)
+        strobe.load(session, corner)
         figures.update(strobe.figures(session, corner.vdd, code, drain))
 
     lsb_v = 1e-6 * figures["lsb_ua"] * sense_ohm(corner.res)

@@ -24,7 +24,9 @@ mirrored from MP's bias.
               Ls                            +- Cp - MP - FP - MD/MM - MCB - TB +- quad -- IFP, IFN
                                                       ^ trim current into FP   |          (0.5 pF each)
  LOP, LON - Cc with shunt C - R to VLO - quad gates ---------------------------+
- EN - bias (beta multiplier, start-up) - IBLNA, IBN, IBP, VLO, VCAS        loads RL to VDD
+ EN - bias (beta multiplier, start-up) - IBLNA, IBN, IBP, VLO, VCAS, IBC, PG    loads RL to VDD
+ SA, SB - comp (auto-zeroed, IBC) - CMP - trimloop (CLK, EN, PG, CAL, T3..T0) - TRIM3..0, TH - trim
+                                                        DONE, Q3..Q0
 ```
 
 NMOS MN feeds tail TA through cascode MCA. PMOS MP sees the same RF voltage
@@ -37,6 +39,15 @@ the front-end of "Toward Realization of 2.4 GHz Balunless Narrowband Receiver
 Front-End for Short Range Wireless Applications" (El-Desouki, Qasim, BenSaleh
 and Deen, Sensors 15(5), 2015, Section 2) from 0.18 um at 1.5 V to SG13G2 at
 1.2 V.
+
+An on-chip trim loop sets the code at start-up. An auto-zeroed comparator
+reads V(SA) - V(SB), and a successive-approximation search in synthesisable
+SystemVerilog (`rtl/trimloop.sv`, through the OpenROAD flow on the kit's
+standard cells) decides the four bits, each at its trial code minus half an
+LSB, and holds the nearest code with DONE high. With CAL low the code comes
+from the pins T3..T0, as in every row that predates the loop. The top level
+with the loop is `ip/micobal.spice`; `ip/frontend.spice` stays the analog top
+level with the code on pins.
 
 ## Results
 
@@ -82,8 +93,10 @@ one off the code of least drain-current difference, which leaves row
 trim_sense open in `signoff/pending` as out of reach, with its three
 attempts' records. The pending list also holds the LO minimum's offset from
 the tail balance, two seed searches that were not run, the datasheet's
-curves that are not redrawn yet, the logic fault and the later trim loop.
-The verdict is therefore SIGNOFF OPEN.
+curves that are not redrawn yet, and two checks of the logic's layout that
+are not run (its LVS, because the flow's make lvs fails as installed, and the
+kit's density deck, which a small unfilled block cannot meet). The verdict is
+therefore SIGNOFF OPEN.
 
 The LO rejection rides on three things. A differential capacitor of 0.4 pF
 between IFP and IFN puts the IF pole near 230 MHz, which costs about 3 dB of
@@ -182,7 +195,8 @@ with the revision that made it:
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
 kit under `$PDK_ROOT` (its OSDI models and KLayout PCells), OpenVAF (the
 model), KLayout, Magic and Netgen (signoff's DRC, extraction and LVS),
-Python 3.11 with venv, and
+Icarus Verilog 13 with ngspice's d_cosim library, Yosys and OpenROAD with
+the OpenROAD flow scripts in `$FLOW_HOME` (the logic), Python 3.11 with venv, and
 `signoff`, the project's sign-off command, which runs every bench at every
 corner and sample and holds each figure to the specification. The last line
 of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -194,10 +208,12 @@ prints.
 | Path | Contents |
 |---|---|
 | `model/` | `micobal.va`, the Verilog-A model of the front-end |
-| `ip/` | One SPICE subcircuit a block: `lna`, `gm`, `trim`, `quad`, `bias`, the coil model, the drawn cell `core` (gm, quad and trim) and the top level `frontend` |
+| `ip/` | One SPICE subcircuit a block: `lna`, `gm`, `trim`, `quad`, `bias`, the comparator `comp`, the coil model, the drawn cell `core` (gm, quad and trim), the analog top level `frontend` and the top level with the trim loop `micobal` |
+| `rtl/` | `trimloop.sv`, the trim loop's logic |
+| `flow/` | The OpenROAD flow's configuration for the logic (`make logic`, into `build/logic`) |
 | `layout/` | `core.py`, the KLayout script that draws the core from the kit's PCells (`make layout`), and `picture.py`, which makes `doc/core_layout.png` (`make picture`) |
-| `benches/` | Plain ngspice decks and the shared fixture (`fixture.spice`) |
-| `micobal/` | Measurement code and the command benches (trim search, noise estimate, loop gain, gate stress, the model's fit), the model sweeps and the datasheet's curves |
+| `benches/` | Plain ngspice decks, the shared fixture (`fixture.spice`), the logic's testbench (`trimloop_tb.sv`) and its mixed-signal view for ngspice's d_cosim (`trimloop_cosim.spice`) |
+| `micobal/` | Measurement code and the command benches (trim search with the loop's decisions, the loop's co-simulation, the logic's testbench and flow figures, noise estimate, loop gain, gate stress, the model's fit), the model sweeps and the datasheet's curves |
 | `signoff/` | `micobal.toml` with the benches and our own rows, `micobal_core.toml` for the drawn core (DRC, LVS, extraction, its gain and wire balance), the locked limits, and `pending` |
 | `tests/` | pytest tests of the measurement code, the model's fits and the compiled model, and of each bench's netlist handling; inputs we wrote are in `tests/cases/`, the planted faults in `tests/faults/` |
 | `crossings/` | The configuration of the crossing runs, with its own corners |

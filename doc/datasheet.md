@@ -17,7 +17,8 @@ the LO out of the IF.
               Ls                            +- Cp - MP - FP - MD/MM - MCB - TB +- quad -- IFP, IFN
                                                       ^ trim current into FP   |
  LOP, LON - Cc with shunt C - R to VLO - quad gates ---------------------------+
- EN - bias (beta multiplier, start-up) - IBLNA, IBN, IBP, VLO, VCAS        loads RL to VDD
+ EN - bias (beta multiplier, start-up) - IBLNA, IBN, IBP, VLO, VCAS, IBC, PG    loads RL to VDD
+ SA, SB (MN's and MM's source resistors) - comp - CMP - trimloop (CLK, CAL, T3..T0) - TRIM3..0, TH - trim
 ```
 
 The transconductor, quad and trim are one drawn cell (`core`, 124.9 x
@@ -32,8 +33,12 @@ and their coupling to the core are the integrator's.
 | RFIN | input | 2.4 GHz from a 50 ohm source, DC-blocked on chip. Input resistance 44 to 55 ohm at 2.4 GHz over the corners |
 | LOP, LON | input | 2.1 GHz sine, 0.6 V peak per side from 50 ohm each, AC-coupled on chip. Each pin is about 3.9 kohm in parallel with 0.19 pF |
 | IFP, IFN | output | Differential 300 MHz IF. DC level 0.90 V at 1.2 V and 27 C (VDD less 0.3 V). Output resistance 440 to 540 ohm a pin over the corners (the load resistor and the switches, averaged over the LO cycle). The pins are joined on chip by 0.4 pF, which puts the IF pole near 230 MHz, and each pin is specified into 0.5 pF |
-| T3, T2, T1, T0 | input | Trim code, CMOS levels, T3 is the MSB. Code 1000 is the untrimmed default |
-| EN | input | CMOS level. High enables the bias and every branch |
+| T3, T2, T1, T0 | input | Manual trim code, CMOS levels, T3 is the MSB. Used while CAL is low. Code 1000 is the untrimmed default |
+| EN | input | CMOS level. High enables the bias and every branch. Low also resets the trim loop |
+| CAL | input | CMOS level. High: the trim loop finds the code after reset and holds it. Low: the code on T3..T0 is used (manual mode) |
+| CLK | input | 16 MHz from the SoC's reference, CMOS level. Needed only while the loop runs, and it may stop once DONE is high |
+| DONE | output | High once the loop holds its code. Low in manual mode |
+| Q3, Q2, Q1, Q0 | output | The code in use on the trim bank (the loop's, or T3..T0 in manual mode) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 The pin figures come from the model bench's block runs on the extracted core
@@ -69,15 +74,96 @@ node (at tt) centres the range over the corners. Each part needs its own
 code, because the random tail imbalance has a sigma of 9 to 13 uA (300 seeds
 of the kit's mismatch draw, schematic). In sign-off the code is chosen at the
 DC operating point, as the one that makes the voltages across the matched
-source resistors of MN and MM equal, and that is what the later on-chip trim
-loop will do. Those nodes are not pins, so until that loop exists the code
-is found at test or by the SoC, for example by stepping the code with the LO
-running and no RF, and keeping the code with the least 2.1 GHz tone at the
-IF.
+source resistors of MN and MM equal. The on-chip trim loop does the same at
+start-up (next section), so a part needs no search at test. With CAL low
+the code comes from T3..T0 instead, and then it has to be found at test or
+by the SoC, for example by stepping the code with the LO running and no RF
+and keeping the code with the least 2.1 GHz tone at the IF.
 
 The drawn core has one more trim input, TH, which adds half an LSB (0.51 LSB
-at every corner without mismatch). It is for the trim loop, which compares
-at the trial code less one half. The front-end's top level ties it low.
+at every corner without mismatch). The loop uses it to compare at the trial
+code less one half. The analog top level without the loop (`ip/frontend.spice`)
+ties it low.
+
+## Trim loop
+
+The loop is a successive-approximation search on the sign of V(SA) - V(SB).
+An auto-zeroed comparator (`ip/comp.spice`) with a PMOS input pair reads the
+two sense nets, which sit 40 to 75 mV above VSS, and the logic
+(`rtl/trimloop.sv`, 216 cells of the kit's library and 3,344 um2 of cells
+through the OpenROAD flow) decides the four bits MSB first. Each bit is decided at its
+trial code minus one half: for bit k the bank gets the code so far with bit k
+set, less one, with TH on, and the bit is kept if the comparator finds SA
+still above SB. That lands on the code nearest the balance. After bit 0 the
+code is held with TH off, the comparator is switched off (under 0.1 uA) and
+DONE rises.
+
+A start-up runs as follows, with clock cycles at 16 MHz:
+
+| Phase | Cycles | What happens |
+|---|---|---|
+| Reset | until EN and PG are high, then 2 | EN low or the bias block's power-good PG low resets the logic at once; the reset leaves through two flops |
+| Bias wait | 48 | The comparator is on (CEN) and auto-zeroes, while the bias settles and its 10 pF storage charges |
+| Each of 4 bits | 20 | Trial code less one with TH on; 12 cycles of auto-zero while the code settles, 4 of amplification, a 2-cycle strobe (LAT), and 2 for the decision to pass the synchronising flops |
+| Hold | | Code held with TH off, comparator off, DONE high |
+
+![Start-up of the trim loop](loop_startup.png)
+
+The picture is the co-simulation of bench `trim_loop` at slow_cold without
+mismatch in the CI run at revision ce8c39b: a 1 us supply ramp from 0 V with EN
+and CAL tied high, the extracted core and the comparator on transistors, and
+the flow's netlist on the kit's cell models in Icarus. PG rises during the
+ramp once the bias current flows, and DONE follows 133 cycles later.
+
+The loop runs with the LO at rest and no RF, as at start-up. CAL low at any
+time selects the pins at once, even with the clock stopped; it must stay low
+for at least 4 cycles to restart the loop when it rises again. EN low resets
+the loop, and a later start runs the whole search again. The clock should lie
+between about 14.4 and 16 MHz. DONE comes 133 cycles after PG rises (0.75 us into
+the ramp at slow_cold), so below about 14.4 MHz it would come later than 10 us, and above
+16 MHz the comparator's amplification shortens and its noise grows (bench `comp`
+phases at 24 MHz gave 137 uV at slow sample 5 against the 100 uV budget). Only 16 MHz was simulated in the
+loop. A supply ramp slower than 1 us with EN tied high is not covered: the
+search could start before the supply is up, so EN or CAL should then rise
+after the supply has settled.
+
+The loop's figures come from the CI run at revision ce8c39b on a clean clone,
+extracted core. The whole loop was co-simulated once a corner without
+mismatch, and in every mismatch sample the comparator decided the four bits
+at the loop's trial codes inside bench `lo_feedthrough`'s session (rows
+loop_code and loop_residual). In that run the strobes were transients of the
+whole front-end with the comparator on its sense nets; they now run on the
+comparator alone, fed with V(SA) and V(SB) from the front-end's operating
+point at each trial, which a later run has to confirm. The co-simulation at
+slow did not finish within its 15 minutes, and neither did one sample at
+slow_cold, so those are missing (see `signoff/pending`).
+
+| Figure | Limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| DONE after the start of a 1 us supply ramp, whole loop | at most 10 us | 8.95 us | not finished | 8.83 us | 9.08 us |
+| Whole loop's code against the search's, no mismatch | within 1 | 1000 = 1000 | not finished | 0111 = 0111 | 0111 = 0111 |
+| Drain-current difference left by the whole loop | at most 6 uA | 1.84 uA | not finished | 0.91 uA | 2.37 uA |
+| Settling of V(SA) - V(SB) to 0.1 LSB after a code step | at most 750 ns | 40 ns | not finished | 36 ns | 44 ns |
+| Loop's code against the search's, 8 samples | within 1 | all equal | all equal | 7 equal, 1 one below | 7 equal (one sample failed) |
+| Drain-current difference at the loop's code, 8 samples | at most 6 uA | 3.96 uA | 2.75 uA | 4.81 uA | 2.66 uA |
+| Comparator error after auto-zero (residue plus noise estimate), 8 samples | at most 100 uV | 81.8 uV | 94.8 uV | 78.1 uV | 88.5 uV |
+| of which the measured residue | | 12.5 uV | 18.8 uV | 8.8 uV | 12.5 uV |
+| of which the noise estimate, 3 sigma at 85 C | | 69.7 uV | 77.0 uV | 70.9 uV | 77.0 uV |
+| Comparator current, CEN high, IBC included | at most 50 uA | 46.8 uA | 44.1 uA | 47.9 uA | 28.5 uA |
+| Comparator current, CEN low | under 0.1 uA | 0.0014 uA | 0.0066 uA | 0.0021 uA | 0.0001 uA |
+| Comparator decision at a quarter LSB (0.145 mV) | | 13.7 ns | 13.5 ns | 14.7 ns | 21.3 ns |
+
+At fast, sample 6 sits at 7.44 codes, where codes 0111 and 1000 leave
++4.8 and -3.8 uA, and the loop kept 0111. The comparator's noise is an
+estimate, not a measurement: kT/C of its storage capacitors and `.noise` of
+its stages at their amplify and auto-zero operating points, at 85 C.
+
+The logic meets its timing at 16 MHz with the 5% derate of its SDC: setup
+slack 3.62 ns at the slow Liberty (1.08 V, 125 C) and 4.28 ns at the fast
+(1.32 V, -40 C), hold slack 0.32 and 0.10 ns, and the kit's main KLayout DRC
+deck finds no violation on its GDS (bench `flow`). Its testbench passes on
+the RTL and on the flow's netlist with the kit's cell models (bench `logic`,
+166 runs each).
 
 ## Performance
 

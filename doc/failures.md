@@ -506,3 +506,93 @@ Four changes, each measured on the extracted core before it was taken:
 With the first three changes, eight samples of `lo_feedthrough` at tt took
 22.6 core-minutes (was 45.7), with every row met. The bias change gives the samples other draws, so
 their figures are not the earlier ones. The CI run's sum is in the README.
+
+## Comparator error over its 100 uV
+
+The comparator has to resolve 0.17 LSB at slow_cold (100 uV between SA and
+SB), counting what is left of its offset after auto-zero and its noise. Its
+first cuts missed that in bench `comp` on the schematic, each for its own
+reason, and each was fixed before the next:
+
+- Stage 2's 100 ns pole, which limits the noise bandwidth, carried the last
+  decision into the next one: about 30 uV of memory at slow. Its outputs are
+  now shorted from the strobe to the next auto-zero.
+- With the latch inputs reset to VSS the latch's input pair began each
+  evaluation with 0.6 V of overdrive, and one slow sample showed a 30 mV
+  latch offset, 180 uV at the input. They are reset to the bias node pb,
+  one PMOS Vsg below VDD, and that sample reads 5 uV.
+- qp and qn drove unequal loads, which made a systematic latch offset. Both
+  now drive equal inverters.
+
+The noise estimate then dominates (69 to 77 uV of the 71 to 95 uV at the four
+corners, 8 samples each). A clock of 24 MHz shortens the amplification to
+167 ns and gave 137 uV at slow sample 5 (102 uV of it noise), so the loop
+runs at 16 MHz and the datasheet states that.
+
+## Comparator's first auto-zero too short
+
+The comparator stores stage 1's offset on 10 pF through a 40 kohm filter
+(400 ns), which keeps the sampled noise down. From a cold start it needs
+about 4 us: at slow in one sample the stored error was 10 uV at 3 us, 3.4 uV
+at 4 us and 0.3 uV at 6 us, input-referred. The first cut of the logic held
+AZ high only in the 12 cycles of each bit, so the MSB would have been decided
+on a half-charged store. AZ is now high through the bias wait as well, which
+grew from 32 to 48 cycles, so the first decision follows 3.75 us of
+auto-zero. DONE moved from 8.08 to 9.08 us at slow_cold in bench `trim_loop`.
+The logic testbench's stopped-clock case moved with the wait, so that the
+clock still stops between bit 2's auto-zero and its strobe.
+
+## Bench time of the trim loop
+
+Bench `comp` took about 55 s a run, 32 runs at 8 samples a corner, so about
+30 core-minutes. It searched the threshold at two common modes after each
+sign of the first input. At tt without mismatch those four thresholds lay
+within 1.25 uV and depended on the sign only, so the bench now pairs the low
+common mode with the negative first input and the high one with the
+positive: 37 s a run, and at slow over 8 samples the worst error was
+94.78 uV, as with all four pairings.
+
+The first strobe transients inside `lo_feedthrough`'s session took about
+9 s each with a 2 ns step limit (about 290 points each, tt sample 1); with
+5 ns they use fewer points. A whole `trim_loop` run at slow_cold (search,
+the comparator's decisions and the co-simulation from a supply ramp to DONE)
+took 4 minutes 41 s with the first comparator and 5 minutes 1 s with the
+final one, on a machine shared with other runs. The co-simulation ends at
+10.2 us, just past the 10 us that DONE is allowed. The CI run's times are in
+the README.
+
+## Settling figure taken from the wrong edge
+
+The first settling figure of the co-simulation measured V(SA) - V(SB) from
+each rise of AZ to the strobe. That caught the comparator's switching kick
+when AZ falls (0.5 mV for a moment, 5 uV left at the strobe), and once AZ was
+also high in the bias wait it measured the supply ramp (3044 ns). The
+figure now runs from the edge that applies each trial code (TH rising for the
+first bit, AZ rising for the others) to the fall of AZ, and the kick is a
+figure of its own (`cosim_strobe_shift_uv`, the change from the end of
+auto-zero to the strobe). At slow_cold the code steps settle to 0.1 LSB in
+44 ns of the 750 ns.
+
+## Trim loop over the bench-time budget, and its slow corner
+
+The first CI run with the loop (revision ce8c39b, stopped during its fault
+checks) summed 246.0 core-minutes of benches against 200.
+`lo_feedthrough` took 229 s a run against 133 s before: its four strobes were
+transients of the whole extracted front-end with the comparator on the sense
+nets, and the comparator rode along in the LO transient. At slow_cold sample
+6 the operating point before the LO transient failed (timestep too small),
+because the switched-off comparator left its storage nodes floating at DC.
+The strobes now run on a second circuit in the same session, the comparator
+and its bias alone, fed with V(SA) and V(SB) from the front-end's operating
+point at each trial through the sense resistance; the front-end's deck is the
+one from before the loop. At slow_cold samples 1 and 2 on a quiet machine the
+four strobes took 26 s and the run met every row.
+
+In the same CI run the co-simulation at slow did not finish within 15
+minutes, while tt, fast and slow_cold took about 7 minutes each on the loaded
+machine. After the supply ramp the time steps fall to 0.2 to 0.5 ns at ss
+and 85 C (2,180 points in the first 1.6 us, against about a thousand a
+microsecond at slow_cold). A behavioural comparator in place of the
+transistor one ran as slowly, so the comparator is not the cause; a
+tolerance of 1e-3 instead of 1e-4 halved the time, which is still too slow,
+and was not taken. The cause is open, and so is the budget (`signoff/pending`).
