@@ -88,6 +88,16 @@ the balance of the extracted TA and TB wires (0.008 fF apart against
 error and LVS with a match there, and its conversion gain with the LNA and
 bias in schematic is the locked row gain_core.
 
+The trim loop's figures are in the datasheet's section Trim loop, from the
+first CI run with the loop (revision ce8c39b, extracted core). In the 31
+mismatch samples that finished, the loop's code equals the sign-off search's
+in 30 and is one below in one (fast sample 6, 4.8 uA left), and the whole
+loop from a supply ramp raises DONE at 8.8 to 9.1 us at tt, fast and
+slow_cold with the search's code. The comparator's error after auto-zero is
+94.8 uV at worst against 100 uV, most of it the noise estimate. The
+co-simulation at slow did not finish, and the benches summed 246 core-minutes
+against the 200 allowed, so both stand in `signoff/pending`.
+
 In two samples of 32 (fast and slow_cold, sample 6 each) the code sensed from V(SA) - V(SB) is
 one off the code of least drain-current difference, which leaves row
 trim_sense open in `signoff/pending` as out of reach, with its three
