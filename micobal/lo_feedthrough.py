@@ -176,8 +176,9 @@ def search_figures(session, corner, vectors):
     return code, figures, true
 
 
-def search_only(corner):
-    """The search and the loop's decisions with their figures, which suits long mismatch runs."""
+def search_with_loop(corner):
+    """The search and the loop's decisions at rest (LO and RF off); returns the search's code,
+    the figures and the MN and MM unit vectors."""
     path = deck.write(corner, "* Micobal trim search", frontend.body_with_half_unit(rf_on=0, lo_amp=0))
     vectors = drain_currents(corner)
     with Session(corner.workdir) as session:
@@ -185,6 +186,12 @@ def search_only(corner):
         code, figures, drain = search_figures(session, corner, vectors)
         strobe.load(session, corner)
         figures.update(strobe.figures(session, corner.vdd, code, drain))
+    return code, figures, vectors
+
+
+def search_only(corner):
+    """The search and the loop's decisions with their figures, which suits long mismatch runs."""
+    _, figures, _ = search_with_loop(corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -11,9 +11,9 @@ import sys
 
 import numpy as np
 
-from . import deck, frontend, logic, raw, strobe
+from . import deck, frontend, logic, raw
 from .deck import ROOT
-from .lo_feedthrough import drain_currents, drain_difference, search_figures, swept
+from .lo_feedthrough import drain_difference, search_with_loop, swept
 from .ngspice import Session, SimulationError
 from .sense import sense_ohm
 from .strobe import AZ_CYCLES, CYCLE_S
@@ -140,14 +140,7 @@ def main(arguments):
         print("usage: python -m micobal.trim_loop", file=sys.stderr)
         return 2
     corner = deck.Corner()
-    body = frontend.body_with_half_unit(rf_on=0, lo_amp=0)
-    path = deck.write(corner, "* Micobal trim search and the loop's decisions", body)
-    units = drain_currents(corner)
-    with Session(corner.workdir) as session:
-        session.source(path.name)
-        code, figures, drain = search_figures(session, corner, units)
-        strobe.load(session, corner)
-        figures.update(strobe.figures(session, corner.vdd, code, drain))
+    code, figures, units = search_with_loop(corner)
 
     lsb_v = 1e-6 * figures["lsb_ua"] * sense_ohm(corner.res)
     cosim = cosimulate(corner, units, lsb_v)
