@@ -176,16 +176,17 @@ def search_figures(session, corner, vectors):
     return code, figures, true
 
 
-def search_with_loop(corner):
-    """The search and the loop's decisions at rest (LO and RF off); returns the search's code,
-    the figures and the MN and MM unit vectors."""
+def search_with_loop(corner, loop=True):
+    """The search and, with loop, the loop's decisions, at rest (LO and RF off); returns the
+    search's code, the figures and the MN and MM unit vectors."""
     path = deck.write(corner, "* Micobal trim search", frontend.body_with_half_unit(rf_on=0, lo_amp=0))
     vectors = drain_currents(corner)
     with Session(corner.workdir) as session:
         session.source(path.name)
         code, figures, drain = search_figures(session, corner, vectors)
-        strobe.load(session, corner)
-        figures.update(strobe.figures(session, corner.vdd, code, drain))
+        if loop:
+            strobe.load(session, corner)
+            figures.update(strobe.figures(session, corner.vdd, code, drain))
     return code, figures, vectors
 
 

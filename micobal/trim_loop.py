@@ -1,9 +1,10 @@
 """Trim loop bench: the whole loop co-simulated from a supply ramp, beside the sign-off search.
 
-The search and the loop's decisions on the transistor comparator run first, as
-in bench lo_feedthrough's session. Then the top level starts from a supply ramp
-with EN tied high and CAL high, the logic as the flow's netlist on the kit's
-cell models in Icarus, until DONE.
+The sign-off search runs first, as in bench lo_feedthrough's session, without
+the strobes of the loop's decisions, which bench lo_feedthrough prints for every
+sample. Then the top level starts from a supply ramp with EN tied high and CAL
+high, the logic as the flow's netlist on the kit's cell models in Icarus,
+until DONE.
 """
 
 import subprocess
@@ -23,6 +24,12 @@ RAMP_S = 1e-6
 COSIM_STOP_S = 10.2e-6
 COSIM_STEP_S = 2e-9
 COSIM_VIEW = ROOT / "benches" / "trimloop_cosim.spice"
+
+# The kit's PSP cards switch on induced gate noise, and that internal node of one replica-sink
+# unit rang from step to step at ss and 85 C after the ramp, which held the step near 0.3 ns
+# and the run past 15 minutes. A teraohm from every node to ground damps it (2.4 us in under
+# a minute there); the sense nets lose 0.06 pA to it.
+SHUNT = ".options rshunt=1e12"
 TOP_LEVEL = ROOT / "ip" / "micobal.spice"
 COSIM_TOP = ("X1 rfin lop lon ifp ifn t3 t2 t1 t0 en cal clk done q3 q2 q1 q0 vdd 0 micobal\n"
              "Vcal cal 0 dc {vdd}\n"
@@ -61,7 +68,7 @@ def cosim_body():
     fixture = frontend.FIXTURE.read_text()
     if fixture.count(frontend.FIXTURE_TOP) != 1:
         raise ValueError(f"{frontend.FIXTURE} does not instantiate the front-end as '{frontend.FIXTURE_TOP}'")
-    return (f".param {parameters}\n.include {TOP_LEVEL}\n.include {COSIM_VIEW}\n"
+    return (f"{SHUNT}\n.param {parameters}\n.include {TOP_LEVEL}\n.include {COSIM_VIEW}\n"
             + fixture.replace(frontend.FIXTURE_TOP, top))
 
 
@@ -140,7 +147,7 @@ def main(arguments):
         print("usage: python -m micobal.trim_loop", file=sys.stderr)
         return 2
     corner = deck.Corner()
-    code, figures, units = search_with_loop(corner)
+    code, figures, units = search_with_loop(corner, loop=False)
 
     lsb_v = 1e-6 * figures["lsb_ua"] * sense_ohm(corner.res)
     cosim = cosimulate(corner, units, lsb_v)

@@ -595,4 +595,26 @@ and 85 C (2,180 points in the first 1.6 us, against about a thousand a
 microsecond at slow_cold). A behavioural comparator in place of the
 transistor one ran as slowly, so the comparator is not the cause; a
 tolerance of 1e-3 instead of 1e-4 halved the time, which is still too slow,
-and was not taken. The cause is open, and so is the budget (`signoff/pending`).
+and was not taken. The cause was found later (next section); the budget
+stood open in `signoff/pending` until the CI run that the README names.
+
+## The slow co-simulation's small steps
+
+The kit's PSP cards switch on induced gate noise, which gives each transistor
+an internal node of its own. In one unit of the transconductor's replica sink
+that node rang from step to step after the supply ramp at ss and 85 C, and
+ngspice held its step near 0.3 ns to follow it, although no terminal voltage
+moved. The co-simulation's deck now sets `rshunt=1e12`, a teraohm from every
+node to ground, which damps that node; the sense nets lose 0.06 pA to it. The
+first 2.4 us at slow then took 54 s, against more than 10 minutes before.
+Bench `trim_loop` at tt (extracted core, no mismatch) gave the same figures
+with and without the shunt. With it, the four corners (`signoff sim ...
+trim_loop --corner tt,slow,slow_cold,fast -j 4`, with the strobes still in) took 13.6
+core-minutes and met every row: DONE at 8.95, 9.08, 9.08 and 8.83 us, the
+whole loop on the search's code at each corner (1000, 1000, 0111, 0111),
+residuals of -1.84, 3.40, -2.37 and 0.91 uA, and code steps settled to
+0.1 LSB in 40, 32, 44 and 36 ns. A run at slow alone took 2 minutes 34 s.
+
+The bench also stopped repeating the loop's strobes at the start of its run:
+bench `lo_feedthrough` prints the loop's decisions for every mismatch sample,
+and the co-simulation needs only the search's code and its drain currents.
