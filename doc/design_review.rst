@@ -298,8 +298,9 @@ Review of the trim loop plan
 
 The plan of the on-chip trim loop was reviewed in the same way before its
 comparator, logic and benches were built. The runs named below are those of
-the CI run at revision ce8c39b on a clean clone, extracted core, which was
-stopped during its fault checks; the datasheet lists what it did not finish.
+the CI run at revision b648265 on a clean clone, extracted core. The first CI
+run with the loop, at revision ce8c39b, was stopped during its fault checks
+and had not finished the co-simulation at slow.
 
 .. list-table::
    :header-rows: 1
@@ -333,13 +334,16 @@ stopped during its fault checks; the datasheet lists what it did not finish.
        without mismatch, in bench ``trim_loop``; every mismatch sample is
        decided by the transistor comparator at the loop's trial codes in
        short strobe transients inside bench ``lo_feedthrough``'s session,
-       where the sign-off search already runs. One whole run at slow_cold
-       was timed first (4 minutes 41 s). The co-simulation at slow did not
-       finish within 15 minutes, and the CI run summed 246 core-minutes
-       with the strobes still on the whole front-end, so this finding is
-       open (``signoff/pending``).
-     - CI prints each bench's time and their sum (246.0 core-minutes at
-       ce8c39b, with ``trim_loop`` 21.5 and ``comp`` 29.0).
+       where the sign-off search already runs, on the comparator alone fed
+       from the front-end's operating point. One whole run at slow_cold
+       was timed first (4 minutes 41 s). The co-simulation at slow first
+       did not finish within 15 minutes: one ringing PSP noise node held its
+       step down, and a teraohm shunt on every node (``rshunt``) in the
+       co-simulation's deck damps it (see the design failures).
+     - CI prints each bench's time and their sum: 111.6 core-minutes at
+       b648265, with ``trim_loop`` 10.9 (167 s at its longest corner) and
+       ``comp`` 12.8; rows ``loop_done``, ``loop_start_code``,
+       ``loop_start_residual`` and ``loop_settle`` met at every corner.
    * - 27
      - A supply ramp with EN tied high never asserts the reset, so the
        registers start unknown and the loop may stall or end on any code.

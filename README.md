@@ -55,7 +55,7 @@ The datasheet, with the pins, the operating range, every row at every corner
 from the extracted core and the model, its curves and what changed from the
 published design, is `doc/datasheet.md`.
 
-The table comes from the CI sign-off run at revision b5b1218 (`make test` on a
+The table comes from the CI sign-off run at revision b648265 (`make test` on a
 clean clone), with the core drawn by `layout/core.py`, extracted with
 capacitance only and simulated with the LNA and bias in schematic. The model
 column is the model bench of the same run, at the corner named. Rows with
@@ -66,7 +66,7 @@ estimate from `.noise` on the schematic blocks, not a measurement.
 |---|---|---|---|---|---|---|
 | Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.3 dB | 18.0 dB | 21.6 dB | 15.1 dB | 20.4 dB at tt |
 | S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB | not modelled |
-| LO feedthrough after trim, 8 samples | at least 30 dB | 37.8 dB | 38.4 dB | 39.1 dB | 36.7 dB | |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 37.7 dB | 38.9 dB | 37.7 dB | 35.9 dB | |
 | 2.4 GHz supply ripple, before trim | at least 20 dB | 27.5 dB | 28.1 dB | 26.6 dB | 27.2 dB | |
 | DSB noise figure (estimate, schematic blocks) | at most 10 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB | not modelled |
 | Supply power, LO drive excluded | at most 8 mW at tt | 5.89 mW | | | | |
@@ -79,26 +79,24 @@ estimate from `.noise` on the schematic blocks, not a measurement.
 
 Our own rows hold the gate stress while powered down (1.32 V against the
 kit's 1.6 V), the trim residual (4.64 uA at worst against 6 uA), the
-trim's largest step against its mean step (0.044 LSB at worst against
+trim's largest step against its mean step (0.035 LSB at worst against
 0.2 LSB), the trim's straightness against the line that the model assumes
 (0.017 LSB at worst against 0.5 LSB) and, in `signoff/micobal_core.toml`,
 the balance of the extracted TA and TB wires (0.008 fF apart against
 1 fF). The step from 0111 to 1000 over the 32 samples runs from 0.969 to
-1.031 LSB, and the half-LSB unit adds 0.506 to 0.518 LSB. The core passes DRC with no
+1.032 LSB, and the half-LSB unit adds 0.505 to 0.518 LSB. The core passes DRC with no
 error and LVS with a match there, and its conversion gain with the LNA and
 bias in schematic is the locked row gain_core.
 
 The trim loop's figures are in the datasheet's section Trim loop, from the
-first CI run with the loop (revision ce8c39b, extracted core). In the 31
-mismatch samples that finished, the loop's code equals the sign-off search's
-in 30 and is one below in one (fast sample 6, 4.8 uA left), and the whole
-loop from a supply ramp raises DONE at 8.8 to 9.1 us at tt, fast and
-slow_cold with the search's code. The comparator's error after auto-zero is
-94.8 uV at worst against 100 uV, most of it the noise estimate. The
-co-simulation at slow did not finish, and the benches summed 246 core-minutes
-against the 200 allowed, so both stand in `signoff/pending`.
+CI run at revision b648265 (extracted core). In the 32 mismatch samples the
+loop's code equals the sign-off search's in 31 and is one below in one (fast
+sample 6, 4.8 uA left), and the whole loop from a supply ramp raises DONE at
+8.8 to 9.1 us at every corner with the search's code. The comparator's error
+after auto-zero is 94.8 uV at worst against 100 uV, most of it the noise
+estimate.
 
-In two samples of 32 (fast and slow_cold, sample 6 each) the code sensed from V(SA) - V(SB) is
+In two samples of 32 (fast sample 8 and slow_cold sample 6) the code sensed from V(SA) - V(SB) is
 one off the code of least drain-current difference, which leaves row
 trim_sense open in `signoff/pending` as out of reach, with its three
 attempts' records. The pending list also holds the LO minimum's offset from
@@ -262,19 +260,21 @@ gates. The trim search steps its codes as DC sweeps, each code starting from
 its neighbour's solution, and the bias's arrays of equal units are
 multi-finger devices (see the design failures for what each change moved).
 
-The CI run at revision b5b1218 on a clean clone with 8 cores summed 144.2
+The CI run at revision b648265 on a clean clone with 8 cores summed 111.6
 core-minutes of benches (wall seconds of each run with one ngspice thread)
-and took 1,612 s:
+and took 1,393 s:
 
 | Bench | Runs | Seconds | Longest run, s |
 |---|---|---|---|
-| lo_feedthrough | 32 | 4,288.6 | 155.2 |
-| model | 4 | 1,440.8 | 407.2 |
-| ripple_if | 8 | 819.2 | 110.4 |
-| ripple_rf | 4 | 591.0 | 150.8 |
-| bias_enable | 4 | 305.3 | 84.8 |
-| conv_gain | 4 | 292.2 | 79.8 |
-| bias_startup | 4 | 290.1 | 77.8 |
-| power_down | 4 | 230.4 | 74.6 |
-| micobal_core conv_gain | 4 | 210.1 | 53.3 |
-| noise, replica_loop, s11, core_wires | 13 | 186.2 | 24.7 |
+| lo_feedthrough | 32 | 2,682.7 | 92.8 |
+| model | 4 | 895.3 | 259.2 |
+| comp | 36 | 770.1 | 26.8 |
+| trim_loop | 4 | 654.6 | 167.2 |
+| ripple_if | 8 | 451.6 | 59.2 |
+| ripple_rf | 4 | 344.9 | 90.3 |
+| bias_enable | 4 | 179.4 | 50.9 |
+| bias_startup | 4 | 179.4 | 49.1 |
+| conv_gain | 4 | 168.9 | 44.0 |
+| micobal_core conv_gain | 4 | 126.1 | 34.3 |
+| power_down | 4 | 117.9 | 36.7 |
+| noise, replica_loop, s11, flow, logic, core_wires | 15 | 123.2 | 13.1 |

@@ -127,25 +127,24 @@ loop. A supply ramp slower than 1 us with EN tied high is not covered: the
 search could start before the supply is up, so EN or CAL should then rise
 after the supply has settled.
 
-The loop's figures come from the CI run at revision ce8c39b on a clean clone,
+The loop's figures come from the CI run at revision b648265 on a clean clone,
 extracted core. The whole loop was co-simulated once a corner without
-mismatch, and in every mismatch sample the comparator decided the four bits
-at the loop's trial codes inside bench `lo_feedthrough`'s session (rows
-loop_code and loop_residual). In that run the strobes were transients of the
-whole front-end with the comparator on its sense nets; they now run on the
-comparator alone, fed with V(SA) and V(SB) from the front-end's operating
-point at each trial, which a later run has to confirm. The co-simulation at
-slow did not finish within its 15 minutes, and neither did one sample at
-slow_cold, so those are missing (see `signoff/pending`).
+mismatch (bench `trim_loop`), and in every mismatch sample the comparator
+decided the four bits at the loop's trial codes inside bench
+`lo_feedthrough`'s session (rows loop_code and loop_residual). Those strobes
+run on the comparator alone, fed with V(SA) and V(SB) through the sense
+resistance from the front-end's operating point at each trial, so the
+front-end's response to the comparator's kickback is seen only in the
+co-simulation. The comparator's rows come from bench `comp` of the same run.
 
 | Figure | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| DONE after the start of a 1 us supply ramp, whole loop | at most 10 us | 8.95 us | not finished | 8.83 us | 9.08 us |
-| Whole loop's code against the search's, no mismatch | within 1 | 1000 = 1000 | not finished | 0111 = 0111 | 0111 = 0111 |
-| Drain-current difference left by the whole loop | at most 6 uA | 1.84 uA | not finished | 0.91 uA | 2.37 uA |
-| Settling of V(SA) - V(SB) to 0.1 LSB after a code step | at most 750 ns | 40 ns | not finished | 36 ns | 44 ns |
-| Loop's code against the search's, 8 samples | within 1 | all equal | all equal | 7 equal, 1 one below | 7 equal (one sample failed) |
-| Drain-current difference at the loop's code, 8 samples | at most 6 uA | 3.96 uA | 2.75 uA | 4.81 uA | 2.66 uA |
+| DONE after the start of a 1 us supply ramp, whole loop | at most 10 us | 8.95 us | 9.08 us | 8.83 us | 9.08 us |
+| Whole loop's code against the search's, no mismatch | within 1 | 1000 = 1000 | 1000 = 1000 | 0111 = 0111 | 0111 = 0111 |
+| Drain-current difference left by the whole loop | at most 6 uA | 1.84 uA | 3.40 uA | 0.91 uA | 2.37 uA |
+| Settling of V(SA) - V(SB) to 0.1 LSB after a code step | at most 750 ns | 40 ns | 32 ns | 36 ns | 44 ns |
+| Loop's code against the search's, 8 samples | within 1 | all equal | all equal | 7 equal, 1 one below | all equal |
+| Drain-current difference at the loop's code, 8 samples | at most 6 uA | 3.96 uA | 2.75 uA | 4.81 uA | 2.96 uA |
 | Comparator error after auto-zero (residue plus noise estimate), 8 samples | at most 100 uV | 81.8 uV | 94.8 uV | 78.1 uV | 88.5 uV |
 | of which the measured residue | | 12.5 uV | 18.8 uV | 8.8 uV | 12.5 uV |
 | of which the noise estimate, 3 sigma at 85 C | | 69.7 uV | 77.0 uV | 70.9 uV | 77.0 uV |
@@ -168,7 +167,7 @@ the RTL and on the flow's netlist with the kit's cell models (bench `logic`,
 ## Performance
 
 Every row of the specification, with the worst figure at each corner, from
-the CI sign-off run at revision b5b1218 on a clean clone. The core is
+the CI sign-off run at revision b648265 on a clean clone. The core is
 extracted by Magic with capacitance only, and the LNA and bias are in
 schematic. Rows with mismatch take the worst of eight samples at each corner.
 The model's figures come from the model bench of the same run, with the
@@ -183,7 +182,7 @@ mismatch.
 | Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.3 dB | 18.0 dB | 21.6 dB | 15.1 dB |
 | Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.4 dB | 18.3 dB | 21.6 dB | 15.2 dB |
 | S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 37.8 dB | 38.4 dB | 39.1 dB | 36.7 dB |
+| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 37.7 dB | 38.9 dB | 37.7 dB | 35.9 dB |
 | 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.5 dB | 28.1 dB | 26.6 dB | 27.2 dB |
 | DSB noise figure (estimate) | at most 10 dB | schematic blocks | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
 | Supply power, LO drive excluded | at most 8 mW at tt | extracted | 5.89 mW |  |  |  |
@@ -194,8 +193,8 @@ mismatch.
 | Model gain against the transistors | at most 1 dB | model and extracted | 0.08 dB | 0.27 dB | 0.03 dB | 0.11 dB |
 | IIP3 (stretch) | at least -20 dBm | model | -17.0 dBm | -16.4 dBm | -18.0 dBm | -17.6 dBm |
 | Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.32 V |  |
-| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 3.91 uA | 2.56 uA | 4.64 uA | 2.76 uA |
-| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.025 LSB | 0.029 LSB | 0.027 LSB | 0.044 LSB |
+| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 3.96 uA | 2.75 uA | 4.64 uA | 2.96 uA |
+| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.024 LSB | 0.031 LSB | 0.027 LSB | 0.035 LSB |
 | Trim against its line (own row) | at most 0.5 LSB | extracted | 0.017 LSB | 0.085 LSB | 0.008 LSB | 0.076 LSB |
 | Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 8 of 8 | 8 of 8 | 7 of 8 | 7 of 8 |
 | Trim code at 0000 or 1111, 8 samples (own row) | none | extracted | none | none | none | none |

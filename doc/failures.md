@@ -618,3 +618,8 @@ residuals of -1.84, 3.40, -2.37 and 0.91 uA, and code steps settled to
 The bench also stopped repeating the loop's strobes at the start of its run:
 bench `lo_feedthrough` prints the loop's decisions for every mismatch sample,
 and the co-simulation needs only the search's code and its drain currents.
+In the CI run at revision b648265 bench `trim_loop` took 654.6 s over the
+four corners (167 s at its longest), every whole-loop row was met, and the
+benches summed 111.6 core-minutes against the 200 allowed. The machine of
+that run was faster than that of the run at ce8c39b: bench `lo_feedthrough`,
+with the same strobes as at 70e4b9e, took 84 s a run against 151 s.
