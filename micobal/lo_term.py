@@ -15,7 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from . import deck, frontend, mismatch, raw, spectrum, trim
-from .lo_feedthrough import RUN_S, SAVED_LO_ONLY, STEP_S, search
+from .lo_feedthrough import RUN_S, SAVED_LO_ONLY, STEP_S
+from .search import search
 from .ngspice import Session, SimulationError
 from .post import LO_HZ, if_differential, mean_over_last_window
 from .sense import load_ohm, sense_ohm

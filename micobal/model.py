@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import behaviour, deck, fit, frontend, netlist, raw, spectrum, trim
-from .lo_feedthrough import drain_currents, search
+from .search import drain_currents, search
 from .ngspice import Session, SimulationError
 from .post import IF_HZ, LO_HZ, RF_HZ, conv_gain
 from .sense import sense_ohm

@@ -14,7 +14,7 @@ import numpy as np
 
 from . import deck, frontend, logic, raw
 from .deck import ROOT
-from .lo_feedthrough import drain_difference, search_with_loop, swept
+from .search import drain_difference, search_with_loop, swept
 from .ngspice import Session, SimulationError
 from .sense import sense_ohm
 from .strobe import AZ_CYCLES, CYCLE_S

@@ -5,7 +5,7 @@ import pytest
 from conftest import CASES, ROOT
 from flatten import flatten, schematic_text
 from micobal import frontend, netlist, noise_estimate
-from micobal.lo_feedthrough import drain_difference, sense_units
+from micobal.search import drain_difference, sense_units
 from micobal.ngspice import SimulationError
 from micobal.power_down import stressed_devices
 from micobal.replica_loop import split_net

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from micobal import raw
-from micobal.lo_feedthrough import swept
+from micobal.search import swept
 
 
 def test_swept_reads_the_name_as_saved_or_as_spicelib_names_it():

@@ -184,8 +184,10 @@ tests and the whole sign-off run.
     make test
 
 Both create a Python environment in `build/venv` from `requirements.txt`
-(numpy, scipy, spicelib, matplotlib and pytest) and compile the model. `make bench-NAME CORNER=slow`
-runs one bench at one corner, and `bash .ci/run` is what CI runs.
+(numpy, scipy, spicelib, matplotlib and pytest), compile the model and draw
+the core, which every bench simulates extracted. `make bench-NAME CORNER=slow`
+runs one bench at one corner (the loop's benches build the logic through the
+flow first), and `bash .ci/run` is what CI runs: `make gain`, then `make test`.
 Longer runs stay outside CI, and each keeps its record in `doc/runs/`, named
 with the revision that made it:
 
@@ -196,6 +198,8 @@ with the revision that made it:
 | `make mismatch100-extracted CORNER=...` | the trim search over 100 seeds on the extracted core |
 | `make sense-records` | the earlier attempts at row trim_sense, each at its own revision |
 | `make lo-term` | the LO tone against a fine tail imbalance without mismatch, at every corner |
+| `make drift LABEL=...` | bench lo_far: the LO rejection and residual with the code that the search finds at the far end of the temperature range, 8 samples at every corner on the extracted core (about 50 core-minutes) |
+| `make balance-tc` | bench balance_tc: the branch offset, the trim's LSB and the currents that set them at -40, 27 and 85 C, at tt, slow and fast, extracted and schematic |
 | `make crossings` | each block's shortest bench at the crossings of `crossings/micobal.toml` |
 | `make model-sweeps` | the sweeps on the model |
 | `make flat-core` | the benches at tt on the schematic and on a flat copy of the core named the way an extraction names it (`tests/flatten.py`) |
