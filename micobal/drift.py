@@ -27,7 +27,6 @@ TEMPERATURES_C = (-40.0, 27.0, 85.0)
 FP_NET = "x1.xcore.fp"
 IBN_NET = "x1.ibn"
 IBP_NET = "x1.ibp"
-VCAS_NET = "x1.vcas"
 
 
 def label(temp):
@@ -37,9 +36,9 @@ def label(temp):
 def groups(cells_text):
     """Channel-current vectors of the groups that set the balance, found by their nets.
 
-    Into FP: MD's cascode is the NMOS with its gate on VCAS and the offset sink the
-    other NMOS; MP is the largest set of PMOS on one gate and the trim bank's
-    switches the remaining PMOS. IBN and IBP are the bias block's PMOS sources on
+    Into FP: MD's cascode is the largest set of NMOS that share their gate and their
+    other diffusion, and the offset sink the remaining NMOS; MP is the largest set of
+    PMOS on one gate and the trim bank's switches the remaining PMOS. IBN and IBP are the bias block's PMOS sources on
     those nets. An extracted core keeps the labelled nets, so the same rules hold.
     """
     found = frontend.devices(cells_text)
@@ -53,11 +52,16 @@ def groups(cells_text):
     if not gates or not nmos:
         raise SimulationError(f"no PMOS or no NMOS with a diffusion on {FP_NET}")
     mp_gate = max(gates, key=lambda gate: len(gates[gate]))
+    sets = {}
+    for device in nmos:
+        other = device.source if device.drain == FP_NET else device.drain
+        sets.setdefault((device.gate, other), []).append(device)
+    md_set = max(sets, key=lambda key: len(sets[key]))
     chosen = {
         "mn": units["mn"],
         "mm": units["mm"],
-        "md": [d for d in nmos if d.gate == VCAS_NET],
-        "sink": [d for d in nmos if d.gate != VCAS_NET],
+        "md": sets[md_set],
+        "sink": [d for key, members in sets.items() if key != md_set for d in members],
         "mp": gates[mp_gate],
         "trim": [d for gate, members in gates.items() if gate != mp_gate for d in members],
         "ibn": [d for d in netlist.on_diffusion(found, IBN_NET) if "pmos" in d.model],

@@ -110,7 +110,12 @@ def far_temperature(temp):
 
 def search_at(session, corner, vectors, temp):
     """The search at another temperature in the same session, so the same process, supply and
-    mismatch draw; the session is left at the corner's own temperature."""
+    mismatch draw; the session is left at the corner's own temperature.
+
+    The half unit is switched off first: the search before it leaves TH on from the half unit's
+    operating point, and the search's sweeps do not set TH themselves.
+    """
+    frontend.set_code(session, trim.DEFAULT_CODE, corner.vdd, half=False)
     session.command(f"option temp={temp:g}")
     try:
         return search(session, corner, vectors)
