@@ -30,8 +30,10 @@ the item is on ``signoff/pending``.
      - Bench ``lo_only`` (4.2 GHz swing on TA, TB, RFOUT and FP, LO at the IF
        beside the DC-term prediction), run with ``make bench-lo_only`` and
        not in CI, because no row reads it; row ``lo_feedthrough``. The layout
-       half (TA and TB drawn as mirror images) belongs to the layout of the
-       core, which is pending.
+       half: the drawn core (``layout/core.py``) places TA's and TB's devices
+       as mirror images about its axis, and row ``tail_wire_balance`` of
+       ``signoff/micobal_core.toml`` holds the extracted TA and TB wires
+       within 1 fF of each other (0.008 fF apart in CI).
    * - 2
      - At typical the tail average rises about 0.3 V once the LO runs. With an
        early voltage near 1 V that moves MN's current by about 25% after the
@@ -74,7 +76,7 @@ the item is on ``signoff/pending``.
        search compares SA and SB.
      - Bench ``trim_search`` writes the drain currents of MN and MM beside
        V(SA)/R and V(SB)/R for codes 0 to 15 in each run folder, and row
-       ``trim_sense`` (8 samples at every corner, schematic) fails when the
+       ``trim_sense`` (8 samples at every corner, extracted core) fails when the
        sensed choice is not the code of least drain-current difference. It
        misses in a few samples, where two codes leave residuals within the
        sense error of each other, and is on the pending list. Row
@@ -86,8 +88,9 @@ the item is on ``signoff/pending``.
      - Each sense resistor at least 100 um2 and common-centroid.
      - Sizes in ``ip/gm.spice``. ``trim_search`` prints the true residual
        (``residual_ua``) beside the sensed one (``sensed_residual_ua``) for
-       every sample. Common-centroid placement belongs to the layout, which
-       is pending.
+       every sample. The drawn core places the SA, SB and SD resistor units
+       interleaved about its axis (rows ``sense1`` and ``sense2`` of
+       ``layout/core.py``, pattern abccba).
    * - 8
      - At the worst-corner gain a 5 to 7 uA residual gives only 26 to 29 dB of
        LO rejection.

@@ -1,12 +1,19 @@
 * Micobal four-bit trim with its half-LSB unit
-.subckt trim T0 T1 T2 T3 TH IBP FP VDDA VSS
+.subckt trim T0 T1 T2 T3 TH IBP FP VCAS VDDA VSS
 
 * reference from IBP
 * The bank copies IBP through a reference of its own rather than MP's VBP, so that its units can
 * run at the length and source drop that matching wants. IBP's share of the fold current holds
 * better at slow_cold than MP's gate bias does (LSB 5.7 uA there against 4.8).
-XNT VBT IBP SNT VSS sg13_lv_nmos w=4.6u l=2u ng=1 ; 2.75 units of MRF at its density, two LSB
-XRNT SNT VSS VSS rppd w=1.5u l=3.74u ; the drop of MRF's degeneration
+* The reference is three of MRF's own units over MRF's source drop, and its cascode holds their
+* drains near MRF's, so the bank keeps IBP's temperature coefficient: one wider device with its
+* drain on VBT lost 13% against IBP from -40 to 85 C, which moved the balance by 9 uA at tt.
+XNT1 DNT IBP SNT VSS sg13_lv_nmos w=1.67u l=2u ng=1 ; three units of MRF, so IBP/8, two LSB
+XNT2 DNT IBP SNT VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XNT3 DNT IBP SNT VSS sg13_lv_nmos w=1.67u l=2u ng=1
+XCNT VBT VCAS DNT VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; an eighth of MRF's cascode, so the units' drains sit at MRF's
+XRNT1 SNT MNT VSS rppd w=3u l=3.43u ; two of MRF's source resistors in series: its drop at an eighth of its current
+XRNT2 MNT VSS VSS rppd w=3u l=3.43u
 XUR1 VBT VBT SR1 VDDA sg13_lv_pmos w=4u l=1u ng=1 ; two units as the diode
 XRR1 VDDA SR1 VSS rppd w=0.75u l=41.5u
 XUR2 VBT VBT SR2 VDDA sg13_lv_pmos w=4u l=1u ng=1

@@ -48,7 +48,7 @@ ROWS = [
     Row('caps_sense2', 'gm/XCSD gm/XCSP'),
     Row('caps_cascode', 'gm/XCV'),
     Row('caps_gm', 'gm/XCM gm/XCP gm/XCN'),
-    Row('res_gm', 'trim/XRNO gm/XRGN gm/XRGP gm/XRT:r trim/XRNT', top=('gm/GN', 'gm/GP')),
+    Row('res_gm', 'trim/XRNO gm/XRGN gm/XRGP gm/XRT:r trim/XRNT trim/XRNT', top=('gm/GN', 'gm/GP')),
     Row('servo_p', 'gm/XS3_1 gm/XS4_1'),
     Row('trim_res', 'xr3231323H03231323rx', top=('VDDA',), r='trim/XRR', H=['trim/XRH_', 'trim/XRH_'],
         **{str(b): 'trim/XR%d_' % b for b in range(4)}),
@@ -59,7 +59,7 @@ ROWS = [
     Row('mp', 'x' + 'ABAABA' * 4 + 'x', A='gm/XMP', B='gm/XMPR'),
     Row('sense_p', 'x' + 'abaaba' * 4 + 'x', top=('VDDA',), a='gm/XRSP', b='gm/XRSPR'),
     Row('control_n', 'trim/XNO trim/XIN0 trim/XIN1 trim/XINH gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 gm/XK1 gm/XK3 gm/XK4 '
-        'trim/XIN2 trim/XIN3 trim/XNT'),
+        'trim/XIN2 trim/XIN3 trim/XCNT trim/XNT trim/XNT trim/XNT'),
     Row('sink1', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
     Row('sink2', 'x' + 'BABBABBABAB' + 'B' + 'BABABBABBAB' + 'x', A='gm/XMRF', B='gm/XMRM'),
     Row('sink3', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
