@@ -60,8 +60,10 @@ the item is on ``signoff/pending``.
      - Replicas at 1:2, every matched device built from at least eight
        separate unit instances, LSB 8 uA, range plus or minus 60 uA.
      - Row ``trim_in_range`` (8 samples at every corner in CI). The 300-seed
-       operating-point run (``make mismatch300``, bench ``trim_search``) is
-       outside CI and has not been run yet.
+       operating-point runs (``make mismatch300``, bench ``trim_search``,
+       outside CI) are recorded in ``doc/runs/mismatch300.md``, the last at
+       tt and slow_cold on the current schematic, and the 100-seed run on the
+       extracted core at tt in ``doc/runs/mismatch100_tt_extracted_6730e9d.txt``.
    * - 5
      - The source resistor under MN had no scaled copy under its replica,
        which cuts MN by about 15%.
@@ -485,3 +487,100 @@ the trim tables and figures of all 32 LO-feedthrough runs of its CI run.
        0.3 uA only at slow_cold, so the case stays in ``signoff/pending``.
      - ``make lo-term`` at every corner on the extracted core; the 100-seed
        LO yield at slow.
+
+Review of the loop's landing and of the next plans
+--------------------------------------------------
+
+The landings up to revision a96b131 were read with CI's run on a clean
+clone and further runs on that build (findings 36 to 39, 43 and 44); 40 to
+42 come from a reading of the plan's sections on the loop in a SoC and the
+low-gain mode, by hand calculation. Findings 36, 37 and 39 to 42 belong to
+later work (the loop in a SoC, the low-gain mode) and stand in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - A SoC with a 24 to 48 MHz reference: the loop works from about 14.4
+       to 16 MHz only, and a setting pin changed while running could let a
+       count run on to its wrap.
+     - high
+     - Later work (the loop in a SoC): cycles per phase from pins, latched
+       at reset release, with greater-or-equal compares.
+     - Not built; ``signoff/pending`` row ``soc_reference_clocks``.
+   * - 37
+     - EN tied high on a supply ramp of 10 to 100 us: PG rises at about
+       0.8 V, so the search can run on the ramp.
+     - medium
+     - Later work: PG held until VDD is in range, or the datasheet's ramp
+       limit (it states that EN or CAL must rise after a slow ramp).
+     - Not built; ``signoff/pending`` row ``soc_supply_ramp``.
+   * - 38
+     - The balance moves with temperature: at tt the untrimmed difference
+       moves by 10.8 uA from -40 to 85 C on average, and a code held from
+       the other end of the range leaves up to 20 uA and 22.8 dB of LO
+       rejection.
+     - high
+     - The trim bank's reference is now three of the IBP mirror's own units
+       behind a cascode, so the bank follows IBP; the mean drift at code
+       1000 fell to +4.02, +5.95 and +1.36 uA at tt, ss and ff. The code
+       still moves because the random part of the difference is nearly
+       constant over temperature while the LSB grows 1.5 times, so the
+       datasheet states when to re-trim, and an LSB that follows the random
+       part is left open.
+     - Rows ``trim_held_residual`` and ``balance_drift`` in CI (both open in
+       ``signoff/pending`` with their figures); ``make drift``
+       (``doc/runs/drift_before.md``, ``doc/runs/drift_after.md``);
+       ``make balance-tc``; the design failures, section Balance moved with
+       temperature.
+   * - 39
+     - After DONE with CLK running, the clock tree's edges fall on 2.4 GHz,
+       the 150th harmonic of 16 MHz.
+     - medium
+     - Later work: the logic gates its own clock after DONE and in manual
+       mode.
+     - Not built; ``signoff/pending`` row ``soc_clock_gate``.
+   * - 40
+     - A CAL pulse after DONE with the clock gated, or a PG dip with CLK
+       stopped, would leave the logic idle at code 0000.
+     - high
+     - Later work: CAL low joins the asynchronous reset, the synchroniser and
+       the gate's enable run on the free clock.
+     - Not built; ``signoff/pending`` row ``soc_recalibrate``.
+   * - 41
+     - A steering cascode beside M2 for the low-gain mode would cost about
+       1.1 dB of high gain.
+     - medium
+     - Later work: a switched shunt across the tank, its off capacitance
+       taken out of Ct.
+     - Not built; ``signoff/pending`` row ``low_gain_shunt``.
+   * - 42
+     - HG toggled while the loop searches moves V(SA) - V(SB) near a strobe.
+     - low
+     - Later work: the logic holds high gain until DONE.
+     - Not built; ``signoff/pending`` row ``low_gain_hold``.
+   * - 43
+     - The datasheet's curves and fitted parameters were the circuit's before
+       the rework; rows 1 and 6 called the core's layout pending; the
+       pending list quoted old bench times; two seed searches were not run.
+     - medium
+     - Curves and parameters remade from the current circuit; rows 1, 6 and
+       7 mended; the pending list kept to the CI run that the documents
+       quote; the 300-seed searches at tt and slow_cold and the 100-seed
+       search on the extracted core at tt run and recorded.
+     - The datasheet's section Curves; ``doc/runs/``; ``signoff/pending``.
+   * - 44
+     - ``make gain`` on a fresh clone stopped at 'there is no file
+       build/gds/core.gds'.
+     - medium
+     - The gain and bench targets build what their benches read (the
+       core's layout, and the logic for the loop's benches), and CI runs
+       ``make gain`` on its clean clone before ``make test``.
+     - CI's log shows the gain at tt from ``make gain``.

@@ -84,7 +84,8 @@ def collect(label, signoff_run, s11_run, mismatch_runs):
             writer = csv.writer(handle)
             writer.writerow(["corner", "sample", "untrimmed_ua", "code"])
             for folder in mismatch_runs:
-                corner = Path(folder).name.removeprefix("mismatch300_")
+                # make mismatch300 names its folder mismatch300_CORNER_schematic
+                corner = Path(folder).name.removeprefix("mismatch300_").removesuffix("_schematic")
                 for sample, figures in enumerate(read_runs(folder), start=1):
                     writer.writerow([corner, sample, figures["untrimmed_ua"], int(figures["code"])])
 

@@ -153,6 +153,23 @@ def summary(rows, corner):
     }
 
 
+# the fitted parameters as the datasheet lists them: name, unit, scale
+PARAMETERS = [("r_in", "ohm", 1), ("gm_lna", "mS", 1e3), ("r_tank", "ohm", 1), ("f_tank", "GHz", 1e-9),
+              ("q_tank", "", 1), ("g_rf", "mS", 1e3), ("phase_rf", "deg", 1), ("a3", "1/V2", 1),
+              ("i_tail", "uA", 1e6), ("di_trimmed", "uA", 1e6), ("code_trimmed", "", 1), ("i_lsb", "uA", 1e6),
+              ("k_s", "mS", 1e3), ("r_f", "ohm", 1), ("c_f", "pF", 1e12), ("k_lo", "", 1), ("v_sw", "mV", 1e3),
+              ("r_load", "ohm", 1), ("c_if", "fF", 1e15), ("r_lo", "kohm", 1e-3), ("c_lo", "fF", 1e15),
+              ("i_supply", "mA", 1e3)]
+
+
+def parameter_table(cards):
+    """Markdown rows of the fitted parameters, a column for each corner."""
+    lines = ["| Parameter | Unit | " + " | ".join(cards) + " |", "|---|---|" + "---|" * len(cards)]
+    for name, unit, scale in PARAMETERS:
+        lines.append(f"| {name} | {unit} | " + " | ".join(f"{scale * card[name]:.4g}" for card in cards.values()) + " |")
+    return lines
+
+
 def main(arguments):
     if len(arguments) != 2:
         print(__doc__, file=sys.stderr)
@@ -162,7 +179,7 @@ def main(arguments):
         print(f"error: {OSDI} is missing (make model)", file=sys.stderr)
         return 1
     rows, failures = [], []
-    summaries, benches = {}, {}
+    summaries, benches, cards = {}, {}, {}
     for corner in CORNERS:
         folder = run / "spec" / "model" / corner
         path = folder / "micobal_model.spice"
@@ -176,8 +193,9 @@ def main(arguments):
             return 1
         rows.append((corner, "transistor_gain", -40.0, benches[corner]["gain_transistor_db"], ""))
         rows.append((corner, "transistor_gain", -30.0, benches[corner]["gain_transistor_30dbm_db"], ""))
+        cards[corner] = card_parameters(path)
         with tempfile.TemporaryDirectory() as scratch:
-            sweep_corner(corner, card_parameters(path), Path(scratch), rows, failures)
+            sweep_corner(corner, cards[corner], Path(scratch), rows, failures)
         summaries[corner] = summary(rows, corner)
 
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
@@ -215,7 +233,10 @@ def main(arguments):
                      f"{f['gain_model_db']:.2f} dB | {f['gain_error_db']:.2f} dB |")
     lines += ["", "The two-tone intercept is the mean of the points from -50 dBm to 10 dB below the compression point.",
               "Ripple rejection is the IF from a -30 dBm tone over the IF tone that 10 mV of ripple gives at",
-              "|f - 2.1 GHz|, with RF terminated and the LO running.", "", "## Points that gave no value", ""]
+              "|f - 2.1 GHz|, with RF terminated and the LO running.", "",
+              "The parameters that the model bench fitted at each corner on the extracted core:", ""]
+    lines += parameter_table(cards)
+    lines += ["", "## Points that gave no value", ""]
     lines += [f"- {failure}" for failure in failures] or ["None."]
     (out / "model_sweeps.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

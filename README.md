@@ -96,13 +96,22 @@ sample 6, 4.8 uA left), and the whole loop from a supply ramp raises DONE at
 after auto-zero is 94.8 uV at worst against 100 uV, most of it the noise
 estimate.
 
+The loop trims once, and the balance moves with temperature. The trim
+bank's reference now follows IBP, which halved the mean drift at code 1000
+from -40 to 85 C (+4.0, +6.0 and +1.4 uA at tt, ss and ff, `make drift` at
+revision 6730e9d, extracted core), but the random part of the difference
+stays nearly constant while the LSB grows about 1.5 times over the range, so
+a code found at one end of the range leaves up to 20 uA at the other. Rows
+balance_drift and trim_held_residual stand open in `signoff/pending`, and
+the datasheet's section Temperature and supply says when to re-trim.
+
 In two samples of 32 (fast sample 8 and slow_cold sample 6) the code sensed from V(SA) - V(SB) is
 one off the code of least drain-current difference, which leaves row
 trim_sense open in `signoff/pending` as out of reach, with its three
 attempts' records. The pending list also holds the LO minimum's offset from
-the tail balance, two seed searches that were not run, the datasheet's
-curves that are not redrawn yet, and two checks of the logic's layout that
-are not run (its LVS, because the flow's make lvs fails as installed, and the
+the tail balance, the two rows of the balance over temperature, the later
+work that the design review names (the loop in a SoC and the low-gain mode),
+and two checks of the logic's layout that are not run (its LVS, because the flow's make lvs fails as installed, and the
 kit's density deck, which a small unfilled block cannot meet). The verdict is
 therefore SIGNOFF OPEN.
 
@@ -122,17 +131,20 @@ worst and 38.0 dB as the median over 100 seeds, nine of them under 33 dB
 of the first and 64 further seeds drawn alone on the machine).
 
 The rework of the transconductor put matched, bypassed rppd under every
-matched source. Over 300 seeds at tt on the schematic the untrimmed tail
-imbalance is 11.4 uA sigma (9.6, 13.3 and 9.0 uA at slow, fast and
-slow_cold), and no seed ends on a range end (`doc/runs/mismatch300.md`).
+matched source. Over 300 seeds on the schematic of the current circuit the
+untrimmed tail imbalance is 11.2 uA sigma at tt and 8.8 uA at slow_cold
+(9.6 and 13.3 uA at slow and fast before the trim reference's rework), no
+seed ends on a range end, and 100 seeds on the extracted core at tt give
+11.0 uA (`doc/runs/mismatch300.md`).
 Those statistics come from the schematic, whose matched units are two-finger
 devices with one mismatch draw each. Magic extracts each of them as two
 one-finger devices, and the kit draws the width and length offsets for each,
 so the extracted samples average two draws where the schematic has one. The
 per-device length offset (2 nm) then counts 1/sqrt(2) as much in the
 extracted samples, while the threshold draw, which scales with each device's
-own area, is the same. The 100-seed search on the extracted core, which
-would show the difference, has not been run yet. The design failures met so far, with their
+own area, is the same. At tt the 100 extracted seeds give a sigma of
+11.0 uA against the schematic's 11.2 uA over 300, so the difference is small
+there. The design failures met so far, with their
 causes and fixes, are in `doc/failures.md`, and the review of the plan with
 the test of each finding is in `doc/design_review.rst`.
 

@@ -65,12 +65,13 @@ and the bias nodes settle within 0.77 us at worst.
 
 Without trim current the PMOS branch sits about 8 LSB below the NMOS branch,
 so a part with no mismatch lands near code 1000 (without mismatch the search
-picks 1000 at tt and slow and 0111 at fast and slow_cold). The trim adds
-8.7 uA a code at 1.2 V and 27 C (7.7 uA slow, 9.1 uA fast and 5.7 uA slow and
-cold, `trim_search` without mismatch on the schematic), from 0 to 15 codes.
-The bank copies the bias current IBP through a reference of its own, so its
-LSB follows the fold current that it balances, and a 6 uA sink on the fold
-node (at tt) centres the range over the corners. Each part needs its own
+picks 1000 at tt, fast and slow_cold and 1001 at slow). The trim adds
+8.34 uA a code at 1.2 V and 27 C (7.49 uA slow, 8.38 uA fast and 4.89 uA slow
+and cold, bench `balance_tc` without mismatch on the extracted core at
+revision 6730e9d), from 0 to 15 codes. The bank copies the bias current IBP
+through a reference of three of the IBP mirror's own units behind a cascode,
+so its LSB follows the fold current that it balances, and a 6 uA sink on the
+fold node (at tt) centres the range over the corners. Each part needs its own
 code, because the random tail imbalance has a sigma of 9 to 13 uA (300 seeds
 of the kit's mismatch draw, schematic). In sign-off the code is chosen at the
 DC operating point, as the one that makes the voltages across the matched
@@ -84,6 +85,55 @@ The drawn core has one more trim input, TH, which adds half an LSB (0.51 LSB
 at every corner without mismatch). The loop uses it to compare at the trial
 code less one half. The analog top level without the loop (`ip/frontend.spice`)
 ties it low.
+
+## Temperature and supply
+
+The loop trims once, at start-up (or at a later CAL pulse or EN), and the
+balance that it finds then moves with the die's temperature and, less, with
+the supply. Without mismatch the tail difference at code 1000 moves from
+-40 to 85 C by (bench `balance_tc`, `make balance-tc`, extracted core; the
+schematic gives the same to 0.01 uA):
+
+| Process and supply | Before the trim reference's rework (83adf62) | Now (6730e9d) |
+|---|---|---|
+| tt, 1.2 V | +10.39 uA | +4.54 uA |
+| ss, 1.08 V | +11.51 uA | +6.63 uA |
+| ff, 1.32 V | +8.16 uA | +1.26 uA |
+
+At tt the same drift is +7.32 uA at 1.08 V and +1.67 uA at 1.32 V, and at
+27 C the supply moves the difference by +0.39 uA at 1.08 V and -1.21 uA at
+1.32 V from its value at 1.2 V (`balance_tc` at tt with `--at
+vdd=1.08,1.32`, extracted core, 6730e9d). The specification's row of our own
+asks at most 2 uA of mean drift, which is not met (`signoff/pending`).
+
+With mismatch the code moves more than the drift alone says. The random part
+of the tail difference stays nearly constant over temperature, while the
+LSB, a copy of IBP, grows about 1.5 times from -40 to 85 C, so a part whose
+random part is several LSB needs a code one to three steps away at the other
+end of the range. `make drift` holds each of the 8 samples at every corner at
+the code that the search finds at the far end of the range (85 C, or -40 C
+for the corner at 85 C) and runs it at the corner's own temperature (extracted
+core, `doc/runs/drift_after.md` at revision 6730e9d, `doc/runs/drift_before.md`
+at dda5fd4):
+
+| Corner, trimmed at | Worst drain-current difference | Over 6 uA | Worst LO rejection | Under 30 dB |
+|---|---|---|---|---|
+| tt (27 C), trimmed at 85 C | 7.5 uA (8.2 before) | 3 of 8 (3) | 33.3 dB (33.4) | 0 (0) |
+| slow (85 C), trimmed at -40 C | 20.3 uA (20.3) | 8 of 8 (8) | 25.8 dB (24.9) | 6 (5) |
+| fast (-40 C), trimmed at 85 C | 13.1 uA (13.3) | 3 of 8 (6) | 29.5 dB (29.8) | 1 (1) |
+| slow_cold (-40 C), trimmed at 85 C | 13.4 uA (13.8) | 7 of 8 (7) | 23.2 dB (22.8) | 7 (6) |
+
+So the start-up code holds the specification's LO rejection only near the
+temperature at which it was found. A SoC should re-trim when the die's
+temperature has moved: a CAL pulse (low for at least 4 clock cycles) or EN
+low then high runs the whole search again in about 9 us, with the LO at rest
+and no RF, as at start-up. From 27 to 85 C at tt the worst held code leaves
+7.5 uA; by proportion, not simulated, 30 C of change would leave about
+4 uA at worst at tt, so a re-trim after every 30 C keeps a tt part within
+the 6 uA of row trim_residual. At the slow corners the held code moves
+faster, and a re-trim after every 15 C is the same estimate there. A trim
+reference whose LSB follows the random part, with an offset built of its own
+units, would hold the code over the range; neither is built.
 
 ## Trim loop
 
@@ -172,8 +222,8 @@ extracted by Magic with capacitance only, and the LNA and bias are in
 schematic. Rows with mismatch take the worst of eight samples at each corner.
 The model's figures come from the model bench of the same run, with the
 parameters fitted at that corner on the extracted core. The sweeps on the
-fitted models in `doc/runs/model_sweeps.md` are from an earlier run
-(revision 9b22fda), as the curves below are. The model has no mismatch, so its LO
+fitted models in `doc/runs/model_sweeps.md` are from `make model-sweeps` at
+revision 6730e9d, the circuit of this run. The model has no mismatch, so its LO
 feedthrough is that of the residual left at the chosen code without
 mismatch.
 
@@ -242,10 +292,10 @@ S11 of bench s11 from 2.35 to 2.45 GHz, extracted core, run with
 Conversion gain against RF power on the model at each corner, with the
 transistors' gain at -40 and -30 dBm from the model bench (extracted core),
 and the wanted and IM3 outputs of a two-tone test (2.40 and 2.45 GHz) on the
-model at tt. The model's input 1 dB compression is -26.2 dBm at tt (between
--27.0 and -26.0 dBm over the corners), and its IIP3 from the two-tone points
-is -17.1 dBm at tt (between -17.9 and -16.8 dBm), from `doc/runs/model_sweeps.md`. The
-transistors lose 0.4 to 0.5 dB from -40 to -30 dBm, which the model's
+model at tt. The model's input 1 dB compression is -25.9 dBm at tt (between
+-26.9 and -25.1 dBm over the corners), and its IIP3 from the two-tone points
+is -17.1 dBm at tt (between -18.1 and -16.4 dBm), from `doc/runs/model_sweeps.md`.
+The transistors lose 0.3 to 0.5 dB from -40 to -30 dBm, which the model's
 third-order term is fitted to.
 
 ![Gain against LO amplitude](curve_gain_lo.png)
@@ -305,32 +355,33 @@ With the DC width the model's gain was up to 1.16 dB high (see the design
 failures).
 
 The parameters fitted at each corner on the extracted core, from the model
-bench of `make model-sweeps` (2026-12-23):
+bench of `make model-sweeps` at revision 6730e9d (`doc/runs/model_sweeps.md`,
+where its generator writes this table):
 
 | Parameter | Unit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| r_in | ohm | 52.65 | 49.14 | 55.48 | 44.44 |
-| gm_lna | mS | 53.33 | 51.7 | 54.06 | 44.95 |
-| r_tank | ohm | 127.9 | 129.7 | 124.6 | 131.3 |
-| f_tank | GHz | 2.257 | 2.232 | 2.291 | 2.234 |
-| q_tank |  | 2.779 | 3.092 | 2.521 | 3.185 |
-| g_rf | mS | 9.504 | 8.344 | 10.54 | 6.818 |
-| phase_rf | deg | -48.37 | -50.05 | -45.68 | -66.17 |
-| a3 | 1/V2 | 15.66 | 17.65 | 17.45 | 29.38 |
-| i_tail | uA | 594 | 570 | 583.8 | 353.3 |
-| di_trimmed | uA | -3.81 | -2.837 | 2.287 | 0.6836 |
-| code_trimmed |  | 8 | 8 | 7 | 7 |
-| i_lsb | uA | 8.276 | 7.869 | 8.127 | 4.804 |
-| k_s | mS | 15.36 | 13.32 | 16.54 | 9.862 |
+| r_in | ohm | 52.73 | 49.19 | 55.56 | 44.45 |
+| gm_lna | mS | 54.26 | 52.96 | 54.68 | 46.1 |
+| r_tank | ohm | 126.4 | 127.3 | 123.9 | 128.8 |
+| f_tank | GHz | 2.25 | 2.225 | 2.283 | 2.228 |
+| q_tank |  | 2.823 | 3.148 | 2.555 | 3.247 |
+| g_rf | mS | 9.421 | 8.237 | 10.46 | 6.77 |
+| phase_rf | deg | -47.33 | -48.76 | -44.73 | -64.65 |
+| a3 | 1/V2 | 14.72 | 15.08 | 17 | 28.93 |
+| i_tail | uA | 591.5 | 565.9 | 582.1 | 351.9 |
+| di_trimmed | uA | 1.17 | -2.14 | -2.444 | -1.295 |
+| code_trimmed |  | 8 | 9 | 8 | 8 |
+| i_lsb | uA | 8.344 | 7.493 | 8.379 | 4.896 |
+| k_s | mS | 15.31 | 13.21 | 16.55 | 9.904 |
 | r_f | ohm | 20 | 22 | 18 | 22 |
-| c_f | pF | 20.3 | 21.58 | 19.12 | 21.5 |
-| k_lo |  | 0.6683 | 0.6832 | 0.6496 | 0.6826 |
-| v_sw | mV | 326.2 | 339.8 | 315.1 | 326.8 |
-| r_load | ohm | 481.1 | 527.3 | 437.3 | 535.8 |
-| c_if | fF | 126.7 | 141.4 | 119.8 | 120.3 |
-| r_lo | kohm | 3.875 | 4.098 | 3.685 | 4.042 |
-| c_lo | fF | 187.5 | 195.6 | 179.8 | 195.8 |
-| i_supply | mA | 4.861 | 4.454 | 4.989 | 2.724 |
+| c_f | pF | 20.43 | 21.71 | 19.26 | 21.63 |
+| k_lo |  | 0.6682 | 0.6831 | 0.6495 | 0.6824 |
+| v_sw | mV | 328.3 | 341.8 | 317 | 326.6 |
+| r_load | ohm | 481.2 | 527.5 | 437.3 | 535.9 |
+| c_if | fF | 948.5 | 1043 | 862.2 | 1021 |
+| r_lo | kohm | 3.876 | 4.099 | 3.687 | 4.043 |
+| c_lo | fF | 187.6 | 195.6 | 179.9 | 195.9 |
+| i_supply | mA | 4.875 | 4.46 | 5.006 | 2.733 |
 
 Row trim_linearity checks the trim against the straight line through codes
 0000 and 1111 (0.016 LSB at tt), because the model represents the trim as

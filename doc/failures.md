@@ -623,3 +623,85 @@ four corners (167 s at its longest), every whole-loop row was met, and the
 benches summed 111.6 core-minutes against the 200 allowed. The machine of
 that run was faster than that of the run at ce8c39b: bench `lo_feedthrough`,
 with the same strobes as at 70e4b9e, took 84 s a run against 151 s.
+
+## Balance moved with temperature
+
+The loop trims once, at start-up, so the balance it finds has to hold while
+the part warms or cools. Bench `balance_tc` (`make balance-tc`) runs the
+search at -40, 27 and 85 C in one session at each process and prints the
+difference of MN's and MM's drain currents at code 0000 (the designed offset
+that the trim cancels), the LSB, and the currents that set them. At revision
+83adf62, without mismatch, extracted core and schematic alike (to 0.01 uA):
+
+| Process, supply | Offset at -40 / 85 C, uA | LSB at -40 / 85 C, uA | Drift at 1000, uA |
+|---|---|---|---|
+| tt, 1.2 V | 51.75 / 82.90 | 7.38 / 9.97 | +10.39 |
+| ss, 1.08 V | 38.14 / 65.82 | 5.73 / 7.72 | +11.51 |
+| ff, 1.32 V | 64.64 / 97.23 | 9.09 / 12.16 | +8.16 |
+
+IBP rose by a factor 1.556 from -40 to 85 C at tt, the offset by 1.60 and
+the bank's current at code 1000 by only 1.355. The bank's reference XNT, one
+4.6 um wide device drawn as 2.75 units of MRF, carried 3.43, 3.16 and 3.00
+times an MRF unit at -40, 27 and 85 C: it is wider than MRF's 1.67 um units,
+and its drain sat on the PMOS diode's gate, 0.49 V at -40 C falling to
+0.37 V at 85 C, while MRF's sits behind its cascode at 0.28 to 0.39 V. That
+took about 9 of the 10.4 uA at tt. `make drift LABEL=before` (8 samples at
+every corner, extracted core, `doc/runs/drift_before.md`) shows what it costs:
+held at the code found at the far end of the range, the worst part at slow
+leaves 20.3 uA and 24.9 dB of LO rejection, and 22 of 32 parts leave more
+than 6 uA.
+
+The first far-end search ran with the half unit still on from the search's
+half-unit operating point, which shifted the far table by half an LSB (slow
+and slow_cold, the same process, then gave drifts of +14.5 and +7.7 uA for
+one sample). The search at another temperature now switches TH off first,
+and the record above is from the run after that fix.
+
+Attempts at the drift, `balance_tc` at tt without mismatch on the schematic
+unless named:
+
+1. XNT as three units of MRF (1.67 x 2 um) over two of MRF's source
+   resistors in series, its source drop at an eighth of MRF's current:
+   +6.83 uA. A unit of XNT still carried 1.066, 1.021 and 0.995 MRF units,
+   from its drain voltage.
+2. As 1, with a cascode on VCAS (4 um, an eighth of MRF's cascode) under
+   the PMOS diode: +4.54 uA at tt, +6.63 at ss and +1.26 at ff on the
+   extracted core. The cascode's drain room runs out at 85 C, where the
+   diode's gate falls to 0.37 V, so XNT's drain sits at 0.32 to 0.35 V
+   against MRF's 0.28 to 0.39 V and the bank still loses 2.8% against IBP
+   over the range. This is the circuit kept.
+3. As 2, with a cascode on the offset sink XNO as well: the sink then
+   follows IBP within 0.1%, but the drift grew to +4.73 uA, because its
+   lower coefficient had been offsetting part of the rest. Not kept.
+4. As 3, with the bias block's IBN and IBP mirrors at twice their length:
+   the ratio of IBN to IBP moved +0.36% over the range instead of +0.56%,
+   and the drift fell to +4.39 uA. Not kept: it moves every bias current for
+   a small gain.
+
+What is left at tt comes from the ratio of MN's current to IBP, which rises
+0.8% over the range (IBN against IBP through the bias block's 1 um mirrors,
++0.56%, and MN against its replica, +0.25%), while MP's rises 0.4% and the
+bank's falls 2.8%. With the reference kept, the LSB at ss and -40 C is
+4.89 uA (5.73 before), and the balance there sits at 7.8 codes rather than
+6.7, so the range below and above the mean is about 36 uA either way.
+
+`make drift LABEL=after` at revision 6730e9d (`doc/runs/drift_after.md`)
+halved the mean drift at code 1000 (+4.02, +5.95 and +1.36 uA at tt, ss and
+ff, from +10.83, +11.86 and +8.89), but the codes found at the far end of the
+range still leave more than 6 uA in 21 of 32 parts (24 before), up to
+20.3 uA at slow, and LO rejection down to 23.2 dB. The drift at a fixed code
+is not what moves the code. Slow and slow_cold are the same process, supply
+and draw at 85 and -40 C, and a sample's own code moves by one to three
+codes between them (sample 5: 0110 at 85 C, 0011 at -40 C). The random part
+of the tail difference, set by the matched devices' threshold and
+geometry draws over the degeneration resistors, changes little with
+temperature (about -21 uA at 85 C and -23 uA at -40 C in sample 5, from its
+codes and the LSB), while the LSB, a copy of IBP, grows 1.53 times from
+-40 to 85 C at ss. A random part of k LSB at one end is 1.53 k or k/1.53 LSB
+at the other, so a code held from the far end leaves about a third of the
+random part. Holding the code over the range needs an LSB whose coefficient
+follows the random part, nearly flat, while the designed offset follows
+IBP; that asks for the offset built of its own units and a trim reference
+with a flat coefficient, which the bias block's beta multiplier does not
+give. Rows balance_drift and trim_held_residual stay open in
+`signoff/pending` with these figures.

@@ -90,3 +90,36 @@ it, so the slow_cold case now meets the 4 sigma a side. The step from 0111
 to 1000 has a sigma of 0.0225 LSB (0.947 to 1.056 LSB), the largest step
 error of any code in any seed is 0.086 LSB, and the half-LSB unit adds 0.50
 to 0.52 LSB.
+
+## Trim reference of the IBP mirror's own units (revision 6730e9d, tt and slow_cold)
+
+The trim bank's reference is now three of MRF's units behind a cascode (see
+the design failures, section Balance moved with temperature), which changes
+the LSB's temperature coefficient. Both runs were made by `make mismatch300
+CORNER=tt` and `CORNER=slow_cold` at revision 6730e9d on 2026-12-25, side by
+side with `-j 2` each, on the schematic; what each printed, with its summary,
+is kept in `mismatch300_tt_schematic_6730e9d.txt` and
+`mismatch300_slow_cold_schematic_6730e9d.txt`. The 100-seed run on the
+extracted core at tt (`make mismatch100-extracted CORNER=tt`) is in
+`mismatch100_tt_extracted_6730e9d.txt`.
+
+| Corner | Mean, uA | Sigma, uA | Least, uA | Greatest, uA | At 0000 or 1111 | Residual over 6 uA | Worst residual, uA | Sensed code off the true best |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.410 | 11.16 | -32.27 | 29.03 | 0 | 0 | 5.277 | 12 |
+| slow_cold | -2.144 | 8.817 | -24.76 | 22.68 | 0 | 0 | 3.207 | 13 |
+| tt, extracted core, 100 seeds | -0.232 | 10.98 | -23.54 | 27.48 | 0 | 0 | 4.824 | 6 |
+
+| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 0 | 1 | 5 | 34 | 60 | 86 | 77 | 24 | 13 | 0 | 0 | 0 | 0 |
+| slow_cold | 0 | 0 | 0 | 3 | 11 | 29 | 39 | 59 | 71 | 43 | 28 | 13 | 3 | 1 | 0 | 0 |
+| tt, extracted core, 100 seeds | 0 | 0 | 0 | 0 | 0 | 2 | 10 | 22 | 39 | 14 | 7 | 6 | 0 | 0 | 0 | 0 |
+
+At slow_cold the mean LSB over the 300 seeds is 4.87 uA (3.99 to 5.42 uA),
+against 5.66 uA before, and the mean untrimmed difference is -2.1 uA
+rather than -8.9 uA, because the bank now follows IBP to -40 C. From code 1000
+the trim reaches 8 LSB down (39.0 uA) and 7 LSB up (34.1 uA), 4.18 sigma
+below the mean and 4.11 sigma above it, so the range still holds 4 sigma a
+side, with less to spare above than before (5.67 sigma). At tt the loop's
+code is one off the search's in 6 of 300 seeds and leaves 5.28 uA at worst;
+at slow_cold it equals the search's in every seed.
