@@ -19,7 +19,7 @@ Vrf rfin 0 dc 0
 Xlna rfin rfout iblna vdd vdda 0 lna
 Vgm_in gm_in 0 dc {vdd} ac 1
 Xgm gm_in ta_gm tb_gm fp vbp vcas ibn ibp sa sb sd vdda 0 gm
-Xtrim t0 t1 t2 t3 0 ibp fp vdda 0 trim
+Xtrim t0 t1 t2 t3 0 ibp fp vcas vdda 0 trim
 Xbias en iblna ibn ibp vlo vcas ibc pg vdd 0 bias
 Vsense_a ta_gm ta 0
 Vsense_b tb_gm tb 0

@@ -27,6 +27,12 @@ TAIL_HZ = 2 * LO_HZ
 # (tt, 8 trimmed samples; slow_cold at code 1000; extracted core).
 RUN_S = 6 * WINDOW_S
 
+# A part trimmed so well that its LO tone lies 45 dB or more below the IF can still be settling by
+# more than the tone check's 0.5 dB in the sixth window (slow_cold sample 1 of the CI run at
+# revision 3b1c26c: 1.65 dB at 62.6 dB of rejection, the windows shrinking by a third each), so
+# such a run is repeated with nine windows; the check itself is unchanged.
+LONG_RUN_S = 9 * WINDOW_S
+
 # A 5 ps limit moved the rejection by 0.04 dB and the IF tone by at most 0.05 dB from 2.5 ps
 # (tt sample 1 trimmed, fast and slow_cold at code 1000, extracted core), and halves the run.
 STEP_S = 5e-12
@@ -62,12 +68,27 @@ def simulate(corner, rf_on, hold_far=False):
         session.command("op")
         point = session.values(frontend.SA, frontend.SB, frontend.VDDA, frontend.FP)
         saved = SAVED if rf_on else SAVED_LO_ONLY
-        session.command(f"save {saved}")
-        session.command(f"tran 1p {RUN_S:.6g} 0 {STEP_S:.6g}")
-        session.command(f"write lo_feedthrough.raw {saved}")
+        for run_s in (RUN_S, LONG_RUN_S):
+            session.command(f"save {saved}")
+            session.command(f"tran 1p {run_s:.6g} 0 {STEP_S:.6g}")
+            session.command(f"write lo_feedthrough.raw {saved}")
+            if settled(raw.read(corner.workdir / "lo_feedthrough.raw"), rf_on):
+                break
         if rf_on and not hold_far:
             figures.update(far_end(session, corner, vectors, drain))
     return figures, code, point, raw.read(corner.workdir / "lo_feedthrough.raw")
+
+
+def settled(vectors, rf_on):
+    """Whether the tones that the bench reads agree between the record's last two windows."""
+    time = raw.vector(vectors, "time")
+    output = if_differential(vectors)
+    try:
+        for frequency in (LO_HZ, IF_HZ) if rf_on else (LO_HZ,):
+            spectrum.tone(time, output, frequency)
+    except spectrum.NoValue:
+        return False
+    return True
 
 
 def search_only(corner):

@@ -705,3 +705,18 @@ IBP; that asks for the offset built of its own units and a trim reference
 with a flat coefficient, which the bias block's beta multiplier does not
 give. Rows balance_drift and trim_held_residual stay open in
 `signoff/pending` with these figures.
+
+## A CI run after the trim reference's rework
+
+The first CI run of the reworked reference (revision 3b1c26c) failed three
+ways. The noise estimate and bench `gm_ac` instantiate the trim themselves
+and had not been given its new VCAS pin ("too few parameters for subcircuit
+type trim"). The planted fault that reverses the trim's bit pins no longer
+applied to the changed line of `ip/core.spice`. And in 6 of 32 LO-feedthrough
+runs the LO tone still moved by 0.53 to 1.65 dB between the last two of six
+windows, so the tone check gave no value: these parts are trimmed so well
+that the LO tone sits 47 to 63 dB below the IF, and the tail balance's
+settling (about 3.8 ns through the AC-coupled gates) is then a large part of
+it. The pins and the patch are mended, and such a run is now repeated with
+nine windows in its session, with the same 0.5 dB check: at slow_cold
+samples 1 and 2 (extracted core) the repeated runs gave 63.4 and 50.3 dB.
