@@ -55,7 +55,7 @@ The datasheet, with the pins, the operating range, every row at every corner
 from the extracted core and the model, its curves and what changed from the
 published design, is `doc/datasheet.md`.
 
-The table comes from the CI sign-off run at revision b648265 (`make test` on a
+The table comes from the CI sign-off run at revision a9a07ef (`make test` on a
 clean clone), with the core drawn by `layout/core.py`, extracted with
 capacitance only and simulated with the LNA and bias in schematic. The model
 column is the model bench of the same run, at the corner named. Rows with
@@ -64,35 +64,35 @@ estimate from `.noise` on the schematic blocks, not a measurement.
 
 | Row | Limit | tt | slow | fast | slow_cold | Model |
 |---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.3 dB | 18.0 dB | 21.6 dB | 15.1 dB | 20.4 dB at tt |
-| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB | not modelled |
-| LO feedthrough after trim, 8 samples | at least 30 dB | 37.7 dB | 38.9 dB | 37.7 dB | 35.9 dB | |
-| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.5 dB | 28.1 dB | 26.6 dB | 27.2 dB | |
+| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.4 dB | 18.1 dB | 21.7 dB | 15.1 dB | 20.4 dB at tt |
+| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.0 dB | -16.6 dB | -19.0 dB | -14.7 dB | not modelled |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 36.9 dB | 36.4 dB | 39.1 dB | 44.5 dB | |
+| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.7 dB | 28.3 dB | 26.8 dB | 27.4 dB | |
 | DSB noise figure (estimate, schematic blocks) | at most 10 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB | not modelled |
-| Supply power, LO drive excluded | at most 8 mW at tt | 5.89 mW | | | | |
+| Supply power, LO drive excluded | at most 8 mW at tt | 5.88 mW | | | | |
 | Bias settling after enable | at most 1 us | 0.54 us | 0.64 us | 0.44 us | 0.77 us | not modelled |
 | Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | not modelled |
-| Replica servo phase margin | at least 60 deg | 75.4 deg | 78.2 deg | 72.2 deg | 74.2 deg | not modelled |
-| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 45.3 dB | | | | not modelled |
-| Model gain against transistors | at most 1 dB | 0.08 dB | 0.27 dB | 0.03 dB | 0.11 dB | |
-| IIP3 on the model (stretch) | at least -20 dBm | -17.0 dBm | -16.4 dBm | -18.0 dBm | -17.6 dBm | |
+| Replica servo phase margin | at least 60 deg | 75.3 deg | 78.1 deg | 72.1 deg | 74.1 deg | not modelled |
+| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 46.6 dB | | | | not modelled |
+| Model gain against transistors | at most 1 dB | 0.08 dB | 0.27 dB | 0.05 dB | 0.12 dB | |
+| IIP3 on the model (stretch) | at least -20 dBm | -17.1 dBm | -16.4 dBm | -18.1 dBm | -17.6 dBm | |
 
 Our own rows hold the gate stress while powered down (1.32 V against the
-kit's 1.6 V), the trim residual (4.64 uA at worst against 6 uA), the
-trim's largest step against its mean step (0.035 LSB at worst against
+kit's 1.6 V), the trim residual (4.54 uA at worst against 6 uA), the
+trim's largest step against its mean step (0.081 LSB at worst against
 0.2 LSB), the trim's straightness against the line that the model assumes
-(0.017 LSB at worst against 0.5 LSB) and, in `signoff/micobal_core.toml`,
+(0.075 LSB at worst against 0.5 LSB) and, in `signoff/micobal_core.toml`,
 the balance of the extracted TA and TB wires (0.008 fF apart against
-1 fF). The step from 0111 to 1000 over the 32 samples runs from 0.969 to
-1.032 LSB, and the half-LSB unit adds 0.505 to 0.518 LSB. The core passes DRC with no
+1 fF). The step from 0111 to 1000 over the 32 samples runs from 0.984 to
+1.081 LSB, and the half-LSB unit adds 0.505 to 0.520 LSB. The core passes DRC with no
 error and LVS with a match there, and its conversion gain with the LNA and
 bias in schematic is the locked row gain_core.
 
 The trim loop's figures are in the datasheet's section Trim loop, from the
-CI run at revision b648265 (extracted core). In the 32 mismatch samples the
-loop's code equals the sign-off search's in 31 and is one below in one (fast
-sample 6, 4.8 uA left), and the whole loop from a supply ramp raises DONE at
-8.8 to 9.1 us at every corner with the search's code. The comparator's error
+CI run at revision a9a07ef (extracted core). In the 32 mismatch samples the
+loop's code equals the sign-off search's, leaving 4.54 uA at worst, and the
+whole loop from a supply ramp raises DONE at 8.8 to 9.1 us at every corner
+with the search's code. The comparator's error
 after auto-zero is 94.8 uV at worst against 100 uV, most of it the noise
 estimate.
 
@@ -105,7 +105,7 @@ a code found at one end of the range leaves up to 20 uA at the other. Rows
 balance_drift and trim_held_residual stand open in `signoff/pending`, and
 the datasheet's section Temperature and supply says when to re-trim.
 
-In two samples of 32 (fast sample 8 and slow_cold sample 6) the code sensed from V(SA) - V(SB) is
+In one sample of 32 (tt sample 2) the code sensed from V(SA) - V(SB) is
 one off the code of least drain-current difference, which leaves row
 trim_sense open in `signoff/pending` as out of reach, with its three
 attempts' records. The pending list also holds the LO minimum's offset from
@@ -276,21 +276,26 @@ gates. The trim search steps its codes as DC sweeps, each code starting from
 its neighbour's solution, and the bias's arrays of equal units are
 multi-finger devices (see the design failures for what each change moved).
 
-The CI run at revision b648265 on a clean clone with 8 cores summed 111.6
+The CI run at revision a9a07ef on a clean clone with 8 cores summed 135.8
 core-minutes of benches (wall seconds of each run with one ngspice thread)
-and took 1,393 s:
+and took 1,703 s, `make gain` included:
 
 | Bench | Runs | Seconds | Longest run, s |
 |---|---|---|---|
-| lo_feedthrough | 32 | 2,682.7 | 92.8 |
-| model | 4 | 895.3 | 259.2 |
-| comp | 36 | 770.1 | 26.8 |
-| trim_loop | 4 | 654.6 | 167.2 |
-| ripple_if | 8 | 451.6 | 59.2 |
-| ripple_rf | 4 | 344.9 | 90.3 |
-| bias_enable | 4 | 179.4 | 50.9 |
-| bias_startup | 4 | 179.4 | 49.1 |
-| conv_gain | 4 | 168.9 | 44.0 |
-| micobal_core conv_gain | 4 | 126.1 | 34.3 |
-| power_down | 4 | 117.9 | 36.7 |
-| noise, replica_loop, s11, flow, logic, core_wires | 15 | 123.2 | 13.1 |
+| lo_feedthrough | 32 | 3,542.3 | 183.2 |
+| model | 4 | 1,163.9 | 512.1 |
+| comp | 36 | 930.1 | 34.9 |
+| trim_loop | 4 | 841.1 | 218.5 |
+| ripple_if | 8 | 470.2 | 66.3 |
+| ripple_rf | 4 | 293.4 | 77.4 |
+| conv_gain | 4 | 182.1 | 53.5 |
+| bias_enable | 4 | 177.8 | 55.4 |
+| power_down | 4 | 160.6 | 49.4 |
+| micobal_core conv_gain | 4 | 151.5 | 40.4 |
+| bias_startup | 4 | 139.6 | 38.7 |
+| noise, replica_loop, s11, flow, logic, core_wires | 15 | 95.4 | 18.3 |
+
+Bench lo_feedthrough grew by the searches at the far end of the temperature
+range (one a run, two at tt) and by six runs repeated with nine IF periods
+because their LO tone was still settling; the machine was also slower than
+in the run at b648265 (trim_loop 841 s against 655 s with the same work).

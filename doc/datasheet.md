@@ -42,7 +42,7 @@ and their coupling to the core are the integrator's.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 The pin figures come from the model bench's block runs on the extracted core
-(`micobal_model.spice` of `make model-sweeps`, run on 2026-12-23).
+(`micobal_model.spice` of `make model-sweeps` at revision 6730e9d).
 
 ## Operating range and supply
 
@@ -177,7 +177,7 @@ loop. A supply ramp slower than 1 us with EN tied high is not covered: the
 search could start before the supply is up, so EN or CAL should then rise
 after the supply has settled.
 
-The loop's figures come from the CI run at revision b648265 on a clean clone,
+The loop's figures come from the CI run at revision a9a07ef on a clean clone,
 extracted core. The whole loop was co-simulated once a corner without
 mismatch (bench `trim_loop`), and in every mismatch sample the comparator
 decided the four bits at the loop's trial codes inside bench
@@ -190,11 +190,11 @@ co-simulation. The comparator's rows come from bench `comp` of the same run.
 | Figure | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
 | DONE after the start of a 1 us supply ramp, whole loop | at most 10 us | 8.95 us | 9.08 us | 8.83 us | 9.08 us |
-| Whole loop's code against the search's, no mismatch | within 1 | 1000 = 1000 | 1000 = 1000 | 0111 = 0111 | 0111 = 0111 |
-| Drain-current difference left by the whole loop | at most 6 uA | 1.84 uA | 3.40 uA | 0.91 uA | 2.37 uA |
-| Settling of V(SA) - V(SB) to 0.1 LSB after a code step | at most 750 ns | 40 ns | 32 ns | 36 ns | 44 ns |
-| Loop's code against the search's, 8 samples | within 1 | all equal | all equal | 7 equal, 1 one below | all equal |
-| Drain-current difference at the loop's code, 8 samples | at most 6 uA | 3.96 uA | 2.75 uA | 4.81 uA | 2.96 uA |
+| Whole loop's code against the search's, no mismatch | within 1 | 1000 = 1000 | 1001 = 1001 | 1000 = 1000 | 1000 = 1000 |
+| Drain-current difference left by the whole loop | at most 6 uA | 1.17 uA | 2.14 uA | 2.45 uA | 1.30 uA |
+| Settling of V(SA) - V(SB) to 0.1 LSB after a code step | at most 750 ns | 42 ns | 32 ns | 38 ns | 50 ns |
+| Loop's code against the search's, 8 samples | within 1 | all equal | all equal | all equal | all equal |
+| Drain-current difference at the loop's code, 8 samples | at most 6 uA | 4.54 uA | 3.85 uA | 4.00 uA | 2.14 uA |
 | Comparator error after auto-zero (residue plus noise estimate), 8 samples | at most 100 uV | 81.8 uV | 94.8 uV | 78.1 uV | 88.5 uV |
 | of which the measured residue | | 12.5 uV | 18.8 uV | 8.8 uV | 12.5 uV |
 | of which the noise estimate, 3 sigma at 85 C | | 69.7 uV | 77.0 uV | 70.9 uV | 77.0 uV |
@@ -202,8 +202,11 @@ co-simulation. The comparator's rows come from bench `comp` of the same run.
 | Comparator current, CEN low | under 0.1 uA | 0.0014 uA | 0.0066 uA | 0.0021 uA | 0.0001 uA |
 | Comparator decision at a quarter LSB (0.145 mV) | | 13.7 ns | 13.5 ns | 14.7 ns | 21.3 ns |
 
-At fast, sample 6 sits at 7.44 codes, where codes 0111 and 1000 leave
-+4.8 and -3.8 uA, and the loop kept 0111. The comparator's noise is an
+In the CI run before the trim reference's rework (b648265) fast sample 6
+sat at 7.44 codes, where codes 0111 and 1000 left +4.8 and -3.8 uA, and the
+loop kept 0111, one below the search; the 300 seeds at tt on the current
+schematic give the loop one code off the search in 6 seeds, with 5.28 uA at
+worst (`doc/runs/mismatch300.md`). The comparator's noise is an
 estimate, not a measurement: kT/C of its storage capacitors and `.noise` of
 its stages at their amplify and auto-zero operating points, at 85 C.
 
@@ -217,7 +220,7 @@ the RTL and on the flow's netlist with the kit's cell models (bench `logic`,
 ## Performance
 
 Every row of the specification, with the worst figure at each corner, from
-the CI sign-off run at revision b648265 on a clean clone. The core is
+the CI sign-off run at revision a9a07ef on a clean clone. The core is
 extracted by Magic with capacitance only, and the LNA and bias are in
 schematic. Rows with mismatch take the worst of eight samples at each corner.
 The model's figures come from the model bench of the same run, with the
@@ -229,24 +232,24 @@ mismatch.
 
 | Row | Limit | From | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.3 dB | 18.0 dB | 21.6 dB | 15.1 dB |
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.4 dB | 18.3 dB | 21.6 dB | 15.2 dB |
-| S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 37.7 dB | 38.9 dB | 37.7 dB | 35.9 dB |
-| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.5 dB | 28.1 dB | 26.6 dB | 27.2 dB |
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.4 dB | 18.1 dB | 21.7 dB | 15.1 dB |
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.4 dB | 18.4 dB | 21.7 dB | 15.3 dB |
+| S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.0 dB | -16.6 dB | -19.0 dB | -14.7 dB |
+| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 36.9 dB | 36.4 dB | 39.1 dB | 44.5 dB |
+| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.7 dB | 28.3 dB | 26.8 dB | 27.4 dB |
 | DSB noise figure (estimate) | at most 10 dB | schematic blocks | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
-| Supply power, LO drive excluded | at most 8 mW at tt | extracted | 5.89 mW |  |  |  |
+| Supply power, LO drive excluded | at most 8 mW at tt | extracted | 5.88 mW |  |  |  |
 | Bias settling after enable | at most 1 us | extracted | 0.54 us | 0.64 us | 0.44 us | 0.77 us |
 | Current after a 10 us ramp, over its operating point | 0.95 to 1.05 | extracted | 1.00 | 1.00 | 1.00 | 1.00 |
-| Replica servo phase margin | at least 60 deg | extracted | 75.4 deg | 78.2 deg | 72.2 deg | 74.2 deg |
-| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 45.3 dB |  |  |  |
-| Model gain against the transistors | at most 1 dB | model and extracted | 0.08 dB | 0.27 dB | 0.03 dB | 0.11 dB |
-| IIP3 (stretch) | at least -20 dBm | model | -17.0 dBm | -16.4 dBm | -18.0 dBm | -17.6 dBm |
+| Replica servo phase margin | at least 60 deg | extracted | 75.3 deg | 78.1 deg | 72.1 deg | 74.1 deg |
+| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 46.6 dB |  |  |  |
+| Model gain against the transistors | at most 1 dB | model and extracted | 0.08 dB | 0.27 dB | 0.05 dB | 0.12 dB |
+| IIP3 (stretch) | at least -20 dBm | model | -17.1 dBm | -16.4 dBm | -18.1 dBm | -17.6 dBm |
 | Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.32 V |  |
-| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 3.96 uA | 2.75 uA | 4.64 uA | 2.96 uA |
-| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.024 LSB | 0.031 LSB | 0.027 LSB | 0.035 LSB |
-| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.017 LSB | 0.085 LSB | 0.008 LSB | 0.076 LSB |
-| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 8 of 8 | 8 of 8 | 7 of 8 | 7 of 8 |
+| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 4.54 uA | 3.85 uA | 4.00 uA | 2.14 uA |
+| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.052 LSB | 0.044 LSB | 0.061 LSB | 0.081 LSB |
+| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.015 LSB | 0.075 LSB | 0.006 LSB | 0.058 LSB |
+| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 7 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | Trim code at 0000 or 1111, 8 samples (own row) | none | extracted | none | none | none | none |
 
 The LO-feedthrough runs end after six IF periods; in the runs that set that
@@ -276,16 +279,16 @@ a 5 ps step, which puts it 0.03 dB under bench conv_gain's at tt.
 
 ## Curves
 
-The curves and the parameter table below were drawn from runs of the landed
-circuit, before the trim rework, the IF capacitor and the VCAS bypass, and
-have not been redrawn yet. Each names its run. With the IF capacitor the
-gains are about 3 dB lower, and the fitted c_if is about 0.95 pF (model bench
-at tt of the CI run above) rather than 0.13 pF.
+The curves below are drawn by `make curves` from the records in `doc/runs/`:
+the model sweeps of `make model-sweeps` at revision 6730e9d, the row figures
+and S11 curves of the CI run at revision a9a07ef (extracted core, gathered by
+`python -m micobal.curves collect`), and the 300-seed searches at tt and
+slow_cold at revision 6730e9d (schematic). Each caption names its run.
 
 ![S11](curve_s11.png)
 
-S11 of bench s11 from 2.35 to 2.45 GHz, extracted core, run with
-`signoff sim signoff/micobal.toml s11` on 2026-12-23 at revision c147164.
+S11 of bench s11 from 2.35 to 2.45 GHz, extracted core, from the CI run at
+revision a9a07ef.
 
 ![Gain and IM3 against RF power](curve_gain_power.png)
 
@@ -305,11 +308,11 @@ gain stays within 1 dB of its value at 0.6 V down to 0.40 to 0.45 V.
 
 ![Mismatch](curve_mismatch.png)
 
-Untrimmed tail imbalance and the chosen code over 300 seeds at slow, fast and
-slow_cold (`make mismatch300`, schematic, 2026-12-23; the per-seed values at
-tt were not kept, and its summary is in `doc/runs/mismatch300.md`), and the LO
-rejection of the 32 trimmed samples of the CI sign-off run at d9a66f1
-(extracted core) against the residual that their search left.
+Untrimmed tail imbalance and the chosen code over 300 seeds at tt and
+slow_cold (`make mismatch300` at revision 6730e9d, schematic; the summaries
+are in `doc/runs/mismatch300.md`), and the LO rejection of the 32 trimmed
+samples of the CI run at a9a07ef (extracted core) against the residual that
+their search left.
 
 ![Supply ripple](curve_ripple.png)
 
@@ -317,7 +320,7 @@ Rejection of 10 mV of ripple on VDD against its frequency, RF terminated and
 the LO running, as the IF from a -30 dBm tone over the IF tone that the
 ripple gives at its distance from the LO. The lines are the model, the circles
 the transistors' row supply_ripple at 2.4 GHz (extracted core, CI run at
-d9a66f1). The model's supply coupling is fitted at 2.4 GHz only, so away from
+a9a07ef). The model's supply coupling is fitted at 2.4 GHz only, so away from
 it the curve shows the filter and the IF pole rather than the circuit's own
 coupling paths.
 
@@ -384,7 +387,7 @@ where its generator writes this table):
 | i_supply | mA | 4.875 | 4.46 | 5.006 | 2.733 |
 
 Row trim_linearity checks the trim against the straight line through codes
-0000 and 1111 (0.016 LSB at tt), because the model represents the trim as
+0000 and 1111 (0.015 LSB at tt), because the model represents the trim as
 that line.
 
 ## Changes from the published design

@@ -720,3 +720,10 @@ settling (about 3.8 ns through the AC-coupled gates) is then a large part of
 it. The pins and the patch are mended, and such a run is now repeated with
 nine windows in its session, with the same 0.5 dB check: at slow_cold
 samples 1 and 2 (extracted core) the repeated runs gave 63.4 and 50.3 dB.
+The CI run at revision a9a07ef then met every row that is not in
+`signoff/pending`, with the faults caught (4 of 4 and 1 of 1) and 135.8
+core-minutes of benches; six LO runs (slow_cold samples 1 to 4 and 8, slow
+sample 3) took the nine-period repeat. In that run and the one before,
+signoff noted that an operating point of bench bias_enable converged only
+through ngspice's transient fallback; its row bias_settle was met (0.77 us at
+worst). That fallback was not looked into further.
