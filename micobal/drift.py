@@ -21,7 +21,7 @@ from pathlib import Path
 
 from . import deck, frontend, mismatch, netlist, trim
 from .ngspice import Session, SimulationError
-from .search import drain_difference, search, sense_units
+from .search import drain_difference, search, sense_units, temperature
 
 TEMPERATURES_C = (-40.0, 27.0, 85.0)
 FP_NET = "x1.xcore.fp"
@@ -74,13 +74,13 @@ def groups(cells_text):
 
 
 def figures_at(session, corner, currents, temp):
-    session.command(f"option temp={temp:g}")
     sense = {"mn": currents["mn"], "mm": currents["mm"]}
-    _, _, true = search(session, corner, sense)
-    frontend.set_code(session, trim.DEFAULT_CODE, corner.vdd)
-    session.command("op")
     vectors = [v for names in currents.values() for v in names]
-    values = session.many(vectors)
+    with temperature(session, corner, temp):
+        _, _, true = search(session, corner, sense)
+        frontend.set_code(session, trim.DEFAULT_CODE, corner.vdd)
+        session.command("op")
+        values = session.many(vectors)
     sums = {name: sum(values[v] for v in names) for name, names in currents.items()}
     at_point = drain_difference(values, sense)
     found = {

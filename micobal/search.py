@@ -7,6 +7,8 @@ lo_feedthrough, trim_loop, lo_term and model, and the drift over temperature,
 all start from it.
 """
 
+from contextlib import contextmanager
+
 from . import deck, frontend, netlist, raw, strobe, trim
 from .ngspice import Session, SimulationError
 from .sense import sense_ohm
@@ -69,6 +71,8 @@ def search_figures(session, corner, vectors):
     frontend.set_code(session, HALF_CODE, corner.vdd, half=True)
     session.command("op")
     with_half = drain_difference(session.many(vectors["mn"] + vectors["mm"]), vectors)
+    # the search's sweeps do not set TH, so a later search must not find the half unit on
+    frontend.set_code(session, HALF_CODE, corner.vdd, half=False)
 
     ohm = sense_ohm(corner.res)
     true_code = trim.choose_code(true)
@@ -108,19 +112,21 @@ def far_temperature(temp):
     return low if temp >= high else high
 
 
-def search_at(session, corner, vectors, temp):
-    """The search at another temperature in the same session, so the same process, supply and
-    mismatch draw; the session is left at the corner's own temperature.
-
-    The half unit is switched off first: the search before it leaves TH on from the half unit's
-    operating point, and the search's sweeps do not set TH themselves.
-    """
-    frontend.set_code(session, trim.DEFAULT_CODE, corner.vdd, half=False)
+@contextmanager
+def temperature(session, corner, temp):
+    """The session at another temperature, so the same process, supply and mismatch draw, and
+    back at the corner's own temperature afterwards."""
     session.command(f"option temp={temp:g}")
     try:
-        return search(session, corner, vectors)
+        yield
     finally:
         session.command(f"option temp={corner.temp:g}")
+
+
+def search_at(session, corner, vectors, temp):
+    """The search at another temperature in the same session."""
+    with temperature(session, corner, temp):
+        return search(session, corner, vectors)
 
 
 def far_end(session, corner, vectors, drain):
