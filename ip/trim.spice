@@ -11,7 +11,8 @@
 XNT1 DNT IBP SNT VSS sg13_lv_nmos w=1.67u l=2u ng=1 ; three units of MRF, so IBP/8, two LSB
 XNT2 DNT IBP SNT VSS sg13_lv_nmos w=1.67u l=2u ng=1
 XNT3 DNT IBP SNT VSS sg13_lv_nmos w=1.67u l=2u ng=1
-XCNT VBT VCAS DNT VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; an eighth of MRF's cascode, so the units' drains sit at MRF's
+XCNT VBT VCAS DNT VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; an eighth of MRF's cascode: the units' drains sit within 40 mV
+* of MRF's at tt, but at 85 C and 1.08 V the diode's gate leaves the cascode little room (design failures)
 XRNT1 SNT MNT VSS rppd w=3u l=3.43u ; two of MRF's source resistors in series: its drop at an eighth of its current
 XRNT2 MNT VSS VSS rppd w=3u l=3.43u
 XUR1 VBT VBT SR1 VDDA sg13_lv_pmos w=4u l=1u ng=1 ; two units as the diode

@@ -55,7 +55,7 @@ The datasheet, with the pins, the operating range, every row at every corner
 from the extracted core and the model, its curves and what changed from the
 published design, is `doc/datasheet.md`.
 
-The table comes from the CI sign-off run at revision a9a07ef (`make test` on a
+The table comes from the CI sign-off run at revision ccac691 (`make test` on a
 clean clone), with the core drawn by `layout/core.py`, extracted with
 capacitance only and simulated with the LNA and bias in schematic. The model
 column is the model bench of the same run, at the corner named. Rows with
@@ -89,7 +89,7 @@ error and LVS with a match there, and its conversion gain with the LNA and
 bias in schematic is the locked row gain_core.
 
 The trim loop's figures are in the datasheet's section Trim loop, from the
-CI run at revision a9a07ef (extracted core). In the 32 mismatch samples the
+CI run at revision ccac691 (extracted core). In the 32 mismatch samples the
 loop's code equals the sign-off search's, leaving 4.54 uA at worst, and the
 whole loop from a supply ramp raises DONE at 8.8 to 9.1 us at every corner
 with the search's code. The comparator's error
@@ -276,26 +276,26 @@ gates. The trim search steps its codes as DC sweeps, each code starting from
 its neighbour's solution, and the bias's arrays of equal units are
 multi-finger devices (see the design failures for what each change moved).
 
-The CI run at revision a9a07ef on a clean clone with 8 cores summed 135.8
+The CI run at revision ccac691 on a clean clone with 8 cores summed 128.5
 core-minutes of benches (wall seconds of each run with one ngspice thread)
-and took 1,703 s, `make gain` included:
+and took 1,716 s, `make gain` included:
 
 | Bench | Runs | Seconds | Longest run, s |
 |---|---|---|---|
-| lo_feedthrough | 32 | 3,542.3 | 183.2 |
-| model | 4 | 1,163.9 | 512.1 |
-| comp | 36 | 930.1 | 34.9 |
-| trim_loop | 4 | 841.1 | 218.5 |
-| ripple_if | 8 | 470.2 | 66.3 |
-| ripple_rf | 4 | 293.4 | 77.4 |
-| conv_gain | 4 | 182.1 | 53.5 |
-| bias_enable | 4 | 177.8 | 55.4 |
-| power_down | 4 | 160.6 | 49.4 |
-| micobal_core conv_gain | 4 | 151.5 | 40.4 |
-| bias_startup | 4 | 139.6 | 38.7 |
-| noise, replica_loop, s11, flow, logic, core_wires | 15 | 95.4 | 18.3 |
+| lo_feedthrough | 32 | 3,639.3 | 200.3 |
+| model | 4 | 1,052.9 | 441.4 |
+| comp | 36 | 708.5 | 24.6 |
+| trim_loop | 4 | 580.8 | 153.7 |
+| ripple_if | 8 | 437.5 | 61.2 |
+| ripple_rf | 4 | 332.1 | 85.1 |
+| bias_enable | 4 | 182.7 | 60.2 |
+| conv_gain | 4 | 180.9 | 52.8 |
+| bias_startup | 4 | 180.2 | 52.1 |
+| micobal_core conv_gain | 4 | 162.9 | 53.0 |
+| power_down | 4 | 139.3 | 43.0 |
+| noise, replica_loop, s11, flow, logic, core_wires | 15 | 114.1 | 15.3 |
 
 Bench lo_feedthrough grew by the searches at the far end of the temperature
 range (one a run, two at tt) and by six runs repeated with nine IF periods
-because their LO tone was still settling; the machine was also slower than
-in the run at b648265 (trim_loop 841 s against 655 s with the same work).
+because their LO tone was still settling (3,639 s against 2,683 s in the CI
+run at b648265).

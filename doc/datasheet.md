@@ -177,7 +177,7 @@ loop. A supply ramp slower than 1 us with EN tied high is not covered: the
 search could start before the supply is up, so EN or CAL should then rise
 after the supply has settled.
 
-The loop's figures come from the CI run at revision a9a07ef on a clean clone,
+The loop's figures come from the CI run at revision ccac691 on a clean clone,
 extracted core. The whole loop was co-simulated once a corner without
 mismatch (bench `trim_loop`), and in every mismatch sample the comparator
 decided the four bits at the loop's trial codes inside bench
@@ -220,7 +220,7 @@ the RTL and on the flow's netlist with the kit's cell models (bench `logic`,
 ## Performance
 
 Every row of the specification, with the worst figure at each corner, from
-the CI sign-off run at revision a9a07ef on a clean clone. The core is
+the CI sign-off run at revision ccac691 on a clean clone. The core is
 extracted by Magic with capacitance only, and the LNA and bias are in
 schematic. Rows with mismatch take the worst of eight samples at each corner.
 The model's figures come from the model bench of the same run, with the
@@ -281,7 +281,8 @@ a 5 ps step, which puts it 0.03 dB under bench conv_gain's at tt.
 
 The curves below are drawn by `make curves` from the records in `doc/runs/`:
 the model sweeps of `make model-sweeps` at revision 6730e9d, the row figures
-and S11 curves of the CI run at revision a9a07ef (extracted core, gathered by
+and S11 curves of the CI run at revision a9a07ef (extracted core, the same
+figures as the run at ccac691 that the tables quote, gathered by
 `python -m micobal.curves collect`), and the 300-seed searches at tt and
 slow_cold at revision 6730e9d (schematic). Each caption names its run.
 

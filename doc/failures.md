@@ -654,8 +654,9 @@ than 6 uA.
 The first far-end search ran with the half unit still on from the search's
 half-unit operating point, which shifted the far table by half an LSB (slow
 and slow_cold, the same process, then gave drifts of +14.5 and +7.7 uA for
-one sample). The search at another temperature now switches TH off first,
-and the record above is from the run after that fix.
+one sample). The search now switches TH off again after its half-unit
+operating point, and the record above is from a run with TH off for the far
+search.
 
 Attempts at the drift, `balance_tc` at tt without mismatch on the schematic
 unless named:
@@ -727,3 +728,6 @@ sample 3) took the nine-period repeat. In that run and the one before,
 signoff noted that an operating point of bench bias_enable converged only
 through ngspice's transient fallback; its row bias_settle was met (0.77 us at
 worst). That fallback was not looked into further.
+The CI run at revision ccac691, after the search was made to turn the half
+unit off itself, gave the same row figures as the one at a9a07ef (all 84
+points that the curves draw agree) with 128.5 core-minutes of benches.
