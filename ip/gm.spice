@@ -117,6 +117,14 @@ XMP13 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMP14 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMP15 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
 XMP16 FP GP SP VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+* MPC, two more units of MP on its DC gate bias, always into FP
+* The designed offset between the branches follows the bias currents, so it is cancelled here by
+* units that copy MP, rather than by the trim bank, whose LSB is held flat over temperature.
+* Two units take 67 uA at tt, what eight LSB of the bank took before.
+XMPC1 FP VBP SPC VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XMPC2 FP VBP SPC VDDA sg13_lv_pmos w=7u l=0.13u ng=2
+XRSPC1 VDDA SPC VSS rppd w=1.5u l=9.00u
+XRSPC2 VDDA SPC VSS rppd w=1.5u l=9.00u
 * MP degeneration, 16 units of 1.6 kohm to VDDA
 * 100 ohm gives MP about the same gm R as MN, so the two rectify the -40 dBm RF into equal tail shifts.
 XRSP1 VDDA SP VSS rppd w=1.5u l=9.00u

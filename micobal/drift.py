@@ -2,12 +2,13 @@
 
 Bench balance_tc runs the trim search at -40, 27 and 85 C in one session, so at
 one process, supply and mismatch draw, and prints at each temperature the
-difference at code 0000 (the designed branch offset that the trim cancels), at
-code 1000 and the LSB, with the currents that make them at code 1000: IBN and
-IBP from the bias block, MN and MM, and into the fold node FP the current of
-MP, of the trim bank and of the offset sink, and MD's through its cascode.
-The difference falls as the code rises, so its drift at code 1000 is the
-offset's drift less that of the trim's 8 LSB.
+difference at code 0000, at code 1000 and the LSB, with the currents that make
+them at code 1000: IBN and IBP from the bias block, MN and MM, and into the
+fold node FP the current of MP, of MP's two units on its DC gate bias (MPC,
+which cancel the designed branch offset), of the trim bank, of the sinks and
+MD's through its cascode. The difference falls as the code rises, so its
+drift at code 1000 is the designed offset's drift less MPC's and less that of
+the bank's 8 LSB against the sinks.
 
 The entry point record gathers make drift's runs (bench lo_far: bench
 lo_feedthrough holding the code found at the far end of the range through its
@@ -37,8 +38,9 @@ def groups(cells_text):
     """Channel-current vectors of the groups that set the balance, found by their nets.
 
     Into FP: MD's cascode is the largest set of NMOS that share their gate and their
-    other diffusion, and the offset sink the remaining NMOS; MP is the largest set of
-    PMOS on one gate and the trim bank's switches the remaining PMOS. IBN and IBP are the bias block's PMOS sources on
+    other diffusion, and the sinks the remaining NMOS; MP is the largest set of
+    PMOS on one gate, MPC the PMOS on MP's DC gate bias VBP, and the trim bank's
+    switches the remaining PMOS. IBN and IBP are the bias block's PMOS sources on
     those nets. An extracted core keeps the labelled nets, so the same rules hold.
     """
     found = frontend.devices(cells_text)
@@ -52,6 +54,7 @@ def groups(cells_text):
     if not gates or not nmos:
         raise SimulationError(f"no PMOS or no NMOS with a diffusion on {FP_NET}")
     mp_gate = max(gates, key=lambda gate: len(gates[gate]))
+    mpc_gates = [gate for gate in gates if gate != mp_gate and gate.lower().endswith("vbp")]
     sets = {}
     for device in nmos:
         other = device.source if device.drain == FP_NET else device.drain
@@ -63,7 +66,8 @@ def groups(cells_text):
         "md": sets[md_set],
         "sink": [d for key, members in sets.items() if key != md_set for d in members],
         "mp": gates[mp_gate],
-        "trim": [d for gate, members in gates.items() if gate != mp_gate for d in members],
+        "mpc": [d for gate in mpc_gates for d in gates[gate]],
+        "trim": [d for gate, members in gates.items() if gate != mp_gate and gate not in mpc_gates for d in members],
         "ibn": [d for d in netlist.on_diffusion(found, IBN_NET) if "pmos" in d.model],
         "ibp": [d for d in netlist.on_diffusion(found, IBP_NET) if "pmos" in d.model],
     }
