@@ -58,10 +58,11 @@ ROWS = [
         **{'x': TRIM[3][0], '0': TRIM[0], '1': TRIM[1], '2': TRIM[2], '3': TRIM[3], 'H': TRIM['H'],
            'r': 'trim/XUF', 'A': 'trim/XIP0', 'B': 'trim/XIP1', 'C': 'gm/XQ1', 'D': 'gm/XQ3',
            'E': 'gm/XQ5', 'F': 'gm/XK2', 'G': 'trim/XIP2', 'I': 'trim/XIP3', 'J': 'trim/XIPH'}),
-    Row('mp', 'xC' + 'ABAABA' * 4 + 'Cx', A='gm/XMP', B='gm/XMPR', C='gm/XMPC'),
-    Row('sense_p', 'xc' + 'abaaba' * 4 + 'cx', top=('VDDA',), a='gm/XRSP', b='gm/XRSPR', c='gm/XRSPC'),
-    Row('control_n', 'trim/XNO trim/XIN0 trim/XIN1 trim/XINH gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 gm/XK1 gm/XK3 gm/XK4 '
-        'trim/XIN2 trim/XIN3 trim/XCNI trim/XNI trim/XNA trim/XCNA trim/XND trim/XNS'),
+    Row('mp', 'x' + 'ABAABA' * 2 + 'CC' + 'ABAABA' * 2 + 'x', A='gm/XMP', B='gm/XMPR', C='gm/XMPC'),
+    Row('sense_p', 'x' + 'abaaba' * 2 + 'cc' + 'abaaba' * 2 + 'x', top=('VDDA',), a='gm/XRSP', b='gm/XRSPR',
+        c='gm/XRSPC'),
+    Row('control_n', 'trim/XIN0 trim/XIN1 trim/XINH gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 trim/XNS trim/XNO trim/XND '
+        'gm/XK1 gm/XK3 gm/XK4 trim/XIN2 trim/XIN3 trim/XCNI trim/XNI trim/XNA trim/XCNA'),
     Row('sink1', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
     Row('sink2', 'x' + 'BABBABBABAB' + 'B' + 'BABABBABBAB' + 'x', A='gm/XMRF', B='gm/XMRM'),
     Row('sink3', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),

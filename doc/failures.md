@@ -707,6 +707,70 @@ with a flat coefficient, which the bias block's beta multiplier does not
 give. Rows balance_drift and trim_held_residual stay open in
 `signoff/pending` with these figures.
 
+## The held code and the LSB's coefficient
+
+The figures above put the cause of the held code's residual in the LSB, so
+the next step measured how the random part of the tail difference moves over
+temperature. Bench `balance_tc` with 8 samples at tt, slow and fast
+(schematic, revision 88613b2), less the same bench without mismatch, gives
+each sample's random part at -40, 27 and 85 C. At tt it moves by -4.6 to
++1.8 uA over the range in parts of -35 to +11 uA: sample 8 goes from -30.6 to
+-35.2 uA, sample 6 from +11.1 to +9.2 uA. For a code found at one end and
+held at the other, with an LSB that changes by a ratio rho over the range,
+the worst of |r(85) - rho r(-40)| and |r(-40) - r(85)/rho| over the 8 samples
+is, at tt, 10.7 uA for rho = 1.5 (the IBP copy), 4.6 uA for rho = 1.0 and
+4.2 uA for rho = 1.1, before quantisation; slow and fast give the same
+picture (4.7 and 5.4 uA at rho = 1.0). No single coefficient follows every
+sample, because each random part mixes draws that follow the bias (mirror
+ratios) with draws that do not (thresholds over the degeneration), but a
+nearly flat LSB leaves less than half of what the IBP copy leaves.
+
+Attempts at the held residual (row trim_held_residual), the first being the
+reference's rework above:
+
+1. Revision 6730e9d (three MRF units behind a cascode): 21 of 32 parts over
+   6 uA, up to 20.3 uA (`make drift LABEL=after`).
+2. A flat LSB (uncommitted prototype on 88613b2, schematic): the bank's
+   diode takes C = Vsg/R, a wide PMOS's gate-source voltage over three unit
+   resistors, formed as a copy of IBP less XM1's share of another equal
+   copy. The designed offset is cancelled by two units of MP on its DC gate
+   bias VBP (MPC), and an NMOS copy of two bank units takes eight LSB back
+   out of FP, so the bank trims only the random part around code 1000. The
+   LSB was 5.51, 5.62 and 5.61 uA at -40, 27 and 85 C at tt (5.01 to 5.12 at
+   ss, 5.93 to 6.06 at ff). Estimated from each sample's table (the far
+   end's code held at the other end, the difference taken as linear in the
+   code), the worst residual fell to 6.6, 7.7 and 6.6 uA at tt, slow and
+   fast, from 17.9, 15.0 and 17.7 uA for revision 88613b2 by the same
+   estimate. The mean drift at code 1000 was +2.42, +3.25 and -0.07 uA.
+   An earlier form of it, with the offset still cancelled by eight copied
+   units, failed its first DC sweep at -40 C and code 0100 with KLU in 1 of
+   36 trial sweeps; the kept form passed all 36.
+3. As 2, with the 6 uA offset sink XNO, a copy of IBP that drifted by
+   2.2 uA over the range, replaced by one unit from the flat reference
+   (revision 0d7a272). The schematic estimate gave 5.4, 5.2 and 7.0 uA. The
+   sign-off run of revision 0d7a272 (extracted core, the CI's 8 samples at
+   every corner) left more than 6 uA in 2 of 32 parts, 7.21 and 6.14 uA at
+   fast (samples 1 and 4); the worst were 4.05 uA at tt, 3.49 uA at slow
+   and 5.71 uA at slow_cold. This is the circuit kept.
+
+With attempt 3 the mean drift at code 1000 is +0.03, +1.56, -2.50 and
++1.56 uA at tt, slow, fast and slow_cold in that run, so row balance_drift
+(its fifth attempt) is met at every corner but fast. What is left follows the
+supply more than the process: at tt without mismatch the drift is +0.52 uA at
+1.2 V, +1.82 uA at 1.08 V and -1.58 uA at 1.32 V (schematic). The currents
+of that run show where: from -40 to 85 C the ratio of MN to MP rises by
+1.09% at 1.08 V and by 0.29% at 1.32 V, made of IBN against IBP (+0.67% and
++0.49%, the bias block's mirrors), MN against IBN (+0.37% and +0.21%) and MP
+against IBP (-0.05% and +0.40%, MP's servo and its replica sink). The fold
+mirror moves the other way: MM's cascode MCB runs at 57 mV of drain-source
+voltage at 1.08 V and -40 C (TB at 0.26 V), so DM sits 26 to 44 mV below
+MD's DD, and the ratio of MM to MD rises by 0.37% at 1.08 V and 0.20% at
+1.32 V. MPC follows MP, so none of these ratios is cancelled; each is a few
+microamps of the 600 uA tails. Giving the bias mirrors and MCB more room
+(a higher VLO for the quad's sources) moves every RF row and is not
+attempted. Rows trim_held_residual and balance_drift stay in
+`signoff/pending` with these figures.
+
 ## A CI run after the trim reference's rework
 
 The first CI run of the reworked reference (revision 3b1c26c) failed three
