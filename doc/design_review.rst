@@ -528,18 +528,27 @@ later work (the loop in a SoC, the low-gain mode) and stand in
        the other end of the range leaves up to 20 uA and 22.8 dB of LO
        rejection.
      - high
-     - The trim bank's reference is now three of the IBP mirror's own units
-       behind a cascode, so the bank follows IBP; the mean drift at code
-       1000 fell to +4.02, +5.95 and +1.36 uA at tt, ss and ff. The code
-       still moves because the random part of the difference is nearly
-       constant over temperature while the LSB grows 1.5 times, so the
-       datasheet states when to re-trim, and an LSB that follows the random
-       part is left open.
+     - The trim bank's reference was first made three of the IBP mirror's
+       own units behind a cascode, which brought the mean drift at code 1000
+       to +4.02, +5.95 and +1.36 uA at tt, ss and ff; the code still moved
+       because the random part of the difference is nearly constant over
+       temperature while that LSB grew 1.5 times. The LSB is now a PMOS
+       gate-source voltage over rppd (within about 2% over the range), the
+       designed offset is cancelled apart by two more units of MP on VBP,
+       and sinks from the same reference centre the bank. In the CI run at
+       e4db181 a code found at the far end of the range leaves more than
+       6 uA in 1 of 32 samples (7.64 uA, fast) and the mean drift is
+       -0.06, +1.57, -2.88 and +1.57 uA at tt, slow, fast and slow_cold;
+       with that code the LO rejection is 30.45 dB at worst, none of 32 under
+       30 dB. Both rows stay open after three attempts each at the held
+       code and five at the drift, with what is left (the bias and fold
+       mirrors' ratios at low supply) in the design failures.
      - Rows ``trim_held_residual`` and ``balance_drift`` in CI (both open in
        ``signoff/pending`` with their figures); ``make drift``
-       (``doc/runs/drift_before.md``, ``doc/runs/drift_after.md``);
-       ``make balance-tc``; the design failures, section Balance moved with
-       temperature.
+       (``doc/runs/drift_before.md``, ``doc/runs/drift_after.md``,
+       ``doc/runs/drift_flat_lsb.md``); ``make balance-tc``; the design
+       failures, sections Balance moved with temperature and The held code
+       and the LSB's coefficient.
    * - 39
      - After DONE with CLK running, the clock tree's edges fall on 2.4 GHz,
        the 150th harmonic of 16 MHz.

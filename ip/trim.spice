@@ -17,9 +17,11 @@ XNI VG IBP SNI VSS sg13_lv_nmos w=10.02u l=2u ng=6 ; six of MRF's units, so IBP/
 XCNI G VCAS VG VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; MRF's cascode density, so the units sit at its drain voltage
 XRNI SNI VSS VSS rppd w=3u l=3.43u ; one of MRF's source resistors, which carries six units there too
 XM1 G G VDDA VDDA sg13_lv_pmos w=20u l=1u ng=4 ; wide and long, near weak inversion, so its Vsg follows the threshold
-XRCT1 VDDA RC1 VSS rppd w=0.75u l=41.5u ; three unit resistors in series, 43 kohm: C is 2 LSB, 11.9 uA at tt
-XRCT2 RC1 RC2 VSS rppd w=0.75u l=41.5u
-XRCT3 RC2 G VSS rppd w=0.75u l=41.5u
+XRCT1 VDDA RC1 VSS rppd w=0.75u l=36.5u ; 38 kohm in three, C is 2 LSB, 12.6 uA at tt: 8 LSB down
+* and 7 up from code 1000 then cover 4 sigma of the random imbalance (11.3 uA at tt) either side,
+* and half an LSB, 3.1 uA, stays well inside the 6 uA of the trim residual
+XRCT2 RC1 RC2 VSS rppd w=0.75u l=36.5u
+XRCT3 RC2 G VSS rppd w=0.75u l=36.5u
 XM1C VBF G VDDA VDDA sg13_lv_pmos w=20u l=1u ng=4 ; copy of XM1
 XNA VA IBP SNA VSS sg13_lv_nmos w=10.02u l=2u ng=6 ; the same copy of IBP as XNI
 XCNA VBF VCAS VA VSS sg13_lv_nmos w=8u l=0.13u ng=2
@@ -37,7 +39,7 @@ XUS1 DS VBF SS1 VDDA sg13_lv_pmos w=4u l=1u ng=1
 XRS1 VDDA SS1 VSS rppd w=0.75u l=41.5u
 XUS2 DS VBF SS2 VDDA sg13_lv_pmos w=4u l=1u ng=1
 XRS2 VDDA SS2 VSS rppd w=0.75u l=41.5u
-XND DS DS SND VSS sg13_lv_nmos w=3.34u l=2u ng=2 ; long units, 80 mV over the resistor
+XND DS DS SND VSS sg13_lv_nmos w=3.34u l=2u ng=2 ; long units, 90 mV over the resistor
 XRND SND VSS VSS rppd w=1.5u l=41.5u
 XNS FP DS SNS VSS sg13_lv_nmos w=13.36u l=2u ng=8
 XRNS1 SNS VSS VSS rppd w=1.5u l=41.5u
@@ -45,13 +47,7 @@ XRNS2 SNS VSS VSS rppd w=1.5u l=41.5u
 XRNS3 SNS VSS VSS rppd w=1.5u l=41.5u
 XRNS4 SNS VSS VSS rppd w=1.5u l=41.5u
 
-* offset sink on FP
-* One LSB more out of FP, from the flat reference like the mid-scale sink: it centres the
-* untrimmed balance at code 1000 (a copy of IBP here drifted the balance by 2 uA over the range).
-XNO FP DS SNO VSS sg13_lv_nmos w=1.67u l=2u ng=1 ; half of XND
-XRNO SNO VSS VSS rppd w=0.75u l=41.5u
-
-* Each unit is 4 x 1 um over 14 kohm of rppd, which drops 80 mV at the 5.8 uA LSB of tt. The
+* Each unit is 4 x 1 um over 14 kohm of rppd, which drops 90 mV at the 6.3 uA LSB of tt. The
 * gate area and the drop keep the mid-scale step, where 15 units change, within bench
 * trim_search's row. The switch sits on the drain side so the unit keeps its full Vsg.
 

@@ -49,7 +49,7 @@ ROWS = [
     Row('caps_cascode', 'gm/XCV'),
     Row('caps_gm', 'gm/XCM gm/XCP gm/XCN'),
     Row('res_gm', 'gm/XRGN gm/XRGP gm/XRT:r trim/XRNI trim/XRNA', top=('gm/GN', 'gm/GP')),
-    Row('res_sink', 'trim/XRNS trim/XRNS trim/XRND trim/XRNO trim/XRNS trim/XRNS'),
+    Row('res_sink', 'trim/XRNS trim/XRNS trim/XRND trim/XRNS trim/XRNS'),
     Row('servo_p', 'gm/XS3_1 gm/XS4_1'),
     Row('trim_res', 'ccxsr3231323H03231323rsxc', top=('VDDA',), r='trim/XRF', s='trim/XRS', c='trim/XRCT',
         H=['trim/XRH_', 'trim/XRH_'],
@@ -61,7 +61,7 @@ ROWS = [
     Row('mp', 'x' + 'ABAABA' * 2 + 'CC' + 'ABAABA' * 2 + 'x', A='gm/XMP', B='gm/XMPR', C='gm/XMPC'),
     Row('sense_p', 'x' + 'abaaba' * 2 + 'cc' + 'abaaba' * 2 + 'x', top=('VDDA',), a='gm/XRSP', b='gm/XRSPR',
         c='gm/XRSPC'),
-    Row('control_n', 'trim/XIN0 trim/XIN1 trim/XINH gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 trim/XNS trim/XNO trim/XND '
+    Row('control_n', 'trim/XIN0 trim/XIN1 trim/XINH gm/XQ2 gm/XQ4 gm/XS1_1 gm/XS2_1 trim/XNS trim/XND '
         'gm/XK1 gm/XK3 gm/XK4 trim/XIN2 trim/XIN3 trim/XCNI trim/XNI trim/XNA trim/XCNA'),
     Row('sink1', 'x' + 'BAB' * 8 + 'x', A='gm/XMRF', B='gm/XMRM'),
     Row('sink2', 'x' + 'BABBABBABAB' + 'B' + 'BABABBABBAB' + 'x', A='gm/XMRF', B='gm/XMRM'),

@@ -13,13 +13,14 @@ LNA and the transconductor run in moderate inversion, where gm follows the
 bias current rather than 1/R, and the beta multiplier's current falls at
 slow_cold, so the supply current there is about half of that at tt and the
 gain spreads by about 5 dB between slow_cold and fast (see the results
-below). The trim LSB falls with the same current, since the trim units are
-mirrored from MP's bias.
+below). The trim's LSB does not follow that current: it is a PMOS
+gate-source voltage over rppd, about 5 to 6 uA at every corner and
+temperature, so a code found at one temperature holds at another.
 
 ```
  VDD --+-- Rf --+-- VDDA (filtered) -----------+-------------+----------------+
        |        Cf                             |             |                |
-       |                                       Ld     MP replica + servo   trim (IBP)
+       |                                       Ld     MP replica + servo   trim (flat LSB)
  RFIN - Cin - Lg - M1 - M2 cascode - RFOUT -+- Cn - MN - MCA - TA --+        |
               Ls                            +- Cp - MP - FP - MD/MM - MCB - TB +- quad -- IFP, IFN
                                                       ^ trim current into FP   |          (0.5 pF each)
@@ -34,7 +35,10 @@ and feeds the fold node FP, and the mirror MD/MM copies that current into
 tail TB through cascode MCB. When the RF voltage rises, MN's current rises and
 MP's falls, so TA and TB carry opposite signal currents. Their DC difference
 is what the quad turns into LO feedthrough, so the trim adds current into FP
-until the sense voltages V(SA) and V(SB) under MN and MM agree. The design carries
+until the sense voltages V(SA) and V(SB) under MN and MM agree. The designed
+part of that difference, which follows the bias, is cancelled by two more
+units of MP on its DC gate bias, and a sink of eight LSB centres the bank,
+so the trim only covers mismatch. The design carries
 the front-end of "Toward Realization of 2.4 GHz Balunless Narrowband Receiver
 Front-End for Short Range Wireless Applications" (El-Desouki, Qasim, BenSaleh
 and Deen, Sensors 15(5), 2015, Section 2) from 0.18 um at 1.5 V to SG13G2 at
@@ -55,7 +59,7 @@ The datasheet, with the pins, the operating range, every row at every corner
 from the extracted core and the model, its curves and what changed from the
 published design, is `doc/datasheet.md`.
 
-The table comes from the CI sign-off run at revision ccac691 (`make test` on a
+The table comes from the CI sign-off run at revision e4db181 (`make test` on a
 clean clone), with the core drawn by `layout/core.py`, extracted with
 capacitance only and simulated with the LNA and bias in schematic. The model
 column is the model bench of the same run, at the corner named. Rows with
@@ -64,63 +68,71 @@ estimate from `.noise` on the schematic blocks, not a measurement.
 
 | Row | Limit | tt | slow | fast | slow_cold | Model |
 |---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.4 dB | 18.1 dB | 21.7 dB | 15.1 dB | 20.4 dB at tt |
-| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.0 dB | -16.6 dB | -19.0 dB | -14.7 dB | not modelled |
-| LO feedthrough after trim, 8 samples | at least 30 dB | 36.9 dB | 36.4 dB | 39.1 dB | 44.5 dB | |
-| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.7 dB | 28.3 dB | 26.8 dB | 27.4 dB | |
+| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.0 dB | 17.7 dB | 21.3 dB | 14.7 dB | 20.1 dB at tt |
+| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB | not modelled |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 40.0 dB | 38.4 dB | 41.3 dB | 35.6 dB | |
+| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.7 dB | 28.3 dB | 26.8 dB | 27.5 dB | |
 | DSB noise figure (estimate, schematic blocks) | at most 10 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB | not modelled |
-| Supply power, LO drive excluded | at most 8 mW at tt | 5.88 mW | | | | |
+| Supply power, LO drive excluded | at most 8 mW at tt | 6.01 mW | | | | |
 | Bias settling after enable | at most 1 us | 0.54 us | 0.64 us | 0.44 us | 0.77 us | not modelled |
 | Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | not modelled |
-| Replica servo phase margin | at least 60 deg | 75.3 deg | 78.1 deg | 72.1 deg | 74.1 deg | not modelled |
-| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 46.6 dB | | | | not modelled |
-| Model gain against transistors | at most 1 dB | 0.08 dB | 0.27 dB | 0.05 dB | 0.12 dB | |
-| IIP3 on the model (stretch) | at least -20 dBm | -17.1 dBm | -16.4 dBm | -18.1 dBm | -17.6 dBm | |
+| Replica servo phase margin | at least 60 deg | 74.9 deg | 77.8 deg | 71.7 deg | 73.7 deg | not modelled |
+| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 48.4 dB | | | | not modelled |
+| Model gain against transistors | at most 1 dB | 0.08 dB | 0.27 dB | 0.05 dB | 0.13 dB | |
+| IIP3 on the model (stretch) | at least -20 dBm | -16.8 dBm | -16.2 dBm | -17.8 dBm | -17.3 dBm | |
 
 Our own rows hold the gate stress while powered down (1.32 V against the
-kit's 1.6 V), the trim residual (4.54 uA at worst against 6 uA), the
-trim's largest step against its mean step (0.081 LSB at worst against
+kit's 1.6 V), the trim residual (2.87 uA at worst against 6 uA), the
+trim's largest step against its mean step (0.068 LSB at worst against
 0.2 LSB), the trim's straightness against the line that the model assumes
-(0.075 LSB at worst against 0.5 LSB) and, in `signoff/micobal_core.toml`,
+(0.058 LSB at worst against 0.5 LSB) and, in `signoff/micobal_core.toml`,
 the balance of the extracted TA and TB wires (0.008 fF apart against
-1 fF). The step from 0111 to 1000 over the 32 samples runs from 0.984 to
-1.081 LSB, and the half-LSB unit adds 0.505 to 0.520 LSB. The core passes DRC with no
+1 fF). The core passes DRC with no
 error and LVS with a match there, and its conversion gain with the LNA and
 bias in schematic is the locked row gain_core.
 
 The trim loop's figures are in the datasheet's section Trim loop, from the
-CI run at revision ccac691 (extracted core). In the 32 mismatch samples the
-loop's code equals the sign-off search's, leaving 4.54 uA at worst, and the
+CI run at revision e4db181 (extracted core). In 31 of the 32 mismatch samples
+the loop's code equals the sign-off search's, and in slow_cold sample 5 it is
+one below, where the two codes leave 2.556 and 2.562 uA; the loop leaves
+2.87 uA at worst, and the
 whole loop from a supply ramp raises DONE at 8.8 to 9.1 us at every corner
 with the search's code. The comparator's error
 after auto-zero is 94.8 uV at worst against 100 uV, most of it the noise
 estimate.
 
-The loop trims once, and the balance moves with temperature. The trim
-bank's reference now follows IBP, which halved the mean drift at code 1000
-from -40 to 85 C (+4.0, +6.0 and +1.4 uA at tt, ss and ff, `make drift` at
-revision 6730e9d, extracted core), but the random part of the difference
-stays nearly constant while the LSB grows about 1.5 times over the range, so
-a code found at one end of the range leaves up to 20 uA at the other. Rows
-balance_drift and trim_held_residual stand open in `signoff/pending`, and
-the datasheet's section Temperature and supply says when to re-trim.
+The loop trims once, and the balance moves with temperature. The trim's LSB
+is now a PMOS gate-source voltage over rppd, which holds within about 2%
+from -40 to 85 C, because the imbalance that it cancels is mostly random and
+barely moves with temperature, and the designed branch offset, which follows
+the bias, is cancelled apart by two more units of MP. Held at the code that
+the search finds at the far end of the range, the 32 samples keep 30.45 dB of
+LO rejection at worst, where 14 of 32 fell under 30 dB with an LSB copied
+from the bias current (`make drift`, extracted core,
+`doc/runs/drift_flat_lsb.md` at e4db181 and `doc/runs/drift_after.md` at
+6730e9d). One part at fast still leaves 7.64 uA, and the mean drift at code
+1000 is -2.88 uA at fast against 2 uA, so rows trim_held_residual and
+balance_drift stand open in `signoff/pending` with their figures; the
+datasheet's section Temperature and supply gives the drift and when a
+re-trim pays.
 
-In one sample of 32 (tt sample 2) the code sensed from V(SA) - V(SB) is
-one off the code of least drain-current difference, which leaves row
-trim_sense open in `signoff/pending` as out of reach, with its three
-attempts' records. The pending list also holds the LO minimum's offset from
-the tail balance, the two rows of the balance over temperature, the later
-work that the design review names (the loop in a SoC and the low-gain mode),
-and two checks of the logic's layout that are not run (its LVS, because the flow's make lvs fails as installed, and the
-kit's density deck, which a small unfilled block cannot meet). The verdict is
-therefore SIGNOFF OPEN.
+In two samples of 32 (slow_cold samples 3 and 5) the code sensed from
+V(SA) - V(SB) is one off the code of least drain-current difference, which
+leaves row trim_sense open in `signoff/pending` as out of reach, with its
+three attempts' records. The pending list also holds the LO minimum's offset
+from the tail balance, the two rows of the balance over temperature, the
+later work that the design review names (the loop in a SoC and the low-gain
+mode), and two checks of the logic's layout that are not run (its LVS,
+because the flow's make lvs fails as installed, and the kit's density deck,
+which a small unfilled block cannot meet). The verdict is therefore SIGNOFF
+OPEN.
 
 The LO rejection rides on three things. A differential capacitor of 0.4 pF
 between IFP and IFN puts the IF pole near 230 MHz, which costs about 3 dB of
-IF gain and takes about 9 dB off every LO term at 2.1 GHz. The trim bank now
-copies IBP through a reference of its own with units of 4 x 1 um over 14 kohm,
-so the step from 0111 to 1000, where most parts land, has a sigma of about
-0.02 LSB (0.14 LSB before). A 5.4 pF cmim holds the cascodes' gate VCAS still,
+IF gain and takes about 9 dB off every LO term at 2.1 GHz. The trim bank's
+units are 4 x 1 um over 14 kohm, so the step from 0111 to 1000, where most
+parts land, has a sigma of about 0.02 LSB (0.14 LSB with the first cut's
+units). A 5.4 pF cmim holds the cascodes' gate VCAS still,
 which keeps the 4.2 GHz tail swing off the fold node and moves the LO
 minimum towards zero tail difference. Over 100 seeds at slow on the extracted
 core (`make lo-yield`, revision 62aa71c) the worst part gives 35.7 dB and the
@@ -166,16 +178,16 @@ supply ripple from 0.1 to 3 GHz) and keeps them in `doc/runs/`, and
 
 Two planted circuit faults in `tests/faults/` are caught by signoff's fault
 check. With the trim's bit pins reversed in `ip/core.spice` the model bench's
-row trim_linearity reads 9.0 LSB, and the fitted trim step falls from 8.72 to
-3.28 uA (model bench at tt on the extracted core). With the LNA's source coil
+row trim_linearity reads 9.0 LSB, and the fitted trim step falls from 5.62 to
+2.12 uA (model bench at tt on the extracted core, CI run at revision e4db181). With the LNA's source coil
 mistyped as 8.5 nH, row s11 reads about -4 to -5 dB.
 
 ## Layout
 
 ![Drawn core](doc/core_layout.png)
 
-The core (transconductor, quad and trim) is one cell of 124.9 x 707.6 um
-(88,375 um2, signoff's core.area_um2), drawn by `make layout` from the kit's
+The core (transconductor, quad and trim) is one cell of 129.0 x 765.3 um
+(98,721 um2, signoff's core.area_um2), drawn by `make layout` from the kit's
 PCells with one PCell for each schematic unit. Matched groups sit in
 interleaved rows with dummies at their ends, the switches form a
 cross-coupled array, and TA, TB, GP, GN, IFP and IFN are drawn as mirror
@@ -276,26 +288,26 @@ gates. The trim search steps its codes as DC sweeps, each code starting from
 its neighbour's solution, and the bias's arrays of equal units are
 multi-finger devices (see the design failures for what each change moved).
 
-The CI run at revision ccac691 on a clean clone with 8 cores summed 128.5
+The CI run at revision e4db181 on a clean clone with 8 cores summed 124.3
 core-minutes of benches (wall seconds of each run with one ngspice thread)
-and took 1,716 s, `make gain` included:
+and took 1,651 s, `make gain` included:
 
 | Bench | Runs | Seconds | Longest run, s |
 |---|---|---|---|
-| lo_feedthrough | 32 | 3,639.3 | 200.3 |
-| model | 4 | 1,052.9 | 441.4 |
-| comp | 36 | 708.5 | 24.6 |
-| trim_loop | 4 | 580.8 | 153.7 |
-| ripple_if | 8 | 437.5 | 61.2 |
-| ripple_rf | 4 | 332.1 | 85.1 |
-| bias_enable | 4 | 182.7 | 60.2 |
-| conv_gain | 4 | 180.9 | 52.8 |
-| bias_startup | 4 | 180.2 | 52.1 |
-| micobal_core conv_gain | 4 | 162.9 | 53.0 |
-| power_down | 4 | 139.3 | 43.0 |
-| noise, replica_loop, s11, flow, logic, core_wires | 15 | 114.1 | 15.3 |
+| lo_feedthrough | 32 | 3,512.9 | 191.6 |
+| model | 4 | 1,018.4 | 288.5 |
+| comp | 36 | 684.2 | 23.4 |
+| trim_loop | 4 | 605.5 | 157.5 |
+| ripple_if | 8 | 436.0 | 58.2 |
+| ripple_rf | 4 | 347.2 | 91.6 |
+| conv_gain | 4 | 169.7 | 44.1 |
+| bias_enable | 4 | 164.0 | 52.1 |
+| bias_startup | 4 | 157.2 | 43.1 |
+| micobal_core conv_gain | 4 | 127.2 | 33.3 |
+| power_down | 4 | 125.1 | 34.2 |
+| noise, replica_loop, s11, flow, logic, core_wires | 15 | 109.5 | 14.5 |
 
-Bench lo_feedthrough grew by the searches at the far end of the temperature
-range (one a run, two at tt) and by six runs repeated with nine IF periods
-because their LO tone was still settling (3,639 s against 2,683 s in the CI
+Bench lo_feedthrough carries the searches at the far end of the temperature
+range (one a run, two at tt) and repeats with nine IF periods any run whose
+LO tone is still settling in its last window.
 run at b648265).

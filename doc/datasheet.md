@@ -12,7 +12,7 @@ the LO out of the IF.
 ```
  VDD --+-- Rf --+-- VDDA (filtered) -----------+-------------+----------------+
        |        Cf                             |             |                |
-       |                                       Ld     MP replica + servo   trim (IBP)
+       |                                       Ld     MP replica + servo   trim (flat LSB)
  RFIN - Cin - Lg - M1 - M2 cascode - RFOUT -+- Cn - MN - MCA - TA --+        |
               Ls                            +- Cp - MP - FP - MD/MM - MCB - TB +- quad -- IFP, IFN
                                                       ^ trim current into FP   |
@@ -21,8 +21,8 @@ the LO out of the IF.
  SA, SB (MN's and MM's source resistors) - comp - CMP - trimloop (CLK, CAL, T3..T0) - TRIM3..0, TH - trim
 ```
 
-The transconductor, quad and trim are one drawn cell (`core`, 124.9 x
-707.6 um). The LNA with its two coils and the bias are delivered as
+The transconductor, quad and trim are one drawn cell (`core`, 129.0 x
+765.3 um). The LNA with its two coils and the bias are delivered as
 schematics, and the coils are lumped models with a Q of 10, so their layout
 and their coupling to the core are the integrator's.
 
@@ -48,8 +48,8 @@ The pin figures come from the model bench's block runs on the extracted core
 
 The front-end is specified from 1.08 to 1.32 V and from -40 to 85 C, with
 the kit's slow and fast process corners and the rppd and cmim corners that
-go with them. With the LO running at 1.2 V and 27 C it takes 5.87 mW
-(4.89 mA, bench conv_gain on the extracted core), LO drive excluded. At its
+go with them. With the LO running at 1.2 V and 27 C it takes 6.01 mW
+(5.01 mA, bench conv_gain on the extracted core, CI run at revision e4db181), LO drive excluded. At its
 operating point it draws 4.86 mA there, and because the bias is a beta
 multiplier the current follows the devices: 4.45 mA at the slow corner
 (1.08 V, 85 C), 4.99 mA at the fast corner (1.32 V, -40 C) and 2.72 mA slow
@@ -63,23 +63,31 @@ and the bias nodes settle within 0.77 us at worst.
 
 ## Setting the trim
 
-Without trim current the PMOS branch sits about 8 LSB below the NMOS branch,
-so a part with no mismatch lands near code 1000 (without mismatch the search
-picks 1000 at tt, fast and slow_cold and 1001 at slow). The trim adds
-8.34 uA a code at 1.2 V and 27 C (7.49 uA slow, 8.38 uA fast and 4.89 uA slow
-and cold, bench `balance_tc` without mismatch on the extracted core at
-revision 6730e9d), from 0 to 15 codes. The bank copies the bias current IBP
-through a reference of three of the IBP mirror's own units behind a cascode,
-so its LSB follows the fold current that it balances, and a 6 uA sink on the
-fold node (at tt) centres the range over the corners. Each part needs its own
-code, because the random tail imbalance has a sigma of 9 to 13 uA (300 seeds
-of the kit's mismatch draw, schematic). In sign-off the code is chosen at the
-DC operating point, as the one that makes the voltages across the matched
-source resistors of MN and MM equal. The on-chip trim loop does the same at
-start-up (next section), so a part needs no search at test. With CAL low
-the code comes from T3..T0 instead, and then it has to be found at test or
-by the SoC, for example by stepping the code with the LO running and no RF
-and keeping the code with the least 2.1 GHz tone at the IF.
+The trim adds current into the PMOS branch's fold node in steps of one LSB,
+from 0 to 15 codes, and code 1000 is the balance of a part without mismatch
+(without mismatch the search picks 1000 at tt, fast and slow_cold and 1001
+at slow, where it leaves +2.56, +0.65, +1.17 and -1.90 uA; bench `trim_loop`
+of the CI run at revision e4db181). The LSB is
+5.62 uA at 1.2 V and 27 C (5.05 uA slow, 5.93 uA fast and 5.01 uA slow and
+cold), and it holds within about 2% from -40 to 85 C at each process corner
+(5.51, 5.62 and 5.61 uA at -40, 27 and 85 C at tt; bench `balance_tc`,
+`make balance-tc`, without mismatch, extracted core and schematic alike, at
+revision e4db181). It is made as a PMOS gate-source voltage over rppd, not
+as a copy of the bias current, because the imbalance that the trim cancels
+is mostly random and barely moves with temperature. The designed offset
+between the branches, which does follow the bias, is cancelled apart from
+the bank by two more units of MP on its DC gate bias (MPC), and a sink of
+eight LSB from the bank's own reference takes the bank's current at code
+1000 back out of the fold node. Each part needs its own code, because the
+random tail imbalance has a sigma of about 11 uA at tt (300 seeds of the
+kit's mismatch draw, schematic; `doc/runs/mismatch300.md`). In sign-off the
+code is chosen at the DC operating point, as the one that makes the voltages
+across the matched source resistors of MN and MM equal. The on-chip trim
+loop does the same at start-up (next section), so a part needs no search at
+test. With CAL low the code comes from T3..T0 instead, and then it has to be
+found at test or by the SoC, for example by stepping the code with the LO
+running and no RF and keeping the code with the least 2.1 GHz tone at the
+IF.
 
 The drawn core has one more trim input, TH, which adds half an LSB (0.51 LSB
 at every corner without mismatch). The loop uses it to compare at the trial
@@ -94,46 +102,50 @@ the supply. Without mismatch the tail difference at code 1000 moves from
 -40 to 85 C by (bench `balance_tc`, `make balance-tc`, extracted core; the
 schematic gives the same to 0.01 uA):
 
-| Process and supply | Before the trim reference's rework (83adf62) | Now (6730e9d) |
-|---|---|---|
-| tt, 1.2 V | +10.39 uA | +4.54 uA |
-| ss, 1.08 V | +11.51 uA | +6.63 uA |
-| ff, 1.32 V | +8.16 uA | +1.26 uA |
+| Process and supply | Before the trim reference's rework (83adf62) | Reference from IBP (6730e9d) | Flat LSB, now (e4db181) |
+|---|---|---|---|
+| tt, 1.2 V | +10.39 uA | +4.54 uA | +0.52 uA |
+| ss, 1.08 V | +11.51 uA | +6.63 uA | +1.97 uA |
+| ff, 1.32 V | +8.16 uA | +1.26 uA | -2.49 uA |
 
-At tt the same drift is +7.32 uA at 1.08 V and +1.67 uA at 1.32 V, and at
-27 C the supply moves the difference by +0.39 uA at 1.08 V and -1.21 uA at
+At tt the same drift is +1.82 uA at 1.08 V and -1.58 uA at 1.32 V, and at
+27 C the supply moves the difference by -0.41 uA at 1.08 V and -0.69 uA at
 1.32 V from its value at 1.2 V (`balance_tc` at tt with `--at
-vdd=1.08,1.32`, extracted core, 6730e9d). The specification's row of our own
-asks at most 2 uA of mean drift, which is not met (`signoff/pending`).
+vdd=1.08,1.32`, extracted core, e4db181). What is left follows the supply
+through the ratios of the bias block's and the fold mirror's currents (see
+the design failures). Over the 8 samples of the CI run at e4db181 the mean
+drift is -0.06, +1.57, -2.88 and +1.57 uA at tt, slow, fast and slow_cold;
+the specification's row of our own asks at most 2 uA either way, which is
+met at every corner but fast (`signoff/pending`).
 
-With mismatch the code moves more than the drift alone says. The random part
-of the tail difference stays nearly constant over temperature, while the
-LSB, a copy of IBP, grows about 1.5 times from -40 to 85 C, so a part whose
-random part is several LSB needs a code one to three steps away at the other
-end of the range. `make drift` holds each of the 8 samples at every corner at
-the code that the search finds at the far end of the range (85 C, or -40 C
-for the corner at 85 C) and runs it at the corner's own temperature (extracted
-core, `doc/runs/drift_after.md` at revision 6730e9d, `doc/runs/drift_before.md`
-at dda5fd4):
+Since the trim's LSB no longer follows the bias current, a code found at
+one temperature holds at another. `make drift` holds each of the 8 samples
+at every corner at the code that the search finds at the far end of the
+range (85 C, or -40 C for the corner at 85 C) and runs it at the corner's own
+temperature (extracted core, `doc/runs/drift_flat_lsb.md` at revision
+e4db181; `doc/runs/drift_after.md` at 6730e9d and `doc/runs/drift_before.md`
+at dda5fd4 for the circuits before; the layout changed between them, so the
+samples are other draws):
 
-| Corner, trimmed at | Worst drain-current difference | Over 6 uA | Worst LO rejection | Under 30 dB |
-|---|---|---|---|---|
-| tt (27 C), trimmed at 85 C | 7.5 uA (8.2 before) | 3 of 8 (3) | 33.3 dB (33.4) | 0 (0) |
-| slow (85 C), trimmed at -40 C | 20.3 uA (20.3) | 8 of 8 (8) | 25.8 dB (24.9) | 6 (5) |
-| fast (-40 C), trimmed at 85 C | 13.1 uA (13.3) | 3 of 8 (6) | 29.5 dB (29.8) | 1 (1) |
-| slow_cold (-40 C), trimmed at 85 C | 13.4 uA (13.8) | 7 of 8 (7) | 23.2 dB (22.8) | 7 (6) |
+| Corner, trimmed at | Worst drain-current difference | Over 6 uA | Worst LO rejection | Under 30 dB | Under 33 dB |
+|---|---|---|---|---|---|
+| tt (27 C), trimmed at 85 C | 2.48 uA (7.47 at 6730e9d) | 0 of 8 (3) | 40.0 dB (33.3) | 0 (0) | 0 (0) |
+| slow (85 C), trimmed at -40 C | 3.91 uA (20.34) | 0 of 8 (8) | 39.9 dB (25.8) | 0 (6) | 0 (7) |
+| fast (-40 C), trimmed at 85 C | 7.64 uA (13.12) | 1 of 8 (3) | 39.1 dB (29.5) | 0 (1) | 0 (3) |
+| slow_cold (-40 C), trimmed at 85 C | 3.91 uA (13.35) | 0 of 8 (7) | 30.5 dB (23.2) | 0 (7) | 1 (7) |
 
-So the start-up code holds the specification's LO rejection only near the
-temperature at which it was found. A SoC should re-trim when the die's
-temperature has moved: a CAL pulse (low for at least 4 clock cycles) or EN
-low then high runs the whole search again in about 9 us, with the LO at rest
-and no RF, as at start-up. From 27 to 85 C at tt the worst held code leaves
-7.5 uA; by proportion, not simulated, 30 C of change would leave about
-4 uA at worst at tt, so a re-trim after every 30 C keeps a tt part within
-the 6 uA of row trim_residual. At the slow corners the held code moves
-faster, and a re-trim after every 15 C is the same estimate there. A trim
-reference whose LSB follows the random part, with an offset built of its own
-units, would hold the code over the range; neither is built.
+So a part trimmed at one end of the temperature range keeps the
+specification's 30 dB of LO rejection at the other end in all 32 samples.
+One part (fast sample 4, code 0100 at -40 C and 0011 at 85 C) leaves
+7.64 uA, more than the 6 uA of row trim_residual: that sample's difference
+at code 1000 drifts by -5.4 uA over the range, about one LSB (5.9 uA at
+fast), so the far end's code is one lower; row
+trim_held_residual stays open in `signoff/pending` with that figure. A SoC
+that wants the LO rejection of a fresh trim (35.6 dB at worst in the CI
+samples, against 30.5 dB held) re-trims when the die's temperature has moved
+by a large part of the range: a CAL pulse (low for at least 4 clock cycles)
+or EN low then high runs the whole search again in about 9 us, with the LO
+at rest and no RF, as at start-up.
 
 ## Trim loop
 
@@ -177,7 +189,7 @@ loop. A supply ramp slower than 1 us with EN tied high is not covered: the
 search could start before the supply is up, so EN or CAL should then rise
 after the supply has settled.
 
-The loop's figures come from the CI run at revision ccac691 on a clean clone,
+The loop's figures come from the CI run at revision e4db181 on a clean clone,
 extracted core. The whole loop was co-simulated once a corner without
 mismatch (bench `trim_loop`), and in every mismatch sample the comparator
 decided the four bits at the loop's trial codes inside bench
@@ -191,16 +203,16 @@ co-simulation. The comparator's rows come from bench `comp` of the same run.
 |---|---|---|---|---|---|
 | DONE after the start of a 1 us supply ramp, whole loop | at most 10 us | 8.95 us | 9.08 us | 8.83 us | 9.08 us |
 | Whole loop's code against the search's, no mismatch | within 1 | 1000 = 1000 | 1001 = 1001 | 1000 = 1000 | 1000 = 1000 |
-| Drain-current difference left by the whole loop | at most 6 uA | 1.17 uA | 2.14 uA | 2.45 uA | 1.30 uA |
-| Settling of V(SA) - V(SB) to 0.1 LSB after a code step | at most 750 ns | 42 ns | 32 ns | 38 ns | 50 ns |
-| Loop's code against the search's, 8 samples | within 1 | all equal | all equal | all equal | all equal |
-| Drain-current difference at the loop's code, 8 samples | at most 6 uA | 4.54 uA | 3.85 uA | 4.00 uA | 2.14 uA |
+| Drain-current difference left by the whole loop | at most 6 uA | 2.56 uA | 1.90 uA | 0.65 uA | 1.17 uA |
+| Settling of V(SA) - V(SB) to 0.1 LSB after a code step | at most 750 ns | 26 ns | 38 ns | 18 ns | 22 ns |
+| Loop's code against the search's, 8 samples | within 1 | all equal | all equal | all equal | one off in sample 5 |
+| Drain-current difference at the loop's code, 8 samples | at most 6 uA | 2.48 uA | 2.29 uA | 2.87 uA | 2.65 uA |
 | Comparator error after auto-zero (residue plus noise estimate), 8 samples | at most 100 uV | 81.8 uV | 94.8 uV | 78.1 uV | 88.5 uV |
 | of which the measured residue | | 12.5 uV | 18.8 uV | 8.8 uV | 12.5 uV |
 | of which the noise estimate, 3 sigma at 85 C | | 69.7 uV | 77.0 uV | 70.9 uV | 77.0 uV |
 | Comparator current, CEN high, IBC included | at most 50 uA | 46.8 uA | 44.1 uA | 47.9 uA | 28.5 uA |
 | Comparator current, CEN low | under 0.1 uA | 0.0014 uA | 0.0066 uA | 0.0021 uA | 0.0001 uA |
-| Comparator decision at a quarter LSB (0.145 mV) | | 13.7 ns | 13.5 ns | 14.7 ns | 21.3 ns |
+| Comparator decision at 0.145 mV (a quarter LSB at slow_cold) | | 13.7 ns | 13.5 ns | 14.7 ns | 21.3 ns |
 
 In the CI run before the trim reference's rework (b648265) fast sample 6
 sat at 7.44 codes, where codes 0111 and 1000 left +4.8 and -3.8 uA, and the
@@ -220,7 +232,7 @@ the RTL and on the flow's netlist with the kit's cell models (bench `logic`,
 ## Performance
 
 Every row of the specification, with the worst figure at each corner, from
-the CI sign-off run at revision ccac691 on a clean clone. The core is
+the CI sign-off run at revision e4db181 on a clean clone. The core is
 extracted by Magic with capacitance only, and the LNA and bias are in
 schematic. Rows with mismatch take the worst of eight samples at each corner.
 The model's figures come from the model bench of the same run, with the
@@ -232,24 +244,26 @@ mismatch.
 
 | Row | Limit | From | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.4 dB | 18.1 dB | 21.7 dB | 15.1 dB |
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.4 dB | 18.4 dB | 21.7 dB | 15.3 dB |
-| S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.0 dB | -16.6 dB | -19.0 dB | -14.7 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 36.9 dB | 36.4 dB | 39.1 dB | 44.5 dB |
-| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.7 dB | 28.3 dB | 26.8 dB | 27.4 dB |
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.0 dB | 17.7 dB | 21.3 dB | 14.7 dB |
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.1 dB | 18.0 dB | 21.3 dB | 14.8 dB |
+| S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB |
+| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 40.0 dB | 38.4 dB | 41.3 dB | 35.6 dB |
+| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.7 dB | 28.3 dB | 26.8 dB | 27.5 dB |
 | DSB noise figure (estimate) | at most 10 dB | schematic blocks | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
-| Supply power, LO drive excluded | at most 8 mW at tt | extracted | 5.88 mW |  |  |  |
+| Supply power, LO drive excluded | at most 8 mW at tt | extracted | 6.01 mW |  |  |  |
 | Bias settling after enable | at most 1 us | extracted | 0.54 us | 0.64 us | 0.44 us | 0.77 us |
 | Current after a 10 us ramp, over its operating point | 0.95 to 1.05 | extracted | 1.00 | 1.00 | 1.00 | 1.00 |
-| Replica servo phase margin | at least 60 deg | extracted | 75.3 deg | 78.1 deg | 72.1 deg | 74.1 deg |
-| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 46.6 dB |  |  |  |
-| Model gain against the transistors | at most 1 dB | model and extracted | 0.08 dB | 0.27 dB | 0.05 dB | 0.12 dB |
-| IIP3 (stretch) | at least -20 dBm | model | -17.1 dBm | -16.4 dBm | -18.1 dBm | -17.6 dBm |
+| Replica servo phase margin | at least 60 deg | extracted | 74.9 deg | 77.8 deg | 71.7 deg | 73.7 deg |
+| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 48.4 dB |  |  |  |
+| Model gain against the transistors | at most 1 dB | model and extracted | 0.08 dB | 0.27 dB | 0.05 dB | 0.13 dB |
+| IIP3 (stretch) | at least -20 dBm | model | -16.8 dBm | -16.2 dBm | -17.8 dBm | -17.3 dBm |
 | Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.32 V |  |
-| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 4.54 uA | 3.85 uA | 4.00 uA | 2.14 uA |
-| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.052 LSB | 0.044 LSB | 0.061 LSB | 0.081 LSB |
-| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.015 LSB | 0.075 LSB | 0.006 LSB | 0.058 LSB |
-| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 7 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 2.48 uA | 2.29 uA | 2.87 uA | 2.65 uA |
+| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.055 LSB | 0.052 LSB | 0.061 LSB | 0.068 LSB |
+| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.009 LSB | 0.034 LSB | 0.004 LSB | 0.058 LSB |
+| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 8 of 8 | 8 of 8 | 8 of 8 | 6 of 8 |
+| Code held from the far end of the temperature range, drain-current difference, 8 samples (own row) | at most 6 uA | extracted | 2.48 uA | 3.91 uA | 7.64 uA | 3.92 uA |
+| Mean drift of the difference at code 1000, -40 to 85 C, 8 samples (own row) | -2 to 2 uA | extracted | -0.06 uA | +1.57 uA | -2.88 uA | +1.57 uA |
 | Trim code at 0000 or 1111, 8 samples (own row) | none | extracted | none | none | none | none |
 
 The LO-feedthrough runs end after six IF periods; in the runs that set that
@@ -410,18 +424,18 @@ NMOS and PMOS pair on the LNA's output, and its Table 1 gives the results.
 | VDDA, filtered by 20 ohm and 18 pF, for MP, its replica, the trim and the LNA tank | The PMOS branch takes its gate-source voltage from the supply, so ripple near 2.4 GHz converts to the IF like the signal |
 | A capacitive divider on the LO and a hold of the gate bias while EN is low | At 1.2 V the kit allows 1.6 V across a gate, and the LO on top of the gate bias would exceed it |
 | No output buffer, and 0.5 pF on each IF pin | The IF drives the SoC's next stage on chip |
-| A differential capacitor of 0.4 pF between IFP and IFN | It puts the IF pole near 230 MHz. The IF loses about 3 dB and every LO term at 2.1 GHz about 9 dB, so the LO rejection gains about 6 dB (the gain has 6 dB of margin at the worst corner) |
-| The trim bank on its own reference from IBP, with 4 x 1 um units over 14 kohm | The step from 0111 to 1000 had a sigma of 0.14 LSB with units at MP's short length and small source drop. It is now about 0.02 LSB, and the LSB holds better at slow_cold (5.7 uA against 4.8 uA) |
+| A differential capacitor of 0.4 pF between IFP and IFN | It puts the IF pole near 230 MHz. The IF loses about 3 dB and every LO term at 2.1 GHz about 9 dB, so the LO rejection gains about 6 dB (the gain has 4.7 dB of margin at the worst corner) |
+| The trim bank's units are 4 x 1 um over 14 kohm, on a reference of their own whose LSB holds over temperature, and the designed branch offset is cancelled apart by two units of MP | The step from 0111 to 1000 had a sigma of 0.14 LSB with units at MP's short length and small source drop; the larger units keep every step within 0.07 LSB of the mean step in the CI samples. An LSB copied from the bias current grew 1.5 times from -40 to 85 C, while the random imbalance that the trim cancels barely moves, so a code found at one end of the range left up to 20.3 uA at the other; with the flat LSB it leaves 7.6 uA at worst (CI run at e4db181) |
 | 5.4 pF on the cascode gate bias VCAS in the core | The tails' 4.2 GHz swing reached the fold node through MD's cascode and put the LO minimum 1 to 2 uA off the tail balance |
 
 | Figure | Published, simulated | Published, measured | Micobal at tt | Micobal, worst corner |
 |---|---|---|---|---|
 | Supply | 1.5 V | 1.5 V | 1.2 V | 1.08 V |
-| Conversion gain, differential | 18.2 dB | 16.3 dB | 23.5 dB (extracted core) | 19.0 dB (slow_cold) |
+| Conversion gain, differential | 18.2 dB | 16.3 dB | 20.0 dB (extracted core) | 14.7 dB (slow_cold) |
 | Noise figure | 10.0 dB | 11.5 dB | 4.3 dB (estimate, DSB) | 5.2 dB (estimate, slow) |
-| IIP3 | -18.8 dBm | -19.0 dBm | -17.1 dBm (model) | -17.9 dBm (model, fast) |
-| Power without buffer | 5.57 mW | 6.74 mW | 5.87 mW | |
-| Area | 2.08 mm2 (chip) | | 0.088 mm2 (drawn core only) | |
+| IIP3 | -18.8 dBm | -19.0 dBm | -16.8 dBm (model) | -17.8 dBm (model, fast) |
+| Power without buffer | 5.57 mW | 6.74 mW | 6.01 mW | |
+| Area | 2.08 mm2 (chip) | | 0.099 mm2 (drawn core only) | |
 
 The published figures are from Table 1 of that paper, and its area from
 Section 3. Our noise figure is an

@@ -747,28 +747,45 @@ reference's rework above:
    36 trial sweeps; the kept form passed all 36.
 3. As 2, with the 6 uA offset sink XNO, a copy of IBP that drifted by
    2.2 uA over the range, replaced by one unit from the flat reference
-   (revision 0d7a272). The schematic estimate gave 5.4, 5.2 and 7.0 uA. The
-   sign-off run of revision 0d7a272 (extracted core, the CI's 8 samples at
-   every corner) left more than 6 uA in 2 of 32 parts, 7.21 and 6.14 uA at
-   fast (samples 1 and 4); the worst were 4.05 uA at tt, 3.49 uA at slow
-   and 5.71 uA at slow_cold. This is the circuit kept.
+   (revision 0d7a272, core redrawn at e4db181). The schematic estimate gave
+   5.4, 5.2 and 7.0 uA. A sign-off run of revision 0d7a272 (extracted core,
+   the CI's 8 samples at every corner) left more than 6 uA in 2 of 32 parts
+   (7.21 and 6.14 uA at fast); the CI run at e4db181, whose redrawn core
+   extracts to other devices and so to other draws, left it in 1 of 32
+   (7.64 uA, fast sample 4), with 2.48, 3.91 and 3.91 uA at worst at tt,
+   slow and slow_cold. `make drift LABEL=flat_lsb` at e4db181
+   (`doc/runs/drift_flat_lsb.md`) gives 30.45 dB of LO rejection at worst
+   with the far end's code, none of 32 under 30 dB (7 of 8 at slow_cold
+   before). This is the circuit kept.
 
-With attempt 3 the mean drift at code 1000 is +0.03, +1.56, -2.50 and
-+1.56 uA at tt, slow, fast and slow_cold in that run, so row balance_drift
-(its fifth attempt) is met at every corner but fast. What is left follows the
+The flat reference, MPC and the sinks load the fold node FP, which carries
+MP's RF current into MD: the conversion gain at tt fell from 20.36 to
+19.90 dB on the extracted core (21.79 to 21.67 dB on the schematic), with
+58 fF more wiring on FP, much of it a 0.7 um track across the row of NMOS
+sinks from the old offset sink at its left end to the new one at its right.
+With MPC at the middle of MP's row and the sinks beside the servo pair,
+FP's wiring fell by 12 fF and the gain came back to 19.97 dB (revision
+e4db181); the rest is the added drain capacitance and coupling. Supply
+power rose from 5.88 to 6.01 mW for the reference's copies of IBP and the
+sinks.
+
+With attempt 3 the mean drift at code 1000 is -0.06, +1.57, -2.88 and
++1.57 uA at tt, slow, fast and slow_cold in the CI run at e4db181 (+0.03,
++1.56, -2.50 and +1.56 at 0d7a272), so row balance_drift (its fifth
+attempt) is met at every corner but fast. What is left follows the
 supply more than the process: at tt without mismatch the drift is +0.52 uA at
-1.2 V, +1.82 uA at 1.08 V and -1.58 uA at 1.32 V (schematic). The currents
-of that run show where: from -40 to 85 C the ratio of MN to MP rises by
-1.09% at 1.08 V and by 0.29% at 1.32 V, made of IBN against IBP (+0.67% and
-+0.49%, the bias block's mirrors), MN against IBN (+0.37% and +0.21%) and MP
-against IBP (-0.05% and +0.40%, MP's servo and its replica sink). The fold
-mirror moves the other way: MM's cascode MCB runs at 57 mV of drain-source
-voltage at 1.08 V and -40 C (TB at 0.26 V), so DM sits 26 to 44 mV below
-MD's DD, and the ratio of MM to MD rises by 0.37% at 1.08 V and 0.20% at
-1.32 V. MPC follows MP, so none of these ratios is cancelled; each is a few
-microamps of the 600 uA tails. Giving the bias mirrors and MCB more room
-(a higher VLO for the quad's sources) moves every RF row and is not
-attempted. Rows trim_held_residual and balance_drift stay in
+1.2 V, +1.82 uA at 1.08 V and -1.58 uA at 1.32 V (schematic and extracted
+alike). The currents of that run show where: from -40 to 85 C the ratio of
+MN to MP rises by 1.09% at 1.08 V and by 0.29% at 1.32 V, made of IBN
+against IBP (+0.67% and +0.49%, the bias block's mirrors), MN against IBN
+(+0.37% and +0.21%) and MP against IBP (-0.05% and +0.40%, MP's servo and
+its replica sink). The fold mirror moves the other way: MM's cascode MCB
+runs at 57 mV of drain-source voltage at 1.08 V and -40 C (TB at 0.26 V),
+so DM sits 26 to 44 mV below MD's DD, and the ratio of MM to MD rises by
+0.37% at 1.08 V and 0.20% at 1.32 V. MPC follows MP, so none of these
+ratios is cancelled; each is a few microamps of the 600 uA tails. Giving the
+bias mirrors and MCB more room (a higher VLO for the quad's sources) moves
+every RF row and is not attempted. Rows trim_held_residual and balance_drift stay in
 `signoff/pending` with these figures.
 
 ## A CI run after the trim reference's rework
