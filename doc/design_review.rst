@@ -424,11 +424,11 @@ the trim tables and figures of all 32 LO-feedthrough runs of its CI run.
        with 0.14 LSB sigma and up to +0.37 LSB, because each unit is one
        1.92 x 0.13 um PMOS over a narrow rppd that drops 55 mV.
      - medium
-     - The bank copies IBP through a reference of its own, with units of
-       4 x 1 um over 14 kohm that drop about 120 mV. The mid-scale step's
-       sigma is 0.020 LSB at tt and 0.025 LSB at slow_cold (8 samples,
-       schematic), and 0.0225 LSB over 300 seeds at slow_cold, where the
-       trim now reaches 4.26 sigma below the mean (``make mismatch300``,
+     - The bank's units are 4 x 1 um over 14 kohm, on a flat reference of
+       their own, and drop about 90 mV at the 6.3 uA LSB of tt. The
+       mid-scale step's sigma over 300 seeds is 0.021 LSB at tt and
+       0.022 LSB at slow_cold, where the trim reaches 4.46 sigma below the
+       mean and 4.82 above it (``make mismatch300`` at 259946d,
        ``doc/runs/mismatch300.md``).
      - Row ``trim_step`` (largest step against the mean step, at most
        0.2 LSB) at every corner with 8 samples; bench ``lo_feedthrough``
@@ -536,17 +536,17 @@ later work (the loop in a SoC, the low-gain mode) and stand in
        gate-source voltage over rppd (within about 2% over the range), the
        designed offset is cancelled apart by two more units of MP on VBP,
        and sinks from the same reference centre the bank. In the CI run at
-       e4db181 a code found at the far end of the range leaves more than
-       6 uA in 1 of 32 samples (7.64 uA, fast) and the mean drift is
-       -0.06, +1.57, -2.88 and +1.57 uA at tt, slow, fast and slow_cold;
-       with that code the LO rejection is 30.45 dB at worst, none of 32 under
-       30 dB. Both rows stay open after three attempts each at the held
+       259946d a code found at the far end of the range leaves more than
+       6 uA in 1 of 32 samples (6.94 uA, fast) and the mean drift is
+       +0.67, +2.16, -2.39 and +2.16 uA at tt, slow, fast and slow_cold;
+       with that code the LO rejection is 30.05 dB at worst, none of 32 under
+       30 dB (``make drift``). Both rows stay open after three attempts each at the held
        code and five at the drift, with what is left (the bias and fold
        mirrors' ratios at low supply) in the design failures.
      - Rows ``trim_held_residual`` and ``balance_drift`` in CI (both open in
        ``signoff/pending`` with their figures); ``make drift``
        (``doc/runs/drift_before.md``, ``doc/runs/drift_after.md``,
-       ``doc/runs/drift_flat_lsb.md``); ``make balance-tc``; the design
+       ``doc/runs/drift_flat_lsb.md``, ``doc/runs/drift_flat_lsb_6u3.md``); ``make balance-tc``; the design
        failures, sections Balance moved with temperature and The held code
        and the LSB's coefficient.
    * - 39

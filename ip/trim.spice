@@ -18,7 +18,7 @@ XCNI G VCAS VG VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; MRF's cascode density, so th
 XRNI SNI VSS VSS rppd w=3u l=3.43u ; one of MRF's source resistors, which carries six units there too
 XM1 G G VDDA VDDA sg13_lv_pmos w=20u l=1u ng=4 ; wide and long, near weak inversion, so its Vsg follows the threshold
 XRCT1 VDDA RC1 VSS rppd w=0.75u l=36.5u ; 38 kohm in three, C is 2 LSB, 12.6 uA at tt: 8 LSB down
-* and 7 up from code 1000 then cover 4 sigma of the random imbalance (11.3 uA at tt) either side,
+* and 7 up from code 1000 then cover 4 sigma of the random imbalance (11 uA at tt) either side,
 * and half an LSB, 3.1 uA, stays well inside the 6 uA of the trim residual
 XRCT2 RC1 RC2 VSS rppd w=0.75u l=36.5u
 XRCT3 RC2 G VSS rppd w=0.75u l=36.5u

@@ -14,7 +14,7 @@ bias current rather than 1/R, and the beta multiplier's current falls at
 slow_cold, so the supply current there is about half of that at tt and the
 gain spreads by about 5 dB between slow_cold and fast (see the results
 below). The trim's LSB does not follow that current: it is a PMOS
-gate-source voltage over rppd, about 5 to 6 uA at every corner and
+gate-source voltage over rppd, 5.6 to 6.8 uA at every corner and
 temperature, so a code found at one temperature holds at another.
 
 ```
@@ -59,7 +59,7 @@ The datasheet, with the pins, the operating range, every row at every corner
 from the extracted core and the model, its curves and what changed from the
 published design, is `doc/datasheet.md`.
 
-The table comes from the CI sign-off run at revision e4db181 (`make test` on a
+The table comes from the CI sign-off run at revision 259946d (`make test` on a
 clean clone), with the core drawn by `layout/core.py`, extracted with
 capacitance only and simulated with the LNA and bias in schematic. The model
 column is the model bench of the same run, at the corner named. Rows with
@@ -68,34 +68,34 @@ estimate from `.noise` on the schematic blocks, not a measurement.
 
 | Row | Limit | tt | slow | fast | slow_cold | Model |
 |---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.0 dB | 17.7 dB | 21.3 dB | 14.7 dB | 20.1 dB at tt |
+| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.0 dB | 17.8 dB | 21.4 dB | 14.7 dB | 20.1 dB at tt |
 | S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB | not modelled |
-| LO feedthrough after trim, 8 samples | at least 30 dB | 40.0 dB | 38.4 dB | 41.3 dB | 35.6 dB | |
-| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.7 dB | 28.3 dB | 26.8 dB | 27.5 dB | |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 37.6 dB | 39.7 dB | 39.1 dB | 37.3 dB | |
+| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.6 dB | 28.2 dB | 26.7 dB | 27.4 dB | |
 | DSB noise figure (estimate, schematic blocks) | at most 10 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB | not modelled |
-| Supply power, LO drive excluded | at most 8 mW at tt | 6.01 mW | | | | |
+| Supply power, LO drive excluded | at most 8 mW at tt | 6.02 mW | | | | |
 | Bias settling after enable | at most 1 us | 0.54 us | 0.64 us | 0.44 us | 0.77 us | not modelled |
 | Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | not modelled |
-| Replica servo phase margin | at least 60 deg | 74.9 deg | 77.8 deg | 71.7 deg | 73.7 deg | not modelled |
-| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 48.4 dB | | | | not modelled |
-| Model gain against transistors | at most 1 dB | 0.08 dB | 0.27 dB | 0.05 dB | 0.13 dB | |
-| IIP3 on the model (stretch) | at least -20 dBm | -16.8 dBm | -16.2 dBm | -17.8 dBm | -17.3 dBm | |
+| Replica servo phase margin | at least 60 deg | 74.9 deg | 77.9 deg | 71.7 deg | 73.7 deg | not modelled |
+| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 45.3 dB | | | | not modelled |
+| Model gain against transistors | at most 1 dB | 0.07 dB | 0.26 dB | 0.04 dB | 0.12 dB | |
+| IIP3 on the model (stretch) | at least -20 dBm | -16.9 dBm | -16.2 dBm | -17.8 dBm | -17.4 dBm | |
 
 Our own rows hold the gate stress while powered down (1.32 V against the
-kit's 1.6 V), the trim residual (2.87 uA at worst against 6 uA), the
-trim's largest step against its mean step (0.068 LSB at worst against
+kit's 1.6 V), the trim residual (3.57 uA at worst against 6 uA), the
+trim's largest step against its mean step (0.034 LSB at worst against
 0.2 LSB), the trim's straightness against the line that the model assumes
-(0.058 LSB at worst against 0.5 LSB) and, in `signoff/micobal_core.toml`,
+(0.069 LSB at worst against 0.5 LSB) and, in `signoff/micobal_core.toml`,
 the balance of the extracted TA and TB wires (0.008 fF apart against
 1 fF). The core passes DRC with no
 error and LVS with a match there, and its conversion gain with the LNA and
 bias in schematic is the locked row gain_core.
 
 The trim loop's figures are in the datasheet's section Trim loop, from the
-CI run at revision e4db181 (extracted core). In 31 of the 32 mismatch samples
-the loop's code equals the sign-off search's, and in slow_cold sample 5 it is
-one below, where the two codes leave 2.556 and 2.562 uA; the loop leaves
-2.87 uA at worst, and the
+CI run at revision 259946d (extracted core). In 31 of the 32 mismatch samples
+the loop's code equals the sign-off search's, and in tt sample 6 it is one
+below, where the loop's code leaves 2.75 uA and the search's 3.57 uA; the
+loop leaves 2.75 uA at worst, and the
 whole loop from a supply ramp raises DONE at 8.8 to 9.1 us at every corner
 with the search's code. The comparator's error
 after auto-zero is 94.8 uV at worst against 100 uV, most of it the noise
@@ -106,17 +106,18 @@ is now a PMOS gate-source voltage over rppd, which holds within about 2%
 from -40 to 85 C, because the imbalance that it cancels is mostly random and
 barely moves with temperature, and the designed branch offset, which follows
 the bias, is cancelled apart by two more units of MP. Held at the code that
-the search finds at the far end of the range, the 32 samples keep 30.45 dB of
+the search finds at the far end of the range, the 32 samples keep 30.05 dB of
 LO rejection at worst, where 14 of 32 fell under 30 dB with an LSB copied
 from the bias current (`make drift`, extracted core,
-`doc/runs/drift_flat_lsb.md` at e4db181 and `doc/runs/drift_after.md` at
-6730e9d). One part at fast still leaves 7.64 uA, and the mean drift at code
-1000 is -2.88 uA at fast against 2 uA, so rows trim_held_residual and
+`doc/runs/drift_flat_lsb_6u3.md` at 259946d and `doc/runs/drift_after.md` at
+6730e9d). One part at fast still leaves 6.94 uA, and the mean drift at code
+1000 over the CI samples is +0.67, +2.16, -2.39 and +2.16 uA at tt, slow,
+fast and slow_cold against 2 uA, so rows trim_held_residual and
 balance_drift stand open in `signoff/pending` with their figures; the
 datasheet's section Temperature and supply gives the drift and when a
 re-trim pays.
 
-In two samples of 32 (slow_cold samples 3 and 5) the code sensed from
+In one sample of 32 (tt sample 6) the code sensed from
 V(SA) - V(SB) is one off the code of least drain-current difference, which
 leaves row trim_sense open in `signoff/pending` as out of reach, with its
 three attempts' records. The pending list also holds the LO minimum's offset
@@ -144,10 +145,11 @@ of the first and 64 further seeds drawn alone on the machine).
 
 The rework of the transconductor put matched, bypassed rppd under every
 matched source. Over 300 seeds on the schematic of the current circuit the
-untrimmed tail imbalance is 11.2 uA sigma at tt and 8.8 uA at slow_cold
+untrimmed tail imbalance is 10.95 uA sigma at tt and 8.9 uA at slow_cold
 (9.6 and 13.3 uA at slow and fast before the trim reference's rework), no
-seed ends on a range end, and 100 seeds on the extracted core at tt give
-11.0 uA (`doc/runs/mismatch300.md`).
+seed ends on a range end, the codes reach more than 4.2 sigma either side of
+the mean, and 100 seeds on the extracted core at tt give 10.5 uA
+(`doc/runs/mismatch300.md`, revision 259946d).
 Those statistics come from the schematic, whose matched units are two-finger
 devices with one mismatch draw each. Magic extracts each of them as two
 one-finger devices, and the kit draws the width and length offsets for each,
@@ -155,7 +157,7 @@ so the extracted samples average two draws where the schematic has one. The
 per-device length offset (2 nm) then counts 1/sqrt(2) as much in the
 extracted samples, while the threshold draw, which scales with each device's
 own area, is the same. At tt the 100 extracted seeds give a sigma of
-11.0 uA against the schematic's 11.2 uA over 300, so the difference is small
+10.5 uA against the schematic's 10.95 uA over 300, so the difference is small
 there. The design failures met so far, with their
 causes and fixes, are in `doc/failures.md`, and the review of the plan with
 the test of each finding is in `doc/design_review.rst`.
@@ -178,16 +180,16 @@ supply ripple from 0.1 to 3 GHz) and keeps them in `doc/runs/`, and
 
 Two planted circuit faults in `tests/faults/` are caught by signoff's fault
 check. With the trim's bit pins reversed in `ip/core.spice` the model bench's
-row trim_linearity reads 9.0 LSB, and the fitted trim step falls from 5.62 to
-2.12 uA (model bench at tt on the extracted core, CI run at revision e4db181). With the LNA's source coil
+row trim_linearity reads 9.0 LSB, and the fitted trim step falls from 6.29 to
+2.37 uA (model bench at tt on the extracted core, CI run at revision 259946d). With the LNA's source coil
 mistyped as 8.5 nH, row s11 reads about -4 to -5 dB.
 
 ## Layout
 
 ![Drawn core](doc/core_layout.png)
 
-The core (transconductor, quad and trim) is one cell of 129.0 x 765.3 um
-(98,721 um2, signoff's core.area_um2), drawn by `make layout` from the kit's
+The core (transconductor, quad and trim) is one cell of 127.8 x 763.5 um
+(97,573 um2, signoff's core.area_um2), drawn by `make layout` from the kit's
 PCells with one PCell for each schematic unit. Matched groups sit in
 interleaved rows with dummies at their ends, the switches form a
 cross-coupled array, and TA, TB, GP, GN, IFP and IFN are drawn as mirror
@@ -288,24 +290,24 @@ gates. The trim search steps its codes as DC sweeps, each code starting from
 its neighbour's solution, and the bias's arrays of equal units are
 multi-finger devices (see the design failures for what each change moved).
 
-The CI run at revision e4db181 on a clean clone with 8 cores summed 124.3
+The CI run at revision 259946d on a clean clone with 8 cores summed 101.8
 core-minutes of benches (wall seconds of each run with one ngspice thread)
-and took 1,651 s, `make gain` included:
+and took 1,438 s, `make gain` included:
 
 | Bench | Runs | Seconds | Longest run, s |
 |---|---|---|---|
-| lo_feedthrough | 32 | 3,512.9 | 191.6 |
-| model | 4 | 1,018.4 | 288.5 |
-| comp | 36 | 684.2 | 23.4 |
-| trim_loop | 4 | 605.5 | 157.5 |
-| ripple_if | 8 | 436.0 | 58.2 |
-| ripple_rf | 4 | 347.2 | 91.6 |
-| conv_gain | 4 | 169.7 | 44.1 |
-| bias_enable | 4 | 164.0 | 52.1 |
-| bias_startup | 4 | 157.2 | 43.1 |
-| micobal_core conv_gain | 4 | 127.2 | 33.3 |
-| power_down | 4 | 125.1 | 34.2 |
-| noise, replica_loop, s11, flow, logic, core_wires | 15 | 109.5 | 14.5 |
+| lo_feedthrough | 32 | 2,484.9 | 91.4 |
+| model | 4 | 948.6 | 288.2 |
+| comp | 36 | 712.5 | 25.6 |
+| trim_loop | 4 | 582.2 | 152.8 |
+| ripple_if | 8 | 366.3 | 48.1 |
+| ripple_rf | 4 | 258.0 | 67.9 |
+| bias_enable | 4 | 140.9 | 45.4 |
+| conv_gain | 4 | 136.0 | 35.6 |
+| bias_startup | 4 | 133.0 | 34.4 |
+| micobal_core conv_gain | 4 | 132.7 | 33.8 |
+| power_down | 4 | 106.8 | 32.2 |
+| noise, replica_loop, s11, flow, logic, core_wires | 15 | 108.3 | 13.1 |
 
 Bench lo_feedthrough carries the searches at the far end of the temperature
 range (one a run, two at tt) and repeats with nine IF periods any run whose

@@ -21,8 +21,8 @@ the LO out of the IF.
  SA, SB (MN's and MM's source resistors) - comp - CMP - trimloop (CLK, CAL, T3..T0) - TRIM3..0, TH - trim
 ```
 
-The transconductor, quad and trim are one drawn cell (`core`, 129.0 x
-765.3 um). The LNA with its two coils and the bias are delivered as
+The transconductor, quad and trim are one drawn cell (`core`, 127.8 x
+763.5 um). The LNA with its two coils and the bias are delivered as
 schematics, and the coils are lumped models with a Q of 10, so their layout
 and their coupling to the core are the integrator's.
 
@@ -33,7 +33,7 @@ and their coupling to the core are the integrator's.
 | RFIN | input | 2.4 GHz from a 50 ohm source, DC-blocked on chip. Input resistance 44 to 55 ohm at 2.4 GHz over the corners |
 | LOP, LON | input | 2.1 GHz sine, 0.6 V peak per side from 50 ohm each, AC-coupled on chip. Each pin is about 3.9 kohm in parallel with 0.19 pF |
 | IFP, IFN | output | Differential 300 MHz IF. DC level 0.90 V at 1.2 V and 27 C (VDD less 0.3 V). Output resistance 440 to 540 ohm a pin over the corners (the load resistor and the switches, averaged over the LO cycle). The pins are joined on chip by 0.4 pF, which puts the IF pole near 230 MHz, and each pin is specified into 0.5 pF |
-| T3, T2, T1, T0 | input | Manual trim code, CMOS levels, T3 is the MSB. Used while CAL is low. Code 1000 is the untrimmed default |
+| T3, T2, T1, T0 | input | Manual trim code, CMOS levels, T3 is the MSB. Used while CAL is low. Code 1000 is mid-scale; a part without mismatch balances at 0111 or 1000 |
 | EN | input | CMOS level. High enables the bias and every branch. Low also resets the trim loop |
 | CAL | input | CMOS level. High: the trim loop finds the code after reset and holds it. Low: the code on T3..T0 is used (manual mode) |
 | CLK | input | 16 MHz from the SoC's reference, CMOS level. Needed only while the loop runs, and it may stop once DONE is high |
@@ -42,17 +42,17 @@ and their coupling to the core are the integrator's.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 The pin figures come from the model bench's block runs on the extracted core
-(`micobal_model.spice` of `make model-sweeps` at revision 6730e9d).
+(`micobal_model.spice` of `make model-sweeps` at revision 259946d).
 
 ## Operating range and supply
 
 The front-end is specified from 1.08 to 1.32 V and from -40 to 85 C, with
 the kit's slow and fast process corners and the rppd and cmim corners that
-go with them. With the LO running at 1.2 V and 27 C it takes 6.01 mW
-(5.01 mA, bench conv_gain on the extracted core, CI run at revision e4db181), LO drive excluded. At its
-operating point it draws 4.86 mA there, and because the bias is a beta
-multiplier the current follows the devices: 4.45 mA at the slow corner
-(1.08 V, 85 C), 4.99 mA at the fast corner (1.32 V, -40 C) and 2.72 mA slow
+go with them. With the LO running at 1.2 V and 27 C it takes 6.02 mW
+(5.02 mA, bench conv_gain on the extracted core, CI run at revision 259946d), LO drive excluded. At its
+operating point it draws 4.99 mA there, and because the bias is a beta
+multiplier the current follows the devices: 4.58 mA at the slow corner
+(1.08 V, 85 C), 5.12 mA at the fast corner (1.32 V, -40 C) and 2.82 mA slow
 and cold (1.08 V, -40 C), from the model bench's operating points.
 
 EN low turns off the bias and every branch. A divider then holds the quad's
@@ -64,30 +64,31 @@ and the bias nodes settle within 0.77 us at worst.
 ## Setting the trim
 
 The trim adds current into the PMOS branch's fold node in steps of one LSB,
-from 0 to 15 codes, and code 1000 is the balance of a part without mismatch
-(without mismatch the search picks 1000 at tt, fast and slow_cold and 1001
-at slow, where it leaves +2.56, +0.65, +1.17 and -1.90 uA; bench `trim_loop`
-of the CI run at revision e4db181). The LSB is
-5.62 uA at 1.2 V and 27 C (5.05 uA slow, 5.93 uA fast and 5.01 uA slow and
-cold), and it holds within about 2% from -40 to 85 C at each process corner
-(5.51, 5.62 and 5.61 uA at -40, 27 and 85 C at tt; bench `balance_tc`,
-`make balance-tc`, without mismatch, extracted core and schematic alike, at
-revision e4db181). It is made as a PMOS gate-source voltage over rppd, not
-as a copy of the bias current, because the imbalance that the trim cancels
-is mostly random and barely moves with temperature. The designed offset
-between the branches, which does follow the bias, is cancelled apart from
-the bank by two more units of MP on its DC gate bias (MPC), and a sink of
-eight LSB from the bank's own reference takes the bank's current at code
-1000 back out of the fold node. Each part needs its own code, because the
-random tail imbalance has a sigma of about 11 uA at tt (300 seeds of the
-kit's mismatch draw, schematic; `doc/runs/mismatch300.md`). In sign-off the
-code is chosen at the DC operating point, as the one that makes the voltages
-across the matched source resistors of MN and MM equal. The on-chip trim
-loop does the same at start-up (next section), so a part needs no search at
-test. With CAL low the code comes from T3..T0 instead, and then it has to be
-found at test or by the SoC, for example by stepping the code with the LO
-running and no RF and keeping the code with the least 2.1 GHz tone at the
-IF.
+from 0 to 15 codes. Without mismatch the search picks 0111 at tt, fast and
+slow_cold and 1000 at slow, where it leaves +2.98, +1.10, +1.55 and
+-2.10 uA (bench `trim_loop` of the CI run at revision 259946d), so the
+random imbalance of a part has 8 codes below the balance and 7 above. The
+LSB is 6.29 uA at 1.2 V and 27 C (5.59 uA slow, 6.64 uA fast and 5.59 uA
+slow and cold, the same run), and it holds within about 2% from -40 to
+85 C at each process corner (6.17, 6.29 and 6.25 uA at -40, 27 and 85 C at
+tt; bench `balance_tc`, `make balance-tc`, without mismatch, extracted core
+and schematic alike). It
+is made as a PMOS gate-source voltage over rppd, not as a copy of the bias
+current, because the imbalance that the trim cancels is mostly random and
+barely moves with temperature. The designed offset between the branches,
+which does follow the bias, is cancelled apart from the bank by two more
+units of MP on its DC gate bias (MPC), and a sink of eight LSB from the
+bank's own reference takes the bank's current at code 1000 back out of the
+fold node. Each part needs its own code, because the random tail imbalance
+has a sigma of about 11 uA at tt (300 seeds of the kit's mismatch draw,
+schematic; `doc/runs/mismatch300.md`), and the LSB is sized so that the
+codes reach 4 sigma of it either side of the mean. In sign-off the code is
+chosen at the DC operating point, as the one that makes the voltages across
+the matched source resistors of MN and MM equal. The on-chip trim loop does
+the same at start-up (next section), so a part needs no search at test.
+With CAL low the code comes from T3..T0 instead, and then it has to be found
+at test or by the SoC, for example by stepping the code with the LO running
+and no RF and keeping the code with the least 2.1 GHz tone at the IF.
 
 The drawn core has one more trim input, TH, which adds half an LSB (0.51 LSB
 at every corner without mismatch). The loop uses it to compare at the trial
@@ -102,50 +103,53 @@ the supply. Without mismatch the tail difference at code 1000 moves from
 -40 to 85 C by (bench `balance_tc`, `make balance-tc`, extracted core; the
 schematic gives the same to 0.01 uA):
 
-| Process and supply | Before the trim reference's rework (83adf62) | Reference from IBP (6730e9d) | Flat LSB, now (e4db181) |
+| Process and supply | Before the trim reference's rework (83adf62) | Reference from IBP (6730e9d) | Flat LSB, now (259946d, schematic) |
 |---|---|---|---|
-| tt, 1.2 V | +10.39 uA | +4.54 uA | +0.52 uA |
-| ss, 1.08 V | +11.51 uA | +6.63 uA | +1.97 uA |
-| ff, 1.32 V | +8.16 uA | +1.26 uA | -2.49 uA |
+| tt, 1.2 V | +10.39 uA | +4.54 uA | +0.41 uA |
+| ss, 1.08 V | +11.51 uA | +6.63 uA | +1.94 uA |
+| ff, 1.32 V | +8.16 uA | +1.26 uA | -2.63 uA |
 
-At tt the same drift is +1.82 uA at 1.08 V and -1.58 uA at 1.32 V, and at
-27 C the supply moves the difference by -0.41 uA at 1.08 V and -0.69 uA at
+At tt the same drift is +1.76 uA at 1.08 V and -1.71 uA at 1.32 V, and at
+27 C the supply moves the difference by -0.18 uA at 1.08 V and -0.84 uA at
 1.32 V from its value at 1.2 V (`balance_tc` at tt with `--at
-vdd=1.08,1.32`, extracted core, e4db181). What is left follows the supply
+vdd=1.08,1.32`, extracted core, 259946d). What is left follows the supply
 through the ratios of the bias block's and the fold mirror's currents (see
-the design failures). Over the 8 samples of the CI run at e4db181 the mean
-drift is -0.06, +1.57, -2.88 and +1.57 uA at tt, slow, fast and slow_cold;
+the design failures). Over the 8 samples of the CI run at 259946d the mean
+drift is +0.67, +2.16, -2.39 and +2.16 uA at tt, slow, fast and slow_cold;
 the specification's row of our own asks at most 2 uA either way, which is
-met at every corner but fast (`signoff/pending`).
+met only at tt (`signoff/pending`); the mean of 8 samples moves with the
+draw by about half a microamp, and the CI run at e4db181, with the LSB at
+5.62 uA and other draws, gave -0.06, +1.57, -2.88 and +1.57 uA.
 
 Since the trim's LSB no longer follows the bias current, a code found at
 one temperature holds at another. `make drift` holds each of the 8 samples
 at every corner at the code that the search finds at the far end of the
 range (85 C, or -40 C for the corner at 85 C) and runs it at the corner's own
-temperature (extracted core, `doc/runs/drift_flat_lsb.md` at revision
-e4db181; `doc/runs/drift_after.md` at 6730e9d and `doc/runs/drift_before.md`
-at dda5fd4 for the circuits before; the layout changed between them, so the
+temperature (extracted core, `doc/runs/drift_flat_lsb_6u3.md` at revision
+259946d; `doc/runs/drift_flat_lsb.md` at e4db181 with a 5.62 uA LSB,
+`doc/runs/drift_after.md` at 6730e9d and `doc/runs/drift_before.md` at
+dda5fd4 for the circuits before; the layout changed between them, so the
 samples are other draws):
 
 | Corner, trimmed at | Worst drain-current difference | Over 6 uA | Worst LO rejection | Under 30 dB | Under 33 dB |
 |---|---|---|---|---|---|
-| tt (27 C), trimmed at 85 C | 2.48 uA (7.47 at 6730e9d) | 0 of 8 (3) | 40.0 dB (33.3) | 0 (0) | 0 (0) |
-| slow (85 C), trimmed at -40 C | 3.91 uA (20.34) | 0 of 8 (8) | 39.9 dB (25.8) | 0 (6) | 0 (7) |
-| fast (-40 C), trimmed at 85 C | 7.64 uA (13.12) | 1 of 8 (3) | 39.1 dB (29.5) | 0 (1) | 0 (3) |
-| slow_cold (-40 C), trimmed at 85 C | 3.91 uA (13.35) | 0 of 8 (7) | 30.5 dB (23.2) | 0 (7) | 1 (7) |
+| tt (27 C), trimmed at 85 C | 4.65 uA (7.47 at 6730e9d) | 0 of 8 (3) | 37.6 dB (33.3) | 0 (0) | 0 (0) |
+| slow (85 C), trimmed at -40 C | 5.19 uA (20.34) | 0 of 8 (8) | 37.8 dB (25.8) | 0 (6) | 0 (7) |
+| fast (-40 C), trimmed at 85 C | 6.94 uA (13.12) | 1 of 8 (3) | 38.6 dB (29.5) | 0 (1) | 0 (3) |
+| slow_cold (-40 C), trimmed at 85 C | 5.76 uA (13.35) | 0 of 8 (7) | 30.05 dB (23.2) | 0 (7) | 3 (7) |
 
 So a part trimmed at one end of the temperature range keeps the
-specification's 30 dB of LO rejection at the other end in all 32 samples.
-One part (fast sample 4, code 0100 at -40 C and 0011 at 85 C) leaves
-7.64 uA, more than the 6 uA of row trim_residual: that sample's difference
-at code 1000 drifts by -5.4 uA over the range, about one LSB (5.9 uA at
-fast), so the far end's code is one lower; row
-trim_held_residual stays open in `signoff/pending` with that figure. A SoC
-that wants the LO rejection of a fresh trim (35.6 dB at worst in the CI
-samples, against 30.5 dB held) re-trims when the die's temperature has moved
-by a large part of the range: a CAL pulse (low for at least 4 clock cycles)
-or EN low then high runs the whole search again in about 9 us, with the LO
-at rest and no RF, as at start-up.
+specification's 30 dB of LO rejection at the other end in all 32 samples,
+though with little to spare at slow_cold. One part (fast sample 3, code 0101
+at -40 C and 0100 at 85 C) leaves 6.94 uA, more than the 6 uA of row
+trim_residual: that sample's difference at code 1000 drifts by -8.1 uA over
+the range, more than one LSB (6.6 uA at fast), so the far end's code is one
+lower; row trim_held_residual stays open in `signoff/pending` with that
+figure. A SoC that wants the LO rejection of a fresh trim (37.3 dB at worst
+in the CI samples, against 30.05 dB held from the far end) re-trims when the
+die's temperature has moved by a large part of the range: a CAL pulse (low
+for at least 4 clock cycles) or EN low then high runs the whole search again
+in about 9 us, with the LO at rest and no RF, as at start-up.
 
 ## Trim loop
 
@@ -189,7 +193,7 @@ loop. A supply ramp slower than 1 us with EN tied high is not covered: the
 search could start before the supply is up, so EN or CAL should then rise
 after the supply has settled.
 
-The loop's figures come from the CI run at revision e4db181 on a clean clone,
+The loop's figures come from the CI run at revision 259946d on a clean clone,
 extracted core. The whole loop was co-simulated once a corner without
 mismatch (bench `trim_loop`), and in every mismatch sample the comparator
 decided the four bits at the loop's trial codes inside bench
@@ -202,23 +206,24 @@ co-simulation. The comparator's rows come from bench `comp` of the same run.
 | Figure | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
 | DONE after the start of a 1 us supply ramp, whole loop | at most 10 us | 8.95 us | 9.08 us | 8.83 us | 9.08 us |
-| Whole loop's code against the search's, no mismatch | within 1 | 1000 = 1000 | 1001 = 1001 | 1000 = 1000 | 1000 = 1000 |
-| Drain-current difference left by the whole loop | at most 6 uA | 2.56 uA | 1.90 uA | 0.65 uA | 1.17 uA |
-| Settling of V(SA) - V(SB) to 0.1 LSB after a code step | at most 750 ns | 26 ns | 38 ns | 18 ns | 22 ns |
-| Loop's code against the search's, 8 samples | within 1 | all equal | all equal | all equal | one off in sample 5 |
-| Drain-current difference at the loop's code, 8 samples | at most 6 uA | 2.48 uA | 2.29 uA | 2.87 uA | 2.65 uA |
+| Whole loop's code against the search's, no mismatch | within 1 | 0111 = 0111 | 1000 = 1000 | 0111 = 0111 | 0111 = 0111 |
+| Drain-current difference left by the whole loop | at most 6 uA | 2.97 uA | 2.10 uA | 1.10 uA | 1.55 uA |
+| Settling of V(SA) - V(SB) to 0.1 LSB after a code step | at most 750 ns | 32 ns | 34 ns | 27 ns | 27 ns |
+| Loop's code against the search's, 8 samples | within 1 | one off in sample 6 | all equal | all equal | all equal |
+| Drain-current difference at the loop's code, 8 samples | at most 6 uA | 2.75 uA | 2.28 uA | 2.56 uA | 2.37 uA |
 | Comparator error after auto-zero (residue plus noise estimate), 8 samples | at most 100 uV | 81.8 uV | 94.8 uV | 78.1 uV | 88.5 uV |
 | of which the measured residue | | 12.5 uV | 18.8 uV | 8.8 uV | 12.5 uV |
 | of which the noise estimate, 3 sigma at 85 C | | 69.7 uV | 77.0 uV | 70.9 uV | 77.0 uV |
 | Comparator current, CEN high, IBC included | at most 50 uA | 46.8 uA | 44.1 uA | 47.9 uA | 28.5 uA |
 | Comparator current, CEN low | under 0.1 uA | 0.0014 uA | 0.0066 uA | 0.0021 uA | 0.0001 uA |
-| Comparator decision at 0.145 mV (a quarter LSB at slow_cold) | | 13.7 ns | 13.5 ns | 14.7 ns | 21.3 ns |
+| Comparator decision at 0.145 mV (about a fifth of an LSB at slow_cold) | | 13.7 ns | 13.5 ns | 14.7 ns | 21.3 ns |
 
 In the CI run before the trim reference's rework (b648265) fast sample 6
 sat at 7.44 codes, where codes 0111 and 1000 left +4.8 and -3.8 uA, and the
 loop kept 0111, one below the search; the 300 seeds at tt on the current
-schematic give the loop one code off the search in 6 seeds, with 5.28 uA at
-worst (`doc/runs/mismatch300.md`). The comparator's noise is an
+schematic give the loop one code off the search in 4 seeds, with 4.15 uA at
+worst, and 3 of 300 at slow_cold (`make mismatch300` at revision 259946d,
+`doc/runs/mismatch300.md`). The comparator's noise is an
 estimate, not a measurement: kT/C of its storage capacitors and `.noise` of
 its stages at their amplify and auto-zero operating points, at 85 C.
 
@@ -232,38 +237,38 @@ the RTL and on the flow's netlist with the kit's cell models (bench `logic`,
 ## Performance
 
 Every row of the specification, with the worst figure at each corner, from
-the CI sign-off run at revision e4db181 on a clean clone. The core is
+the CI sign-off run at revision 259946d on a clean clone. The core is
 extracted by Magic with capacitance only, and the LNA and bias are in
 schematic. Rows with mismatch take the worst of eight samples at each corner.
 The model's figures come from the model bench of the same run, with the
 parameters fitted at that corner on the extracted core. The sweeps on the
 fitted models in `doc/runs/model_sweeps.md` are from `make model-sweeps` at
-revision 6730e9d, the circuit of this run. The model has no mismatch, so its LO
+revision 259946d, the circuit of this run. The model has no mismatch, so its LO
 feedthrough is that of the residual left at the chosen code without
 mismatch.
 
 | Row | Limit | From | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.0 dB | 17.7 dB | 21.3 dB | 14.7 dB |
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.1 dB | 18.0 dB | 21.3 dB | 14.8 dB |
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.0 dB | 17.8 dB | 21.4 dB | 14.7 dB |
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.1 dB | 18.0 dB | 21.4 dB | 14.9 dB |
 | S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 40.0 dB | 38.4 dB | 41.3 dB | 35.6 dB |
-| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.7 dB | 28.3 dB | 26.8 dB | 27.5 dB |
+| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 37.6 dB | 39.7 dB | 39.1 dB | 37.3 dB |
+| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.6 dB | 28.2 dB | 26.7 dB | 27.4 dB |
 | DSB noise figure (estimate) | at most 10 dB | schematic blocks | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
-| Supply power, LO drive excluded | at most 8 mW at tt | extracted | 6.01 mW |  |  |  |
+| Supply power, LO drive excluded | at most 8 mW at tt | extracted | 6.02 mW |  |  |  |
 | Bias settling after enable | at most 1 us | extracted | 0.54 us | 0.64 us | 0.44 us | 0.77 us |
 | Current after a 10 us ramp, over its operating point | 0.95 to 1.05 | extracted | 1.00 | 1.00 | 1.00 | 1.00 |
-| Replica servo phase margin | at least 60 deg | extracted | 74.9 deg | 77.8 deg | 71.7 deg | 73.7 deg |
-| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 48.4 dB |  |  |  |
-| Model gain against the transistors | at most 1 dB | model and extracted | 0.08 dB | 0.27 dB | 0.05 dB | 0.13 dB |
-| IIP3 (stretch) | at least -20 dBm | model | -16.8 dBm | -16.2 dBm | -17.8 dBm | -17.3 dBm |
+| Replica servo phase margin | at least 60 deg | extracted | 74.9 deg | 77.9 deg | 71.7 deg | 73.7 deg |
+| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 45.3 dB |  |  |  |
+| Model gain against the transistors | at most 1 dB | model and extracted | 0.07 dB | 0.26 dB | 0.04 dB | 0.12 dB |
+| IIP3 (stretch) | at least -20 dBm | model | -16.9 dBm | -16.2 dBm | -17.8 dBm | -17.4 dBm |
 | Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.32 V |  |
-| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 2.48 uA | 2.29 uA | 2.87 uA | 2.65 uA |
-| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.055 LSB | 0.052 LSB | 0.061 LSB | 0.068 LSB |
-| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.009 LSB | 0.034 LSB | 0.004 LSB | 0.058 LSB |
-| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 8 of 8 | 8 of 8 | 8 of 8 | 6 of 8 |
-| Code held from the far end of the temperature range, drain-current difference, 8 samples (own row) | at most 6 uA | extracted | 2.48 uA | 3.91 uA | 7.64 uA | 3.92 uA |
-| Mean drift of the difference at code 1000, -40 to 85 C, 8 samples (own row) | -2 to 2 uA | extracted | -0.06 uA | +1.57 uA | -2.88 uA | +1.57 uA |
+| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 3.57 uA | 2.28 uA | 2.56 uA | 2.37 uA |
+| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.026 LSB | 0.026 LSB | 0.027 LSB | 0.034 LSB |
+| Trim against its line (own row) | at most 0.5 LSB | extracted | 0.010 LSB | 0.042 LSB | 0.005 LSB | 0.069 LSB |
+| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 7 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| Code held from the far end of the temperature range, drain-current difference, 8 samples (own row) | at most 6 uA | extracted | 4.65 uA | 5.19 uA | 6.94 uA | 5.76 uA |
+| Mean drift of the difference at code 1000, -40 to 85 C, 8 samples (own row) | -2 to 2 uA | extracted | +0.67 uA | +2.16 uA | -2.39 uA | +2.16 uA |
 | Trim code at 0000 or 1111, 8 samples (own row) | none | extracted | none | none | none | none |
 
 The LO-feedthrough runs end after six IF periods; in the runs that set that
@@ -294,25 +299,24 @@ a 5 ps step, which puts it 0.03 dB under bench conv_gain's at tt.
 ## Curves
 
 The curves below are drawn by `make curves` from the records in `doc/runs/`:
-the model sweeps of `make model-sweeps` at revision 6730e9d, the row figures
-and S11 curves of the CI run at revision a9a07ef (extracted core, the same
-figures as the run at ccac691 that the tables quote, gathered by
-`python -m micobal.curves collect`), and the 300-seed searches at tt and
-slow_cold at revision 6730e9d (schematic). Each caption names its run.
+the model sweeps of `make model-sweeps` at revision 259946d, the row figures
+and S11 curves of the CI run at revision 259946d that the tables quote
+(extracted core, gathered by `python -m micobal.curves collect`), and the
+300-seed searches at tt and slow_cold at revision 259946d (schematic). Each caption names its run.
 
 ![S11](curve_s11.png)
 
 S11 of bench s11 from 2.35 to 2.45 GHz, extracted core, from the CI run at
-revision a9a07ef.
+revision 259946d.
 
 ![Gain and IM3 against RF power](curve_gain_power.png)
 
 Conversion gain against RF power on the model at each corner, with the
 transistors' gain at -40 and -30 dBm from the model bench (extracted core),
 and the wanted and IM3 outputs of a two-tone test (2.40 and 2.45 GHz) on the
-model at tt. The model's input 1 dB compression is -25.9 dBm at tt (between
--26.9 and -25.1 dBm over the corners), and its IIP3 from the two-tone points
-is -17.1 dBm at tt (between -18.1 and -16.4 dBm), from `doc/runs/model_sweeps.md`.
+model at tt. The model's input 1 dB compression is -25.7 dBm at tt (between
+-26.7 and -24.9 dBm over the corners), and its IIP3 from the two-tone points
+is -16.8 dBm at tt (between -17.8 and -16.1 dBm), from `doc/runs/model_sweeps.md`.
 The transistors lose 0.3 to 0.5 dB from -40 to -30 dBm, which the model's
 third-order term is fitted to.
 
@@ -324,9 +328,9 @@ gain stays within 1 dB of its value at 0.6 V down to 0.40 to 0.45 V.
 ![Mismatch](curve_mismatch.png)
 
 Untrimmed tail imbalance and the chosen code over 300 seeds at tt and
-slow_cold (`make mismatch300` at revision 6730e9d, schematic; the summaries
+slow_cold (`make mismatch300` at revision 259946d, schematic; the summaries
 are in `doc/runs/mismatch300.md`), and the LO rejection of the 32 trimmed
-samples of the CI run at a9a07ef (extracted core) against the residual that
+samples of the CI run at 259946d (extracted core) against the residual that
 their search left.
 
 ![Supply ripple](curve_ripple.png)
@@ -335,7 +339,7 @@ Rejection of 10 mV of ripple on VDD against its frequency, RF terminated and
 the LO running, as the IF from a -30 dBm tone over the IF tone that the
 ripple gives at its distance from the LO. The lines are the model, the circles
 the transistors' row supply_ripple at 2.4 GHz (extracted core, CI run at
-a9a07ef). The model's supply coupling is fitted at 2.4 GHz only, so away from
+259946d). The model's supply coupling is fitted at 2.4 GHz only, so away from
 it the curve shows the filter and the IF pole rather than the circuit's own
 coupling paths.
 
@@ -373,36 +377,36 @@ With the DC width the model's gain was up to 1.16 dB high (see the design
 failures).
 
 The parameters fitted at each corner on the extracted core, from the model
-bench of `make model-sweeps` at revision 6730e9d (`doc/runs/model_sweeps.md`,
+bench of `make model-sweeps` at revision 259946d (`doc/runs/model_sweeps.md`,
 where its generator writes this table):
 
 | Parameter | Unit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| r_in | ohm | 52.73 | 49.19 | 55.56 | 44.45 |
-| gm_lna | mS | 54.26 | 52.96 | 54.68 | 46.1 |
-| r_tank | ohm | 126.4 | 127.3 | 123.9 | 128.8 |
-| f_tank | GHz | 2.25 | 2.225 | 2.283 | 2.228 |
-| q_tank |  | 2.823 | 3.148 | 2.555 | 3.247 |
-| g_rf | mS | 9.421 | 8.237 | 10.46 | 6.77 |
-| phase_rf | deg | -47.33 | -48.76 | -44.73 | -64.65 |
-| a3 | 1/V2 | 14.72 | 15.08 | 17 | 28.93 |
-| i_tail | uA | 591.5 | 565.9 | 582.1 | 351.9 |
-| di_trimmed | uA | 1.17 | -2.14 | -2.444 | -1.295 |
-| code_trimmed |  | 8 | 9 | 8 | 8 |
-| i_lsb | uA | 8.344 | 7.493 | 8.379 | 4.896 |
-| k_s | mS | 15.31 | 13.21 | 16.55 | 9.904 |
+| r_in | ohm | 52.64 | 49.11 | 55.47 | 44.38 |
+| gm_lna | mS | 54.59 | 53.37 | 54.92 | 46.41 |
+| r_tank | ohm | 125.2 | 125.8 | 122.9 | 127.5 |
+| f_tank | GHz | 2.247 | 2.223 | 2.28 | 2.226 |
+| q_tank |  | 2.83 | 3.158 | 2.559 | 3.256 |
+| g_rf | mS | 9.122 | 7.989 | 10.13 | 6.512 |
+| phase_rf | deg | -48.95 | -50.34 | -46.43 | -66.45 |
+| a3 | 1/V2 | 14.16 | 14.62 | 16.23 | 27.68 |
+| i_tail | uA | 593.8 | 569.6 | 583.7 | 353.3 |
+| di_trimmed | uA | 2.976 | -2.102 | 1.097 | 1.55 |
+| code_trimmed |  | 7 | 8 | 7 | 7 |
+| i_lsb | uA | 6.286 | 5.59 | 6.637 | 5.59 |
+| k_s | mS | 14.91 | 12.85 | 16.17 | 9.589 |
 | r_f | ohm | 20 | 22 | 18 | 22 |
-| c_f | pF | 20.43 | 21.71 | 19.26 | 21.63 |
-| k_lo |  | 0.6682 | 0.6831 | 0.6495 | 0.6824 |
-| v_sw | mV | 328.3 | 341.8 | 317 | 326.6 |
-| r_load | ohm | 481.2 | 527.5 | 437.3 | 535.9 |
-| c_if | fF | 948.5 | 1043 | 862.2 | 1021 |
-| r_lo | kohm | 3.876 | 4.099 | 3.687 | 4.043 |
+| c_f | pF | 20.51 | 21.8 | 19.35 | 21.72 |
+| k_lo |  | 0.6682 | 0.6831 | 0.6494 | 0.6824 |
+| v_sw | mV | 328 | 341.3 | 316.8 | 326.5 |
+| r_load | ohm | 481.1 | 527.3 | 437.3 | 535.8 |
+| c_if | fF | 948.7 | 1043 | 862.2 | 1021 |
+| r_lo | kohm | 3.877 | 4.099 | 3.687 | 4.043 |
 | c_lo | fF | 187.6 | 195.6 | 179.9 | 195.9 |
-| i_supply | mA | 4.875 | 4.46 | 5.006 | 2.733 |
+| i_supply | mA | 4.992 | 4.575 | 5.123 | 2.824 |
 
 Row trim_linearity checks the trim against the straight line through codes
-0000 and 1111 (0.015 LSB at tt), because the model represents the trim as
+0000 and 1111 (0.010 LSB at tt), because the model represents the trim as
 that line.
 
 ## Changes from the published design
@@ -425,7 +429,7 @@ NMOS and PMOS pair on the LNA's output, and its Table 1 gives the results.
 | A capacitive divider on the LO and a hold of the gate bias while EN is low | At 1.2 V the kit allows 1.6 V across a gate, and the LO on top of the gate bias would exceed it |
 | No output buffer, and 0.5 pF on each IF pin | The IF drives the SoC's next stage on chip |
 | A differential capacitor of 0.4 pF between IFP and IFN | It puts the IF pole near 230 MHz. The IF loses about 3 dB and every LO term at 2.1 GHz about 9 dB, so the LO rejection gains about 6 dB (the gain has 4.7 dB of margin at the worst corner) |
-| The trim bank's units are 4 x 1 um over 14 kohm, on a reference of their own whose LSB holds over temperature, and the designed branch offset is cancelled apart by two units of MP | The step from 0111 to 1000 had a sigma of 0.14 LSB with units at MP's short length and small source drop; the larger units keep every step within 0.07 LSB of the mean step in the CI samples. An LSB copied from the bias current grew 1.5 times from -40 to 85 C, while the random imbalance that the trim cancels barely moves, so a code found at one end of the range left up to 20.3 uA at the other; with the flat LSB it leaves 7.6 uA at worst (CI run at e4db181) |
+| The trim bank's units are 4 x 1 um over 14 kohm, on a reference of their own whose LSB holds over temperature, and the designed branch offset is cancelled apart by two units of MP | The step from 0111 to 1000 had a sigma of 0.14 LSB with units at MP's short length and small source drop; the larger units keep every step within 0.04 LSB of the mean step in the CI samples. An LSB copied from the bias current grew 1.5 times from -40 to 85 C, while the random imbalance that the trim cancels barely moves, so a code found at one end of the range left up to 20.3 uA at the other; with the flat LSB it leaves 6.9 uA at worst (CI run at 259946d) |
 | 5.4 pF on the cascode gate bias VCAS in the core | The tails' 4.2 GHz swing reached the fold node through MD's cascode and put the LO minimum 1 to 2 uA off the tail balance |
 
 | Figure | Published, simulated | Published, measured | Micobal at tt | Micobal, worst corner |
@@ -433,9 +437,9 @@ NMOS and PMOS pair on the LNA's output, and its Table 1 gives the results.
 | Supply | 1.5 V | 1.5 V | 1.2 V | 1.08 V |
 | Conversion gain, differential | 18.2 dB | 16.3 dB | 20.0 dB (extracted core) | 14.7 dB (slow_cold) |
 | Noise figure | 10.0 dB | 11.5 dB | 4.3 dB (estimate, DSB) | 5.2 dB (estimate, slow) |
-| IIP3 | -18.8 dBm | -19.0 dBm | -16.8 dBm (model) | -17.8 dBm (model, fast) |
-| Power without buffer | 5.57 mW | 6.74 mW | 6.01 mW | |
-| Area | 2.08 mm2 (chip) | | 0.099 mm2 (drawn core only) | |
+| IIP3 | -18.8 dBm | -19.0 dBm | -16.9 dBm (model) | -17.8 dBm (model, fast) |
+| Power without buffer | 5.57 mW | 6.74 mW | 6.02 mW | |
+| Area | 2.08 mm2 (chip) | | 0.098 mm2 (drawn core only) | |
 
 The published figures are from Table 1 of that paper, and its area from
 Section 3. Our noise figure is an

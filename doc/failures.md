@@ -756,7 +756,7 @@ reference's rework above:
    slow and slow_cold. `make drift LABEL=flat_lsb` at e4db181
    (`doc/runs/drift_flat_lsb.md`) gives 30.45 dB of LO rejection at worst
    with the far end's code, none of 32 under 30 dB (7 of 8 at slow_cold
-   before). This is the circuit kept.
+   before). The circuit kept is this one with a larger LSB (below).
 
 The flat reference, MPC and the sinks load the fold node FP, which carries
 MP's RF current into MD: the conversion gain at tt fell from 20.36 to
@@ -765,17 +765,40 @@ MP's RF current into MD: the conversion gain at tt fell from 20.36 to
 sinks from the old offset sink at its left end to the new one at its right.
 With MPC at the middle of MP's row and the sinks beside the servo pair,
 FP's wiring fell by 12 fF and the gain came back to 19.97 dB (revision
-e4db181); the rest is the added drain capacitance and coupling. Supply
-power rose from 5.88 to 6.01 mW for the reference's copies of IBP and the
-sinks.
+e4db181), and to 20.03 dB at 259946d without the offset sink; the rest is
+the added drain capacitance and coupling. Supply power rose from 5.88 to
+6.02 mW for the reference's copies of IBP and the sinks.
 
-With attempt 3 the mean drift at code 1000 is -0.06, +1.57, -2.88 and
-+1.57 uA at tt, slow, fast and slow_cold in the CI run at e4db181 (+0.03,
-+1.56, -2.50 and +1.56 at 0d7a272), so row balance_drift (its fifth
-attempt) is met at every corner but fast. What is left follows the
-supply more than the process: at tt without mismatch the drift is +0.52 uA at
-1.2 V, +1.82 uA at 1.08 V and -1.58 uA at 1.32 V (schematic and extracted
-alike). The currents of that run show where: from -40 to 85 C the ratio of
+The LSB of attempt 3, 5.62 uA at tt, reached 8 codes below code 1000 and 7
+above it. Over 300 seeds at tt (`make mismatch300` at e4db181, schematic)
+the untrimmed difference had a mean of +1.71 uA and a sigma of 11.27 uA, so
+the codes reached 3.31 sigma above the mean, and 3.74 sigma at slow_cold,
+short of the 4 sigma of the plan's range budget, although no seed ended on
+a range end. Revision 259946d takes the LSB to 6.29 uA at tt (5.59 uA at
+slow and slow_cold, 6.64 uA at fast) with three 36.5 um resistors under XM1
+instead of 41.5 um ones, and removes the one-LSB offset sink, which puts a
+part without mismatch at code 0111 and the mean of the random imbalance
+near half an LSB below code 1000. Over 300 seeds at tt the codes then reach
+4.20 sigma below the mean and 4.36 sigma above it (mean -4.03 uA, sigma
+10.95 uA, `doc/runs/mismatch300.md`), no seed ends on a range end and the
+worst residual is 3.81 uA. In the CI run at 259946d a code from the far end
+leaves more than 6 uA in 1 of 32 samples (6.94 uA, fast sample 3, whose
+difference at code 1000 drifts by -8.1 uA), with 4.65, 5.19 and 5.76 uA at
+worst at tt, slow and slow_cold, and `make drift LABEL=flat_lsb_6u3`
+(`doc/runs/drift_flat_lsb_6u3.md`) gives 30.05 dB of LO rejection at worst
+with that code, none of 32 under 30 dB and 3 under 33 dB. The larger LSB
+costs half an LSB more of quantisation in the held residual. This is the
+circuit kept.
+
+In the CI run at 259946d the mean drift at code 1000 over the 8 samples is
++0.67, +2.16, -2.39 and +2.16 uA at tt, slow, fast and slow_cold (-0.06,
++1.57, -2.88 and +1.57 uA at e4db181, whose extraction gave other draws;
+without mismatch +0.41, +1.94 and -2.63 uA at tt, ss and ff), so row
+balance_drift (its fifth attempt) is met only at tt. What is left follows the
+supply more than the process: at tt without mismatch the drift is +0.41 uA at
+1.2 V, +1.76 uA at 1.08 V and -1.71 uA at 1.32 V (schematic and extracted
+alike; +0.52, +1.82 and -1.58 uA at 0d7a272). The currents of the run at
+0d7a272 show where: from -40 to 85 C the ratio of
 MN to MP rises by 1.09% at 1.08 V and by 0.29% at 1.32 V, made of IBN
 against IBP (+0.67% and +0.49%, the bias block's mirrors), MN against IBN
 (+0.37% and +0.21%) and MP against IBP (-0.05% and +0.40%, MP's servo and

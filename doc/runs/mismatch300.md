@@ -123,3 +123,53 @@ below the mean and 4.11 sigma above it, so the range still holds 4 sigma a
 side, with less to spare above than before (5.67 sigma). At tt the loop's
 code is one off the search's in 6 of 300 seeds and leaves 5.28 uA at worst;
 at slow_cold it equals the search's in every seed.
+
+## Flat LSB (revisions e4db181 and 259946d)
+
+The trim's LSB is now a PMOS gate-source voltage over rppd, which holds over
+temperature, the designed branch offset is cancelled apart by two more units
+of MP, and sinks from the bank's own reference centre it (see the design
+failures, section The held code and the LSB's coefficient). Each run was
+made by `make mismatch300 CORNER=tt` and `CORNER=slow_cold` (schematic) and
+`make mismatch100-extracted CORNER=tt` with `MISMATCH_JOBS=8`, one after
+another, on 2026-12-25; what each printed, with its summary, is kept beside
+this record in the files named with the corner and the revision. At
+revision e4db181 the LSB was 5.62 uA at tt with a one-LSB offset sink; at
+259946d it is 6.29 uA at tt and the offset sink is gone.
+
+| Corner, revision | Mean, uA | Sigma, uA | Least, uA | Greatest, uA | At 0000 or 1111 | Residual over 6 uA | Worst residual, uA | Sensed code off the true best |
+|---|---|---|---|---|---|---|---|---|
+| tt, e4db181 | 1.711 | 11.27 | -32.34 | 32.61 | 0 | 0 | 3.543 | 22 |
+| slow_cold, e4db181 | 0.746 | 9.054 | -26.13 | 24.29 | 0 | 0 | 2.906 | 13 |
+| tt, 259946d | -4.027 | 10.95 | -37.56 | 30.46 | 0 | 0 | 3.809 | 16 |
+| slow_cold, 259946d | -4.356 | 8.945 | -30.42 | 20.64 | 0 | 0 | 3.276 | 10 |
+| tt, 259946d, extracted core, 100 seeds | -5.228 | 10.48 | -35.98 | 16.04 | 0 | 0 | 3.566 | 6 |
+
+| Corner, revision | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, e4db181 | 0 | 0 | 1 | 2 | 4 | 18 | 30 | 44 | 65 | 65 | 23 | 25 | 18 | 3 | 2 | 0 |
+| slow_cold, e4db181 | 0 | 0 | 0 | 2 | 6 | 15 | 25 | 69 | 55 | 59 | 40 | 17 | 9 | 3 | 0 | 0 |
+| tt, 259946d | 0 | 0 | 2 | 3 | 11 | 23 | 50 | 76 | 60 | 43 | 20 | 9 | 2 | 1 | 0 | 0 |
+| slow_cold, 259946d | 0 | 0 | 0 | 3 | 10 | 21 | 68 | 69 | 64 | 44 | 13 | 6 | 2 | 0 | 0 | 0 |
+| tt, 259946d, extracted core, 100 seeds | 0 | 0 | 1 | 1 | 4 | 9 | 20 | 22 | 23 | 10 | 9 | 1 | 0 | 0 | 0 | 0 |
+
+From code 1000 the trim reaches 8 LSB down and 7 LSB up, with the mean LSB
+of each run's seeds:
+
+| Corner, revision | LSB, uA | Reach below, uA | Reach above, uA | Sigmas below the mean | Sigmas above the mean |
+|---|---|---|---|---|---|
+| tt, e4db181 | 5.58 | -44.6 | 39.0 | 4.11 | 3.31 |
+| slow_cold, e4db181 | 4.95 | -39.6 | 34.6 | 4.46 | 3.74 |
+| tt, 259946d | 6.25 | -50.0 | 43.7 | 4.20 | 4.36 |
+| slow_cold, 259946d | 5.54 | -44.3 | 38.7 | 4.46 | 4.82 |
+
+At e4db181 the codes reached only 3.31 sigma above the mean at tt, which is
+why the LSB was raised and the offset sink removed at 259946d; there the
+range holds more than 4 sigma either side at both corners. The mid-scale
+step's sigma is 0.021 LSB at tt and 0.022 LSB at slow_cold (259946d). The
+loop's code is one off the search's in 4 of 300 seeds at tt and 3 of 300 at
+slow_cold, leaving 4.15 and 3.21 uA at worst, and in 2 of 100 extracted
+seeds. The sensed choice disagrees with the least drain-current difference
+more often than with the 8.3 uA LSB of 6730e9d (12 of 300 at tt) because a
+smaller LSB puts more parts near a tie between two codes; the residual left
+stays within 4 uA.
