@@ -67,7 +67,8 @@ The trim adds current into the PMOS branch's fold node in steps of one LSB,
 from 0 to 15 codes. Without mismatch the search picks 0111 at tt, fast and
 slow_cold and 1000 at slow, where it leaves +2.98, +1.10, +1.55 and
 -2.10 uA (bench `trim_loop` of the CI run at revision 259946d), so the
-random imbalance of a part has 8 codes below the balance and 7 above. The
+mean of the random imbalance sits about half an LSB below code 1000, from
+which the bank reaches 8 codes down and 7 up. The
 LSB is 6.29 uA at 1.2 V and 27 C (5.59 uA slow, 6.64 uA fast and 5.59 uA
 slow and cold, the same run), and it holds within about 2% from -40 to
 85 C at each process corner (6.17, 6.29 and 6.25 uA at -40, 27 and 85 C at
@@ -103,7 +104,7 @@ the supply. Without mismatch the tail difference at code 1000 moves from
 -40 to 85 C by (bench `balance_tc`, `make balance-tc`, extracted core; the
 schematic gives the same to 0.01 uA):
 
-| Process and supply | Before the trim reference's rework (83adf62) | Reference from IBP (6730e9d) | Flat LSB, now (259946d, schematic) |
+| Process and supply | Before the trim reference's rework (83adf62) | Reference from IBP (6730e9d) | Flat LSB, now (259946d) |
 |---|---|---|---|
 | tt, 1.2 V | +10.39 uA | +4.54 uA | +0.41 uA |
 | ss, 1.08 V | +11.51 uA | +6.63 uA | +1.94 uA |
@@ -117,9 +118,10 @@ through the ratios of the bias block's and the fold mirror's currents (see
 the design failures). Over the 8 samples of the CI run at 259946d the mean
 drift is +0.67, +2.16, -2.39 and +2.16 uA at tt, slow, fast and slow_cold;
 the specification's row of our own asks at most 2 uA either way, which is
-met only at tt (`signoff/pending`); the mean of 8 samples moves with the
-draw by about half a microamp, and the CI run at e4db181, with the LSB at
-5.62 uA and other draws, gave -0.06, +1.57, -2.88 and +1.57 uA.
+met only at tt (`signoff/pending`). The mean of 8 samples differs from the
+drift without mismatch by up to 0.6 uA in these runs: the CI run at
+e4db181, with the LSB at 5.62 uA and other draws, gave -0.06, +1.57, -2.88
+and +1.57 uA.
 
 Since the trim's LSB no longer follows the bias current, a code found at
 one temperature holds at another. `make drift` holds each of the 8 samples
