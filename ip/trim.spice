@@ -13,11 +13,11 @@
 * XM1C copies XM1's current, and an equal copy of IBP takes it back from VBF, which leaves C
 * in the bank's diode.
 XNI VG IBP SNI VSS sg13_lv_nmos w=10.02u l=2u ng=6 ; six of MRF's units, so IBP/4: XM1 keeps
-* half of it at ss and -40 C, where IBP is least
+* about 40% of it at ss and -40 C, where IBP is least
 XCNI G VCAS VG VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; MRF's cascode density, so the units sit at its drain voltage
 XRNI SNI VSS VSS rppd w=3u l=3.43u ; one of MRF's source resistors, which carries six units there too
 XM1 G G VDDA VDDA sg13_lv_pmos w=20u l=1u ng=4 ; wide and long, near weak inversion, so its Vsg follows the threshold
-XRCT1 VDDA RC1 VSS rppd w=0.75u l=36.5u ; 38 kohm in three, C is 2 LSB, 12.6 uA at tt: 8 LSB down
+XRCT1 VDDA RC1 VSS rppd w=0.75u l=36.5u ; 38 kohm in three, C 13.3 uA at tt, two diode units: 8 LSB down
 * and 7 up from code 1000 then cover 4 sigma of the random imbalance (11 uA at tt) either side,
 * and half an LSB, 3.1 uA, stays well inside the 6 uA of the trim residual
 XRCT2 RC1 RC2 VSS rppd w=0.75u l=36.5u
@@ -47,9 +47,9 @@ XRNS2 SNS VSS VSS rppd w=1.5u l=41.5u
 XRNS3 SNS VSS VSS rppd w=1.5u l=41.5u
 XRNS4 SNS VSS VSS rppd w=1.5u l=41.5u
 
-* Each unit is 4 x 1 um over 14 kohm of rppd, which drops 90 mV at the 6.3 uA LSB of tt. The
-* gate area and the drop keep the mid-scale step, where 15 units change, within bench
-* trim_search's row. The switch sits on the drain side so the unit keeps its full Vsg.
+* Each unit is 4 x 1 um over 14 kohm of rppd, which drops 90 mV at the 6.5 uA of tt. The
+* gate area and the drop keep the mid-scale step, where 15 units change, within row
+* trim_step. The switch sits on the drain side so the unit keeps its full Vsg.
 
 * bit 0
 XIP0 NT0 T0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
