@@ -26,6 +26,8 @@ Rsa sa inp 120
 Rsb sb inn 120
 
 * phases of the loop at 16 MHz: amplify 4 cycles, strobe 2, idle 2, auto-zero 12, amplify 4, strobe
+* Every listed reference gives phases at least this long (the logic counts quarter microseconds and
+* CQ rounds up), so the 250 ns of amplification here is the shortest that any setting gives.
 Vaz az 0 dc {az0} pwl(0 {vdd} {t0} {vdd} {t0+tedge} 0 {t0+8*tclk} 0 {t0+8*tclk+tedge} {vdd}
 + {t0+20*tclk} {vdd} {t0+20*tclk+tedge} 0)
 Vlat lat 0 dc 0 pwl(0 0 {t0+4*tclk} 0 {t0+4*tclk+tedge} {vdd} {t0+6*tclk} {vdd} {t0+6*tclk+tedge} 0

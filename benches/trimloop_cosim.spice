@@ -1,14 +1,15 @@
 * Trim loop logic for mixed-signal benches: the flow's netlist on the kit's cell models in Icarus
 * The deck's folder must hold trimloop.vvp, compiled from the flow's netlist.
-.subckt trimloop CLK EN PG CAL T3 T2 T1 T0 CMP TRIM3 TRIM2 TRIM1 TRIM0 TH AZ LAT CEN DONE Q3 Q2 Q1 Q0 VDD VSS
+.subckt trimloop CLK EN PG CAL T3 T2 T1 T0 CQ3 CQ2 CQ1 CQ0 CMP TRIM3 TRIM2 TRIM1 TRIM0 TH AZ LAT CEN DONE Q3 Q2 Q1 Q0 VDD VSS
 
 * inputs, at half the nominal supply
-Ainputs [%vd(CLK VSS) %vd(EN VSS) %vd(PG VSS) %vd(CAL VSS) %vd(T3 VSS) %vd(T2 VSS) %vd(T1 VSS) %vd(T0 VSS) %vd(CMP VSS)]
-+ [dclk den dpg dcal dt3 dt2 dt1 dt0 dcmp] logic_in
+Ainputs [%vd(CLK VSS) %vd(EN VSS) %vd(PG VSS) %vd(CAL VSS) %vd(T3 VSS) %vd(T2 VSS) %vd(T1 VSS) %vd(T0 VSS)
++ %vd(CQ3 VSS) %vd(CQ2 VSS) %vd(CQ1 VSS) %vd(CQ0 VSS) %vd(CMP VSS)]
++ [dclk den dpg dcal dt3 dt2 dt1 dt0 dcq3 dcq2 dcq1 dcq0 dcmp] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * cells
-Acells [dclk den dpg dcal dt3 dt2 dt1 dt0 dcmp]
+Acells [dclk den dpg dcal dt3 dt2 dt1 dt0 dcq3 dcq2 dcq1 dcq0 dcmp]
 + [dtrim3 dtrim2 dtrim1 dtrim0 dth daz dlat dcen ddone dq3 dq2 dq1 dq0] logic_cells
 .model logic_cells d_cosim simulation="ivlng" sim_args=["trimloop.vvp"]
 

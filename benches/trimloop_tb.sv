@@ -5,15 +5,24 @@
 `ifndef DUT
 `define DUT trimloop
 `endif
+`ifndef GATED_CLOCK
+`define GATED_CLOCK dut.clock_gate.GCLK
+`endif
 
 module trimloop_tb;
 
-    localparam real PERIOD = 62.5;
     localparam real CMP_DELAY = 5.0;
     localparam real DONE_LIMIT = 10000.0;
-    localparam int DONE_CYCLES = 200;
     localparam int PHASES = 25;
-    localparam real WATCHDOG = 5.0e6;
+    localparam real WATCHDOG = 1.0e8;
+
+    // listed references in MHz and their settings, then pins below the least setting
+    localparam int SETTINGS = 9;
+    real reference_mhz[SETTINGS] = '{16.0, 24.0, 26.0, 32.0, 38.4, 40.0, 48.0, 16.0, 16.0};
+    logic [3:0] reference_cq[SETTINGS] = '{4'd4, 4'd6, 4'd7, 4'd8, 4'd10, 4'd10, 4'd12, 4'd0, 4'd3};
+
+    real period = 62.5;
+    integer quarter = 4;
 
     logic clk = 1'b0;
     logic clock_on = 1'b1;
@@ -21,25 +30,28 @@ module trimloop_tb;
     logic pg = 1'b1;
     logic cal = 1'b1;
     logic [3:0] t = 4'b0101;
+    logic [3:0] cq = 4'd4;
     logic cmp = 1'b0;
     wire [3:0] trim, q;
     wire th, az, lat, cen, done;
 
     `DUT dut (
-        .clk(clk), .en(en), .pg(pg), .cal(cal), .t(t), .cmp(cmp),
+        .clk(clk), .en(en), .pg(pg), .cal(cal), .t(t), .cq(cq), .cmp(cmp),
         .trim(trim), .th(th), .az(az), .lat(lat), .cen(cen), .done(done), .q(q)
     );
 
-    always #(PERIOD / 2) if (clock_on) clk = !clk;
+    always #(period / 2) if (clock_on) clk = !clk;
 
     integer failures = 0;
     integer runs = 0;
+    integer gated_edges = 0;
     realtime longest = 0;
     real balance = 7.3;
 
     task automatic fail(input string message);
         failures = failures + 1;
-        $display("FAIL at %0t ps: %s (balance %0.2f)", $time, message, balance);
+        $display("FAIL at %0t ps: %s (balance %0.2f, %0.1f MHz, cq %0d)", $time, message, balance,
+                 1000.0 / period, cq);
     endtask
 
     // comparator model
@@ -52,16 +64,33 @@ module trimloop_tb;
         cmp <= #(CMP_DELAY) decision;
     end
 
-    // reference search, followed bit by bit
-    localparam int SETTLE_CYCLES = 48;
-    localparam int AZ_CYCLES = 12;
-    localparam int AMP_CYCLES = 4;
-    localparam int LAT_CYCLES = 2;
-    localparam int READ_CYCLES = 2;
+    // phases of the setting in use, in cycles
+    function automatic integer settle_cycles_of(input integer n);
+        return 12 * n;
+    endfunction
+    function automatic integer bit_cycles_of(input integer n);
+        return 4 * n + (n + 1) / 2 + 2;
+    endfunction
 
+    // gated clock after done and in manual mode
+    realtime done_rose = 0;
+    realtime cal_fell = 0;
+
+    always @(posedge done) done_rose = $realtime;
+    always @(negedge cal) cal_fell = $realtime;
+
+    always @(posedge `GATED_CLOCK)
+        if (done === 1'b1 && $realtime > done_rose || cal === 1'b0 && $realtime > cal_fell) begin
+            gated_edges = gated_edges + 1;
+            if (gated_edges <= 5)
+                $display("gated clock edge at %0t ps with done %b and cal %b", $time, done, cal);
+        end
+
+    // reference search, followed bit by bit
     logic tracking = 1'b0;
     logic bit_open = 1'b0;
     logic bit_flagged = 1'b0;
+    logic code_flagged = 1'b0;
     integer bit_now = 0;
     integer strobes = 0;
     integer strobes_in_bit = 0;
@@ -75,8 +104,8 @@ module trimloop_tb;
     task automatic close_bit;
         if (strobes_in_bit != 1)
             fail($sformatf("bit %0d took %0d strobes", bit_now, strobes_in_bit));
-        if (az_cycles != AZ_CYCLES || amp_cycles != AMP_CYCLES || lat_cycles != LAT_CYCLES
-                || read_cycles != READ_CYCLES)
+        if (az_cycles != 3 * quarter || amp_cycles != quarter || lat_cycles != (quarter + 1) / 2
+                || read_cycles != 2)
             fail($sformatf("bit %0d ran %0d, %0d, %0d and %0d cycles of auto-zero, settling, strobe and read",
                            bit_now, az_cycles, amp_cycles, lat_cycles, read_cycles));
         bit_open = 1'b0;
@@ -89,7 +118,7 @@ module trimloop_tb;
             settle_cycles = 0;
         end else if (th === 1'b1 && az === 1'b1 && (az_before !== 1'b1 || th_before !== 1'b1)) begin
             if (!tracking) begin
-                if (settle_cycles != SETTLE_CYCLES)
+                if (settle_cycles != settle_cycles_of(quarter))
                     fail($sformatf("search began %0d cycles after cen rose", settle_cycles));
                 tracking = 1'b1;
                 bit_now = 3;
@@ -138,6 +167,14 @@ module trimloop_tb;
             fail($sformatf("th %b in mid-search", th));
             bit_flagged = 1'b1;
         end
+
+        // done high only on the code of a whole search, one failure a run
+        if (done !== 1'b1)
+            code_flagged = 1'b0;
+        else if (!code_flagged && (!tracking || strobes != 4 || trim !== ref_code)) begin
+            fail($sformatf("done with trim %b after %0d strobes, the search's code is %b", trim, strobes, ref_code));
+            code_flagged = 1'b1;
+        end
         az_before = az;
         th_before = th;
     end
@@ -175,6 +212,11 @@ module trimloop_tb;
         clock_on = 1'b0;
     endtask
 
+    task automatic stop_clock_high;
+        @(posedge clk);
+        clock_on = 1'b0;
+    endtask
+
     task automatic start_clock;
         clock_on = 1'b1;
     endtask
@@ -207,12 +249,12 @@ module trimloop_tb;
             fail($sformatf("%s: balance point halfway between two codes", where));
         runs = runs + 1;
         n = 0;
-        while (done !== 1'b1 && n < DONE_CYCLES) begin
+        while (done !== 1'b1 && n < $rtoi(1.2 * DONE_LIMIT / period)) begin
             @(negedge clk);
             n = n + 1;
         end
         if (done !== 1'b1) begin
-            fail($sformatf("%s: no done %0d cycles after the start", where, DONE_CYCLES));
+            fail($sformatf("%s: no done %0d cycles after the start", where, n));
             return;
         end
         if ($realtime - started > DONE_LIMIT)
@@ -238,21 +280,41 @@ module trimloop_tb;
         finish(where, $realtime);
     endtask
 
+    // a reset pulse on en or pg with the clock stopped after done, then the clock again
+    task automatic pulse_stopped(input string name, input logic high, input real b);
+        string where;
+        where = $sformatf("%s pulse with the clock stopped %s", name, high ? "high" : "low");
+        calibrate($sformatf("before the %s", where), 15.2 - b);
+        if (high)
+            stop_clock_high;
+        else
+            stop_clock;
+        #40;
+        if (name == "en")
+            en = 1'b0;
+        else
+            pg = 1'b0;
+        #7;
+        check_off(where);
+        balance = b;
+        if (name == "en")
+            en = 1'b1;
+        else
+            pg = 1'b1;
+        #300;
+        check_off($sformatf("%s, 300 ns later", where));
+        start_clock;
+        finish(where, $realtime);
+    endtask
+
     real fractions[4] = '{-0.4, -0.1, 0.1, 0.4};
-    realtime search_start, stopped;
 
-    initial begin : stimulus
-        integer c, k, i, n;
+    // the whole stimulus at one setting
+    task automatic exercise;
+        integer c, k, i, n, width;
         real offset;
-
-        // start from unknown registers, cleared by a pg pulse
-        balance = 9.4;
-        cycles(10);
-        pg = 1'b0;
-        cycles(3);
-        #13;
-        pg = 1'b1;
-        finish("start from unknown registers", $realtime);
+        realtime search_start;
+        logic [3:0] setting;
 
         // every code as the balance point, a tenth and four tenths of an LSB either side
         for (c = 0; c < 16; c = c + 1)
@@ -263,7 +325,7 @@ module trimloop_tb;
 
         // en dropped in mid-search, and after done
         for (i = 0; i < 9; i = i + 1) begin
-            n = 1 + 16 * i;
+            n = 1 + (settle_cycles_of(quarter) + 4 * bit_cycles_of(quarter)) * i / 8;
             @(negedge clk);
             en = 1'b0;
             cycles(3);
@@ -286,7 +348,7 @@ module trimloop_tb;
         en = 1'b0;
         cycles(2);
         en = 1'b1;
-        cycles(60);
+        cycles(settle_cycles_of(quarter) + 12);
         pg = 1'b0;
         check_off("pg dropped in mid-search");
         cycles(5);
@@ -295,36 +357,34 @@ module trimloop_tb;
 
         // cal dropped in mid-search
         for (i = 0; i < 4; i = i + 1) begin
+            n = (settle_cycles_of(quarter) + 4 * bit_cycles_of(quarter)) * (i + 1) / 5;
             calibrate("before the cal drop", 3.1 + 3.0 * i);
             @(negedge clk);
             en = 1'b0;
             cycles(2);
             en = 1'b1;
-            cycles(25 + 25 * i);
+            cycles(n);
             #11;
             cal = 1'b0;
             for (k = 0; k < 16; k = k + 5) begin
                 t = k;
-                check_manual($sformatf("cal dropped after %0d cycles", 25 + 25 * i));
+                check_manual($sformatf("cal dropped after %0d cycles", n));
             end
             cycles(4);
             balance = 14.4 - 3.0 * i;
             #5;
             cal = 1'b1;
-            finish($sformatf("cal raised again after %0d cycles", 25 + 25 * i), $realtime);
+            finish($sformatf("cal raised again after %0d cycles", n), $realtime);
         end
 
-        // cal low with the clock stopped in mid-search
+        // cal low with the clock stopped in mid-search, in the settling of bit 2
         balance = 6.6;
         @(negedge clk);
         en = 1'b0;
         cycles(2);
         en = 1'b1;
-        search_start = $realtime;
-        // stopped in the settling phase of bit 2, between its auto-zero and its strobe
-        cycles(SETTLE_CYCLES + 38);
+        cycles(2 + settle_cycles_of(quarter) + bit_cycles_of(quarter) + 3 * quarter + quarter / 2);
         stop_clock;
-        stopped = $realtime;
         #100;
         cal = 1'b0;
         for (k = 0; k < 16; k = k + 1) begin
@@ -332,11 +392,12 @@ module trimloop_tb;
             check_manual("cal low with the clock stopped");
             #50;
         end
+        balance = 9.7;
         cal = 1'b1;
         #100;
+        check_off("cal raised with the clock stopped");
         start_clock;
-        search_start = search_start + ($realtime - stopped);
-        finish("search resumed after the stopped clock", search_start);
+        finish("new search after cal low with the clock stopped", $realtime);
 
         // cal low after done
         calibrate("before cal low after done", 11.1);
@@ -370,7 +431,7 @@ module trimloop_tb;
 
         // en and cal changed at every phase of the clock
         for (i = 0; i < PHASES; i = i + 1) begin
-            offset = PERIOD * i / PHASES;
+            offset = period * i / PHASES;
             balance = 15.6 * ((i * 7) % PHASES) / PHASES;
             calibrate("before the phase sweep", balance);
             en = 1'b0;
@@ -378,7 +439,7 @@ module trimloop_tb;
             @(posedge clk);
             #(offset);
             en = 1'b1;
-            cycles(5 + 4 * i);
+            cycles(5 + 4 * i * quarter / 4);
             #(offset);
             en = 1'b0;
             check_off($sformatf("en dropped at %0.1f ns after the edge", offset));
@@ -397,7 +458,7 @@ module trimloop_tb;
             balance = 15.6 * ((i * 13 + 5) % PHASES) / PHASES;
             #(offset);
             cal = 1'b1;
-            cycles(7 + 4 * i);
+            cycles(7 + 4 * i * quarter / 4);
             #(offset);
             cal = 1'b0;
             check_manual($sformatf("cal dropped in mid-search at %0.1f ns after the edge", offset));
@@ -405,6 +466,49 @@ module trimloop_tb;
             #(offset);
             cal = 1'b1;
             finish($sformatf("cal changed at %0.1f ns after the edge", offset), $realtime);
+        end
+
+        // cal pulses of one to five cycles after done, at every phase of the clock
+        for (width = 1; width <= 5; width = width + 1)
+            for (i = 0; i < PHASES; i = i + 1) begin
+                offset = period * i / PHASES;
+                calibrate("before the cal pulse", 15.6 * ((i * 7 + width) % PHASES) / PHASES + 0.2);
+                cycles(2);
+                @(posedge clk);
+                #(offset);
+                cal = 1'b0;
+                check_manual($sformatf("cal pulse of %0d cycles at %0.1f ns after the edge", width, offset));
+                balance = 15.6 * ((i * 11 + 3 * width) % PHASES) / PHASES + 0.2;
+                cycles(width);
+                #(offset);
+                cal = 1'b1;
+                finish($sformatf("cal pulse of %0d cycles at %0.1f ns after the edge", width, offset), $realtime);
+            end
+
+        // en and pg pulses with the clock stopped after done
+        pulse_stopped("en", 1'b0, 4.3);
+        pulse_stopped("en", 1'b1, 12.2);
+        pulse_stopped("pg", 1'b0, 0.8);
+        pulse_stopped("pg", 1'b1, 9.1);
+
+        // cq changed at every cycle of the settling and of bit 2; the search keeps its setting
+        setting = cq;
+        n = settle_cycles_of(quarter) + 2 * bit_cycles_of(quarter);
+        for (i = 0; i < n; i = i + 1) begin
+            if (i >= 3 && i < settle_cycles_of(quarter) - 3 && i % 4 != 0)
+                continue;
+            balance = 15.6 * ((i * 7 + 2) % PHASES) / PHASES;
+            @(negedge clk);
+            en = 1'b0;
+            cycles(3);
+            @(negedge clk);
+            en = 1'b1;
+            search_start = $realtime;
+            cycles(3 + i);
+            #(period * (i % PHASES) / PHASES);
+            cq = i % 2 ? 4'd15 : 4'd0;
+            finish($sformatf("cq changed %0d cycles into the search", i), search_start);
+            cq = setting;
         end
 
         // outputs held with the clock stopped after done
@@ -419,9 +523,36 @@ module trimloop_tb;
         cycles(10);
         #1;
         check_held("clock restarted after done", nearest(balance));
+        t = 4'b0101;
+    endtask
+
+    initial begin : stimulus
+        integer s;
+
+        // start from unknown registers, cleared by a pg pulse
+        balance = 9.4;
+        cycles(10);
+        pg = 1'b0;
+        cycles(3);
+        #13;
+        pg = 1'b1;
+        finish("start from unknown registers", $realtime);
+
+        for (s = 0; s < SETTINGS; s = s + 1) begin
+            @(negedge clk);
+            en = 1'b0;
+            period = 1000.0 / reference_mhz[s];
+            cq = reference_cq[s];
+            quarter = cq < 4 ? 4 : cq;
+            cycles(3);
+            en = 1'b1;
+            $display("setting %0d: %0.1f MHz, cq %0d", s, reference_mhz[s], cq);
+            exercise;
+        end
 
         $display("runs = %0d", runs);
         $display("longest_done_ns = %0.1f", longest);
+        $display("gated_edges = %0d", gated_edges);
         $display("failures = %0d", failures);
         $finish;
     end

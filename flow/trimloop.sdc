@@ -1,5 +1,5 @@
-# Trim loop logic, clk at 16 MHz
-set clk_period 62.5
+# Trim loop logic, clk at 48 MHz, the highest reference that the logic takes
+set clk_period 20.833
 
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.25 [get_clocks clk]
@@ -7,7 +7,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_input_transition 0.5 [get_ports clk]
 
 # drivers and loads
-set data_inputs [get_ports {en pg cal cmp t[*]}]
+set data_inputs [get_ports {en pg cal cmp t[*] cq[*]}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $data_inputs
 set_load 0.05 [all_outputs]
 
@@ -24,10 +24,11 @@ set_input_delay 0 -clock clk $data_inputs
 set_output_delay [expr {$clk_period / 2}] -max -clock clk [all_outputs]
 set_output_delay 0 -min -clock clk [all_outputs]
 
-# en, pg, cal and cmp change at any phase of clk and enter through two-flop
-# synchronisers (en and pg also assert the reset at once). We bound their wires
-# instead of timing them against the clock, and drop hold for the same reason.
-set async_inputs [get_ports {en pg cal cmp}]
+# en, pg, cal and cmp change at any phase of clk. en, pg and cal assert the reset at
+# once and are released through two flops, and cmp has a synchroniser of its own. cq
+# is static and read once a search, after the release. We bound their wires instead
+# of timing them against the clock, and drop hold for the same reason.
+set async_inputs [get_ports {en pg cal cmp cq[*]}]
 set_max_delay 5 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 

@@ -20,7 +20,7 @@ SHOWN_FAILURES = 20
 
 PORTS = {
     "clk": ("input", 1), "en": ("input", 1), "pg": ("input", 1), "cal": ("input", 1),
-    "t": ("input", 4), "cmp": ("input", 1),
+    "t": ("input", 4), "cq": ("input", 4), "cmp": ("input", 1),
     "trim": ("output", 4), "th": ("output", 1), "az": ("output", 1), "lat": ("output", 1),
     "cen": ("output", 1), "done": ("output", 1), "q": ("output", 4),
 }
@@ -34,7 +34,10 @@ _BIT = re.compile(r"^\\?([A-Za-z_]\w*)\[(\d+)\]$")
 _INSTANCE = re.compile(r"^\s*([A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*)\)\s*$", re.DOTALL)
 _SUPPLY_PIN = re.compile(r"\.\s*(?:%s)\s*\([^()]*\)" % "|".join(sorted(SUPPLY_HIGH | SUPPLY_LOW)))
 _FAILURES = re.compile(r"^failures = (\d+)$", re.MULTILINE)
-_FIGURE = re.compile(r"^(runs|longest_done_ns) = ([0-9.]+)$", re.MULTILINE)
+_FIGURE = re.compile(r"^(runs|longest_done_ns|gated_edges) = ([0-9.]+)$", re.MULTILINE)
+FIGURES = {"runs", "longest_done_ns", "gated_edges"}
+# the clock gate's output, by the instance name that the RTL gives it and the flow keeps
+GATED_CLOCK = {"rtl": "dut.clock_gate.GCLK", "netlist": "dut.gates.clock_gate.GCLK"}
 
 
 class BenchError(RuntimeError):
@@ -195,7 +198,7 @@ def compile_bench(name, sources, workdir, defines=()):
 
 
 def run_bench(name, compiled, workdir):
-    """Failures, runs and the longest start-to-done time that the testbench printed."""
+    """Failures, runs, the longest start-to-done time and the gated clock's edges that the testbench printed."""
     try:
         result = subprocess.run([tool("vvp"), "-n", str(compiled)], cwd=workdir, capture_output=True,
                                 text=True, timeout=RUN_LIMIT_S)
@@ -209,21 +212,22 @@ def run_bench(name, compiled, workdir):
     if len(counts) != 1:
         raise BenchError(f"{name}: {len(counts)} lines 'failures = N' in the output, not one")
     figures = dict(_FIGURE.findall(result.stdout))
-    if set(figures) != {"runs", "longest_done_ns"} or int(figures["runs"]) == 0:
+    if set(figures) != FIGURES or int(figures["runs"]) == 0:
         raise BenchError(f"{name}: the testbench ended before its last run")
     failed = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
     for line in failed[:SHOWN_FAILURES]:
         print(f"{name}: {line}", file=sys.stderr)
     if len(failed) > SHOWN_FAILURES:
         print(f"{name}: {len(failed) - SHOWN_FAILURES} more in {workdir / f'{name}.log'}", file=sys.stderr)
-    return int(counts[0]), int(figures["runs"]), float(figures["longest_done_ns"])
+    return int(counts[0]), int(figures["runs"]), float(figures["longest_done_ns"]), int(figures["gated_edges"])
 
 
 def report(name, outcome):
-    failures, runs, longest_ns = outcome
+    failures, runs, longest_ns, gated_edges = outcome
     print(f"{name}_failures = {failures}")
     print(f"{name}_runs = {runs}")
     print(f"{name}_done_us = {longest_ns / 1000:.3f}")
+    print(f"{name}_gated_edges = {gated_edges}")
 
 
 def main(arguments):
@@ -241,7 +245,8 @@ def main(arguments):
         if not path.is_file():
             raise BenchError(f"missing {path}")
 
-    compiled = compile_bench("rtl", [BENCH, RTL], workdir)
+    compiled = compile_bench("rtl", [BENCH, RTL, *models], workdir,
+                             defines=[f"GATED_CLOCK={GATED_CLOCK['rtl']}"])
     report("rtl", run_bench("rtl", compiled, workdir))
 
     netlist = options.netlist.resolve()
@@ -253,7 +258,8 @@ def main(arguments):
     (workdir / "netlist.v").write_text(prepared_netlist(text, defined_modules(models)))
     (workdir / "wrapper.v").write_text(wrapper(ports(module_text(text, TOP))))
     sources = [BENCH, workdir / "wrapper.v", workdir / "netlist.v", *models]
-    compiled = compile_bench("netlist", sources, workdir, defines=[f"DUT={WRAPPER}"])
+    compiled = compile_bench("netlist", sources, workdir,
+                             defines=[f"DUT={WRAPPER}", f"GATED_CLOCK={GATED_CLOCK['netlist']}"])
     report("netlist", run_bench("netlist", compiled, workdir))
     return 0
 

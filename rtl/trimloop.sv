@@ -1,20 +1,22 @@
 `timescale 1ns/1ps
 
-// Start-up trim of the core's tail balance. The loop is held in reset while en or pg is low.
-// With cal high it waits for the bias while the comparator's first auto-zero charges its
-// storage capacitors, then searches the four trim bits MSB first, deciding
-// each bit at its trial code minus half an LSB (trial - 1 with th on), so it lands on the code
-// nearest the balance and holds it with the comparator off. With cal low the t pins drive
-// trim directly, even with the clock stopped.
+// Start-up trim of the core's tail balance. The loop is held in reset while en, pg or cal is low,
+// and with cal low the t pins drive trim directly, even with the clock stopped. After reset it
+// waits for the bias while the comparator's first auto-zero charges its storage capacitors, then
+// searches the four trim bits MSB first, deciding each bit at its trial code minus half an LSB
+// (trial - 1 with th on), so it lands on the code nearest the balance. It then holds the code
+// with the comparator off, raises done and stops its own clock.
+//
+// Every phase lasts a whole number of quarter microseconds, counted in cq cycles of clk each
+// (cq = 4 at 16 MHz, 12 at 48 MHz, the reference frequency in MHz over 4 rounded up).
 
-module trimloop #(
-    parameter int WAIT = 48  // 3 us: the comparator's first auto-zero needs about 4 us with the first bit's
-) (
+module trimloop (
     input  logic       clk,
     input  logic       en,
     input  logic       pg,
     input  logic       cal,
     input  logic [3:0] t,
+    input  logic [3:0] cq,
     input  logic       cmp,
     output logic [3:0] trim,
     output logic       th,
@@ -25,31 +27,27 @@ module trimloop #(
     output logic [3:0] q
 );
 
-    // phases of one bit, in clock cycles at 16 MHz
-    localparam int AZ = 12;   // code step settles while the offset is stored
-    localparam int AMP = 4;   // preamplifier settles after auto-zero
-    localparam int LAT = 2;   // strobe
-    localparam int READ = 2;  // cmp through both synchronising flops, one cycle spare
-    localparam int BIT_CYCLES = AZ + AMP + LAT + READ;
-    localparam int COUNT_BITS = $clog2(WAIT > BIT_CYCLES ? WAIT : BIT_CYCLES);
-
-    localparam logic [COUNT_BITS-1:0] SETTLE_END = COUNT_BITS'(WAIT - 1);
-    localparam logic [COUNT_BITS-1:0] AMP_START = COUNT_BITS'(AZ);
-    localparam logic [COUNT_BITS-1:0] LAT_START = COUNT_BITS'(AZ + AMP);
-    localparam logic [COUNT_BITS-1:0] READ_START = COUNT_BITS'(AZ + AMP + LAT);
-    localparam logic [COUNT_BITS-1:0] BIT_END = COUNT_BITS'(BIT_CYCLES - 1);
+    // phases in quarter microseconds
+    localparam int SETTLE_QUARTERS = 12;  // the comparator's first auto-zero needs about 4 us with the first bit's
+    localparam int AZ_QUARTERS = 3;       // code step settles while the offset is stored
+    localparam int AMP_QUARTERS = 1;      // preamplifier settles after auto-zero
+    localparam int READ_CYCLES = 2;       // cmp through both synchronising flops
+    localparam logic [3:0] CQ_LEAST = 4'd4;
 
     localparam logic [1:0] IDLE = 2'd0;
     localparam logic [1:0] SETTLE = 2'd1;
     localparam logic [1:0] SEARCH = 2'd2;
     localparam logic [1:0] HOLD = 2'd3;
 
-    // reset synchroniser
+    // reset synchroniser and clock gate, on the free clock
     logic arst;
     logic [1:0] reset_pipe;
     logic rst_n;
+    logic gate_open;
+    logic gclk;
+    logic [1:0] state, state_next;
 
-    assign arst = !en || !pg;
+    assign arst = !en || !pg || !cal;
 
     always_ff @(posedge clk or posedge arst)
         if (arst)
@@ -59,31 +57,49 @@ module trimloop #(
 
     assign rst_n = reset_pipe[1];
 
-    // input synchronisers
-    logic [1:0] cal_pipe, cmp_pipe;
-    logic cal_sync, cmp_sync;
+    // The gate closes on the edge that raises done, so no gated edge follows it. It opens one
+    // edge before the reset is released, without help from the gated side.
+    always_ff @(posedge clk or posedge arst)
+        if (arst)
+            gate_open <= 1'b0;
+        else
+            gate_open <= state_next != HOLD;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            cal_pipe <= 2'b00;
+    sg13g2_lgcp_1 clock_gate (.GCLK(gclk), .CLK(clk), .GATE(gate_open));
+
+    // comparator synchroniser
+    logic [1:0] cmp_pipe;
+    logic cmp_sync;
+
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n)
             cmp_pipe <= 2'b00;
-        end else begin
-            cal_pipe <= {cal_pipe[0], cal};
+        else
             cmp_pipe <= {cmp_pipe[0], cmp};
-        end
 
-    assign cal_sync = cal_pipe[1];
     assign cmp_sync = cmp_pipe[1];
 
+    // phase ends from the setting, latched when the search leaves idle
+    logic [3:0] quarter;
+    logic [7:0] settle_last, amp_start, lat_start, read_start, bit_last;
+
+    always_comb begin
+        settle_last = 8'(SETTLE_QUARTERS * quarter - 1);
+        amp_start = 8'(AZ_QUARTERS * quarter);
+        lat_start = 8'((AZ_QUARTERS + AMP_QUARTERS) * quarter);
+        read_start = lat_start + 8'((quarter + 1) >> 1);
+        bit_last = read_start + 8'(READ_CYCLES - 1);
+    end
+
     // search state
-    logic [1:0] state, state_next;
-    logic [COUNT_BITS-1:0] count, count_next;
+    logic [7:0] count, count_next;
     logic [1:0] bit_index, bit_next;
     logic [3:0] code, code_next;
     logic [3:0] trial, trial_next;
 
     assign trial = code | (4'b0001 << bit_index);
 
+    // Every end is a greater-or-equal compare, so no count can run on to its wrap.
     always_comb begin
         state_next = state;
         count_next = count;
@@ -96,7 +112,7 @@ module trimloop #(
                 count_next = '0;
             end
             SETTLE:
-                if (count == SETTLE_END) begin
+                if (count >= settle_last) begin
                     state_next = SEARCH;
                     count_next = '0;
                     bit_next = 2'd3;
@@ -104,7 +120,7 @@ module trimloop #(
                 end else
                     count_next = count + 1'b1;
             SEARCH:
-                if (count == BIT_END) begin
+                if (count >= bit_last) begin
                     count_next = '0;
                     if (cmp_sync)
                         code_next = trial;
@@ -116,12 +132,6 @@ module trimloop #(
                     count_next = count + 1'b1;
             default: ;
         endcase
-
-        // cal low returns to idle from any state
-        if (!cal_sync) begin
-            state_next = IDLE;
-            count_next = '0;
-        end
     end
 
     assign trial_next = code_next | (4'b0001 << bit_next);
@@ -130,12 +140,13 @@ module trimloop #(
     logic [3:0] trim_reg;
     logic th_reg, az_reg, lat_reg, cen_reg, done_reg;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
             state <= IDLE;
             count <= '0;
             bit_index <= 2'd0;
             code <= 4'b0000;
+            quarter <= CQ_LEAST;
             trim_reg <= 4'b0000;
             th_reg <= 1'b0;
             az_reg <= 1'b0;
@@ -148,6 +159,10 @@ module trimloop #(
             bit_index <= bit_next;
             code <= code_next;
 
+            // cq is a static pin, and any value it is caught at gives a whole search
+            if (state == IDLE)
+                quarter <= cq < CQ_LEAST ? CQ_LEAST : cq;
+
             case (state_next)
                 SEARCH: trim_reg <= trial_next - 4'd1;
                 HOLD: trim_reg <= code_next;
@@ -155,8 +170,8 @@ module trimloop #(
             endcase
 
             th_reg <= state_next == SEARCH;
-            az_reg <= state_next == SETTLE || state_next == SEARCH && count_next < AMP_START;
-            lat_reg <= state_next == SEARCH && count_next >= LAT_START && count_next < READ_START;
+            az_reg <= state_next == SETTLE || state_next == SEARCH && count_next < amp_start;
+            lat_reg <= state_next == SEARCH && count_next >= lat_start && count_next < read_start;
             cen_reg <= state_next == SETTLE || state_next == SEARCH;
             done_reg <= state_next == HOLD;
         end

@@ -22,7 +22,8 @@ def test_blasted_ports_map_to_buses():
     assert ("\\q[3] ", "q[3]") in pairs
     assert ("clk", "clk") in pairs
     assert ("VDD", "supply_high") in pairs and ("VSS", "supply_low") in pairs
-    assert len(pairs) == 22 + 2
+    assert ("\\cq[1] ", "cq[1]") in pairs
+    assert len(pairs) == 26 + 2
 
 
 def test_bused_ports_connect_whole():
@@ -31,7 +32,7 @@ def test_bused_ports_connect_whole():
 
     pairs = connections(logic.wrapper(found))
     assert ("trim", "trim") in pairs and ("t", "t") in pairs
-    assert len(pairs) == 13
+    assert len(pairs) == 14
 
 
 def test_missing_port_fails():

@@ -1,4 +1,4 @@
-module trimloop(VDD, VSS, clk, en, pg, cal, \t[0] , \t[1] , \t[2] , \t[3] , cmp, \trim[0] , \trim[1] , \trim[2] , \trim[3] , th, az, lat, cen, done, \q[0] , \q[1] , \q[2] , \q[3] );
+module trimloop(VDD, VSS, clk, en, pg, cal, \t[0] , \t[1] , \t[2] , \t[3] , \cq[0] , \cq[1] , \cq[2] , \cq[3] , cmp, \trim[0] , \trim[1] , \trim[2] , \trim[3] , th, az, lat, cen, done, \q[0] , \q[1] , \q[2] , \q[3] );
   inout VDD;
   inout VSS;
   input clk;
@@ -9,6 +9,10 @@ module trimloop(VDD, VSS, clk, en, pg, cal, \t[0] , \t[1] , \t[2] , \t[3] , cmp,
   input \t[1] ;
   input \t[2] ;
   input \t[3] ;
+  input \cq[0] ;
+  input \cq[1] ;
+  input \cq[2] ;
+  input \cq[3] ;
   input cmp;
   output \trim[0] ;
   output \trim[1] ;

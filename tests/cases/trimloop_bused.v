@@ -1,9 +1,10 @@
-module trimloop (az, cal, cen, clk, cmp, done, en, lat, pg, th, q, t, trim);
+module trimloop (az, cal, cen, clk, cmp, cq, done, en, lat, pg, th, q, t, trim);
  output az;
  input cal;
  output cen;
  input clk;
  input cmp;
+ input [3:0] cq;
  output done;
  input en;
  output lat;

@@ -35,8 +35,9 @@ and their coupling to the core are the integrator's.
 | IFP, IFN | output | Differential 300 MHz IF. DC level 0.90 V at 1.2 V and 27 C (VDD less 0.3 V). Output resistance 440 to 540 ohm a pin over the corners (the load resistor and the switches, averaged over the LO cycle). The pins are joined on chip by 0.4 pF, which puts the IF pole near 230 MHz, and each pin is specified into 0.5 pF |
 | T3, T2, T1, T0 | input | Manual trim code, CMOS levels, T3 is the MSB. Used while CAL is low. Code 1000 is mid-scale; a part without mismatch balances at 0111 or 1000 |
 | EN | input | CMOS level. High enables the bias and every branch. Low also resets the trim loop |
-| CAL | input | CMOS level. High: the trim loop finds the code after reset and holds it. Low: the code on T3..T0 is used (manual mode) |
-| CLK | input | 16 MHz from the SoC's reference, CMOS level. Needed only while the loop runs, and it may stop once DONE is high |
+| CAL | input | CMOS level. High: the trim loop finds the code after reset and holds it. Low: the code on T3..T0 is used (manual mode) and the loop is held in reset, so every rising edge of CAL starts a new search |
+| CLK | input | The SoC's reference, 16 to 48 MHz, CMOS level. Needed only while the loop runs. The logic stops its own clock after DONE and in manual mode, so CLK may keep running or stop |
+| CQ3, CQ2, CQ1, CQ0 | input | Cycles of CLK in a quarter microsecond, the reference in MHz over 4 rounded up (4 at 16 MHz, 12 at 48 MHz). Static; read when a search starts. Values below 4 act as 4 |
 | DONE | output | High once the loop holds its code. Low in manual mode |
 | Q3, Q2, Q1, Q0 | output | The code in use on the trim bank (the loop's, or T3..T0 in manual mode) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
