@@ -8,6 +8,7 @@ Micobal bias settling after enable, LO and RF at rest
 
 * operating point with EN high, then the run from EN low
 .control
+set num_threads=1
 op
 write bias_enable_op.raw i(vsupply) v(x1.sa) v(x1.sb) v(x1.vlo) v(x1.vcas)
 alterparam en_start=0

@@ -17,6 +17,7 @@ CPG pg 0 10f
 Bpg above 0 v = v(pg) - 0.5 * v(vdd) - 0.01
 
 .control
+set num_threads=1
 tran 10n 110u 0 20n
 meas tran pg_s when v(above)=0 rise=1
 meas tran pg_vdd find v(vdd) at=pg_s

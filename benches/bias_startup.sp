@@ -7,6 +7,7 @@ Micobal bias start-up on a 10 us supply ramp with EN high
 .include fixture.spice
 
 .control
+set num_threads=1
 op
 let supply_op = -i(vsupply)
 set supply_op = "$&supply_op"

@@ -38,6 +38,7 @@ Vcen cen 0 {cen_on*vdd}
 Bsample sample 0 v = v(xcomp.o1p) - v(xcomp.x2p) - v(xcomp.o1n) + v(xcomp.x2n)
 
 .control
+set num_threads=1
 * timing, as in the netlist
 let tclk = 62.5e-9
 let t0 = 20e-9

@@ -12,6 +12,7 @@ Micobal conversion gain at -40 dBm, code 1000, drawn core with the LNA and bias 
 * A 5 ps step moved the IF tone by 0.03 to 0.05 dB and the LO rejection by 0.04 dB from 2.5 ps
 * (tt, fast and slow_cold, extracted core), and halves the run.
 .control
+set num_threads=1
 save v(ifp) v(ifn) v(vdd) i(vsupply) v(x1.xcore.gp)
 tran 1p 13.34n 0 5p
 write conv_gain.raw v(ifp) v(ifn) v(vdd) i(vsupply) v(x1.xcore.gp)

@@ -28,6 +28,7 @@ Cifp ifp 0 0.5p
 Cifn ifn 0 0.5p
 
 .control
+set num_threads=1
 op
 let tail_a_ua = 1e6*i(vsense_a)
 let tail_b_ua = 1e6*i(vsense_b)

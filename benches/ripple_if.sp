@@ -10,6 +10,7 @@ Micobal 300 MHz supply ripple at the IF, LO running, RFIN terminated, code 1000
 * A 5 ps step moved the IF tone by 0.03 to 0.05 dB and the LO rejection by 0.04 dB from 2.5 ps
 * (tt, fast and slow_cold, extracted core), and halves the run.
 .control
+set num_threads=1
 save v(ifp) v(ifn)
 tran 1p 20n 0 5p
 write ripple_if.raw v(ifp) v(ifn)

@@ -6,6 +6,7 @@ Micobal input match from 2.35 to 2.45 GHz
 
 * with 1 V of EMF behind 50 ohm, S11 = 2 V(RFIN) - 1
 .control
+set num_threads=1
 ac lin 21 2.35g 2.45g
 let s11 = 2*v(rfin) - 1
 let s11_db = db(s11)

@@ -499,9 +499,8 @@ Review of the loop's landing and of the next plans
 The landings up to revision a96b131 were read with CI's run on a clean
 clone and further runs on that build (findings 36 to 39, 43 and 44); 40 to
 42 come from a reading of the plan's sections on the loop in a SoC and the
-low-gain mode, by hand calculation. Findings 36, 37 and 39 to 42 belong to
-later work (the loop in a SoC, the low-gain mode) and stand in
-``signoff/pending`` until then.
+low-gain mode, by hand calculation. Findings 41 and 42 belong to later work
+(the low-gain mode) and stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -517,16 +516,34 @@ later work (the loop in a SoC, the low-gain mode) and stand in
        to 16 MHz only, and a setting pin changed while running could let a
        count run on to its wrap.
      - high
-     - Later work (the loop in a SoC): cycles per phase from pins, latched
-       at reset release, with greater-or-equal compares.
-     - Not built; ``signoff/pending`` row ``soc_reference_clocks``.
+     - Every phase is counted in quarter microseconds of CQ3..CQ0 cycles
+       (the reference in MHz over 4, rounded up), read when a search starts,
+       and every phase end is a greater-or-equal compare. Every listed
+       reference from 16 to 48 MHz gives phases at least as long as at
+       16 MHz and DONE within 8.62 us of EN. The SDC times the logic at
+       48 MHz with its 5% derate.
+     - Bench ``logic`` at every listed setting with CQ changed at every
+       cycle of the bias wait and of a bit (rows ``logic_rtl`` and
+       ``logic_netlist``); bench ``flow`` at 48 MHz (rows
+       ``logic_setup_*`` and ``logic_hold_*``); bench ``comp`` at the
+       shortest amplification any setting gives (250 ns); ``make
+       loop-clocks``, the whole loop at 26 and 48 MHz at slow_cold
+       (``doc/runs/loop_clocks_f707aae.md``).
    * - 37
      - EN tied high on a supply ramp of 10 to 100 us: PG rises at about
        0.8 V, so the search can run on the ramp.
      - medium
-     - Later work: PG held until VDD is in range, or the datasheet's ramp
-       limit (it states that EN or CAL must rise after a slow ramp).
-     - Not built; ``signoff/pending`` row ``soc_supply_ramp``.
+     - PG rises lower still on a slow ramp (0.28 to 0.46 V on 100 us), as it
+       flags only that the bias current flows. A PG at the operating range
+       was not built, because without a bandgap its threshold would spread
+       over more than the window below 1.08 V (design failures, section
+       Power-good on a slow supply ramp). The datasheet states the ramp that
+       works with EN tied high, 4 us from 0 V, and that EN or CAL must
+       follow a slower ramp.
+     - Bench ``bias_ramp`` at every corner (rows ``pg_ramp_fraction`` and
+       ``pg_ramp_steady``); ``make loop-clocks``: the whole loop on a 4 us
+       ramp at every corner ends on the search's code, and on a 20 us ramp
+       at slow it does not.
    * - 38
      - The balance moves with temperature: at tt the untrimmed difference
        moves by 10.8 uA from -40 to 85 C on average, and a code held from
@@ -558,16 +575,24 @@ later work (the loop in a SoC, the low-gain mode) and stand in
      - After DONE with CLK running, the clock tree's edges fall on 2.4 GHz,
        the 150th harmonic of 16 MHz.
      - medium
-     - Later work: the logic gates its own clock after DONE and in manual
-       mode.
-     - Not built; ``signoff/pending`` row ``soc_clock_gate``.
+     - The logic stops its own clock with the kit's clock-gate cell on the
+       edge that raises DONE, and keeps it stopped in manual mode. The
+       datasheet gives the logic's current after DONE with CLK running.
+     - Rows ``logic_gated_clock_rtl`` and ``logic_gated_clock_netlist``
+       (gated edges after DONE and in manual mode, none), with the planted
+       fault ``logic_gate_late``; ``make logic-current``.
    * - 40
      - A CAL pulse after DONE with the clock gated, or a PG dip with CLK
        stopped, would leave the logic idle at code 0000.
      - high
-     - Later work: CAL low joins the asynchronous reset, the synchroniser and
-       the gate's enable run on the free clock.
-     - Not built; ``signoff/pending`` row ``soc_recalibrate``.
+     - CAL low joins EN low and PG low in the asynchronous reset, which
+       clears the gate's enable; the reset synchroniser and the gate's
+       enable run on the free CLK, and the gate opens one edge before the
+       reset is released.
+     - Bench ``logic``: CAL pulses of 1 to 5 cycles at 25 phases of CLK
+       after DONE, EN and PG pulses with CLK stopped high and low, at every
+       setting; DONE only after a new search and never on a stale or reset
+       code (rows ``logic_rtl`` and ``logic_netlist``).
    * - 41
      - A steering cascode beside M2 for the low-gain mode would cost about
        1.1 dB of high gain.

@@ -29,6 +29,8 @@ class Session:
             ["ngspice", "-p"], cwd=self.workdir, env=environment, text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.count = 0
+        # ngspice evaluates the models on two threads unless told, whatever OMP_NUM_THREADS says
+        self.command("set num_threads=1")
 
     def command(self, line, allow=()):
         """Run one control line and return what ngspice printed for it."""

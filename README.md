@@ -26,7 +26,7 @@ temperature, so a code found at one temperature holds at another.
                                                       ^ trim current into FP   |          (0.5 pF each)
  LOP, LON - Cc with shunt C - R to VLO - quad gates ---------------------------+
  EN - bias (beta multiplier, start-up) - IBLNA, IBN, IBP, VLO, VCAS, IBC, PG    loads RL to VDD
- SA, SB - comp (auto-zeroed, IBC) - CMP - trimloop (CLK, EN, PG, CAL, T3..T0) - TRIM3..0, TH - trim
+ SA, SB - comp (auto-zeroed, IBC) - CMP - trimloop (CLK, CQ3..0, EN, PG, CAL, T3..0) - TRIM3..0, TH - trim
                                                         DONE, Q3..Q0
 ```
 
@@ -48,8 +48,14 @@ An on-chip trim loop sets the code at start-up. An auto-zeroed comparator
 reads V(SA) - V(SB), and a successive-approximation search in synthesisable
 SystemVerilog (`rtl/trimloop.sv`, through the OpenROAD flow on the kit's
 standard cells) decides the four bits, each at its trial code minus half an
-LSB, and holds the nearest code with DONE high. With CAL low the code comes
-from the pins T3..T0, as in every row that predates the loop. The top level
+LSB, and holds the nearest code with DONE high. It counts its phases in
+quarter microseconds of CQ3..CQ0 cycles, so it runs from the SoC references
+of 16, 24, 26, 32, 38.4, 40 and 48 MHz with DONE within 8.6 us of EN, and it
+stops its own clock once DONE is high, so no clock edge reaches the shared
+supply after the search. With CAL low the code comes from the pins T3..T0,
+as in every row that predates the loop, and CAL rising always starts a new
+search. PG flags only that the bias current flows, so with EN tied high the
+supply must ramp within 4 us, and EN or CAL must follow a slower ramp. The top level
 with the loop is `ip/micobal.spice`; `ip/frontend.spice` stays the analog top
 level with the code on pins.
 
@@ -122,8 +128,7 @@ V(SA) - V(SB) is one off the code of least drain-current difference, which
 leaves row trim_sense open in `signoff/pending` as out of reach, with its
 three attempts' records. The pending list also holds the LO minimum's offset
 from the tail balance, the two rows of the balance over temperature, the
-later work that the design review names (the loop in a SoC and the low-gain
-mode), and two checks of the logic's layout that are not run (its LVS,
+later work that the design review names (the low-gain mode), and two checks of the logic's layout that are not run (its LVS,
 because the flow's make lvs fails as installed, and the kit's density deck,
 which a small unfilled block cannot meet). The verdict is therefore SIGNOFF
 OPEN.

@@ -18,7 +18,7 @@ the LO out of the IF.
                                                       ^ trim current into FP   |
  LOP, LON - Cc with shunt C - R to VLO - quad gates ---------------------------+
  EN - bias (beta multiplier, start-up) - IBLNA, IBN, IBP, VLO, VCAS, IBC, PG    loads RL to VDD
- SA, SB (MN's and MM's source resistors) - comp - CMP - trimloop (CLK, CAL, T3..T0) - TRIM3..0, TH - trim
+ SA, SB (MN's and MM's source resistors) - comp - CMP - trimloop (CLK, CQ3..0, CAL, T3..0) - TRIM3..0, TH - trim
 ```
 
 The transconductor, quad and trim are one drawn cell (`core`, 127.8 x
@@ -159,7 +159,7 @@ in about 9 us, with the LO at rest and no RF, as at start-up.
 The loop is a successive-approximation search on the sign of V(SA) - V(SB).
 An auto-zeroed comparator (`ip/comp.spice`) with a PMOS input pair reads the
 two sense nets, which sit 40 to 75 mV above VSS, and the logic
-(`rtl/trimloop.sv`, 216 cells of the kit's library and 3,344 um2 of cells
+(`rtl/trimloop.sv`, 463 cells of the kit's library and 5,828 um2 of cells
 through the OpenROAD flow) decides the four bits MSB first. Each bit is decided at its
 trial code minus one half: for bit k the bank gets the code so far with bit k
 set, less one, with TH on, and the bit is kept if the comparator finds SA
@@ -167,14 +167,49 @@ still above SB. That lands on the code nearest the balance. After bit 0 the
 code is held with TH off, the comparator is switched off (under 0.1 uA) and
 DONE rises.
 
-A start-up runs as follows, with clock cycles at 16 MHz:
+A start-up runs as follows. The logic counts every phase in quarter
+microseconds, each CQ cycles of CLK, so the phases last about as long at any
+reference:
 
-| Phase | Cycles | What happens |
+| Phase | Length | What happens |
 |---|---|---|
-| Reset | until EN and PG are high, then 2 | EN low or the bias block's power-good PG low resets the logic at once; the reset leaves through two flops |
-| Bias wait | 48 | The comparator is on (CEN) and auto-zeroes, while the bias settles and its 10 pF storage charges |
-| Each of 4 bits | 20 | Trial code less one with TH on; 12 cycles of auto-zero while the code settles, 4 of amplification, a 2-cycle strobe (LAT), and 2 for the decision to pass the synchronising flops |
-| Hold | | Code held with TH off, comparator off, DONE high |
+| Reset | until EN, PG and CAL are high, then 2 cycles | EN low, CAL low or the bias block's power-good PG low resets the logic at once; the reset leaves through two flops on the free-running CLK |
+| Bias wait | 12 quarters (3 us) | The comparator is on (CEN) and auto-zeroes, while the bias settles and its 10 pF storage charges |
+| Each of 4 bits | 4 quarters, CQ/2 cycles and 2 cycles | Trial code less one with TH on; 3 quarters of auto-zero while the code settles, 1 quarter of amplification, a strobe (LAT) of CQ/2 cycles rounded up (an eighth of a microsecond), and 2 cycles for the decision to pass the synchronising flops |
+| Hold | | Code held with TH off, comparator off, DONE high, the logic's clock stopped |
+
+The loop runs with the LO at rest and no RF, as at start-up.
+
+CQ is the reference in MHz over 4, rounded up, so no phase is shorter than at
+16 MHz. The listed references give:
+
+| CLK, MHz | CQ | Bias wait | Auto-zero | Amplification | Strobe | Decision through the flops | DONE after EN, at most |
+|---|---|---|---|---|---|---|---|
+| 16 | 4 | 3.00 us | 750 ns | 250 ns | 125 ns | 125 ns | 8.25 us |
+| 24 | 6 | 3.00 us | 750 ns | 250 ns | 125 ns | 83 ns | 8.00 us |
+| 26 | 7 | 3.23 us | 808 ns | 269 ns | 154 ns | 77 ns | 8.62 us |
+| 32 | 8 | 3.00 us | 750 ns | 250 ns | 125 ns | 63 ns | 7.88 us |
+| 38.4 | 10 | 3.13 us | 781 ns | 260 ns | 130 ns | 52 ns | 8.13 us |
+| 40 | 10 | 3.00 us | 750 ns | 250 ns | 125 ns | 50 ns | 7.80 us |
+| 48 | 12 | 3.00 us | 750 ns | 250 ns | 125 ns | 42 ns | 7.75 us |
+| Needed | | about 4 us with the first auto-zero | 34 ns of code settling | 250 ns for the error row | 21 ns to decide | two cycles | 10 us |
+
+DONE comes (4 + 12 CQ + 4 (4 CQ + CQ/2 + 2)) cycles after EN at most, with
+CQ/2 rounded up. The needs are the worst corner's: the settling of V(SA) -
+V(SB) after a code step (row loop_settle), the comparator's error after
+250 ns of amplification (row comp_error, bench `comp`, which runs its
+amplification at 250 ns, the shortest that any setting gives) and its
+decision at 0.145 mV. Only the listed references are specified. Rounding CQ
+up keeps every phase long enough at any clock, but just above 16 MHz it
+takes DONE past 10 us (16.1 MHz with CQ 5 gives 10.2 us). CQ below 4 acts as
+4. CQ is read when a search starts, and a change during a search takes
+effect at the next one.
+
+The logic's testbench runs every listed setting, and CQ 0 and 3 at 16 MHz, on
+the RTL and on the flow's netlist (bench `logic`). The whole loop was
+co-simulated at 26 and 48 MHz at slow_cold without mismatch (`make
+loop-clocks`, `doc/runs/loop_clocks_f707aae.md`): DONE came 9.32 and
+8.51 us after the start of a 1 us supply ramp, on the search's code 0111.
 
 ![Start-up of the trim loop](loop_startup.png)
 
@@ -184,17 +219,59 @@ and CAL tied high, the extracted core and the comparator on transistors, and
 the flow's netlist on the kit's cell models in Icarus. PG rises during the
 ramp once the bias current flows, and DONE follows 133 cycles later.
 
-The loop runs with the LO at rest and no RF, as at start-up. CAL low at any
-time selects the pins at once, even with the clock stopped; it must stay low
-for at least 4 cycles to restart the loop when it rises again. EN low resets
-the loop, and a later start runs the whole search again. The clock should lie
-between about 14.4 and 16 MHz. DONE comes 133 cycles after PG rises (0.75 us into
-the ramp at slow_cold), so below about 14.4 MHz it would come later than 10 us, and above
-16 MHz the comparator's amplification shortens and its noise grows (bench `comp`
-phases at 24 MHz gave 137 uV at slow sample 5 against the 100 uV budget). Only 16 MHz was simulated in the
-loop. A supply ramp slower than 1 us with EN tied high is not covered: the
-search could start before the supply is up, so EN or CAL should then rise
-after the supply has settled.
+### The clock after DONE
+
+The logic shares VDD with the front-end, and 2.4 GHz is the 150th harmonic of
+16 MHz, so its clock must not run once the code is held. The logic stops its
+own clock with the kit's clock-gate cell (sg13g2_lgcp_1) on the edge that
+raises DONE, and keeps it stopped in manual mode. Only the two reset flops,
+the gate's enable flop, the gate's latch and the clock buffers in front of
+them still see CLK. The logic bench counts the gated clock's edges after DONE
+and in manual mode at every setting (rows logic_gated_clock_rtl and
+logic_gated_clock_netlist, none).
+
+| Logic's supply current at tt, 16 MHz | |
+|---|---|
+| During the search | 31.0 uA |
+| After DONE, CLK running | 6.26 uA |
+| After DONE, CLK stopped | 0.062 uA |
+
+These come from the flow's routed netlist on the kit's transistor models in
+ngspice, each net's wire capacitance from the flow's parasitics lumped to
+VSS, with CLK at 16 MHz and CQ 4 and the average of the logic's own VDD
+current over whole clock periods (`make logic-current` at tt). After DONE
+the current is that of the free-running flops and clock buffers, so at
+48 MHz about three times as much is expected, an estimate until the 48 MHz
+point of that target is recorded. The search's 31 uA is for about 5 us at
+start-up.
+
+The gate reopens without help from the stopped side. CAL low joins EN low and
+PG low in the asynchronous reset, which clears the gate's enable and every
+flop at once, and the enable rises again on the first free CLK edge after the
+reset goes, one edge before the reset synchroniser releases the search. So a
+CAL low pulse of any length starts a new search when CAL rises, and DONE
+rises only at its end. An EN or PG pulse with CLK stopped leaves the logic in
+reset (DONE low, code 0000 on the bank) until CLK runs again, and then a new
+search runs. The testbench applies CAL pulses of 1 to 5 cycles at 25 phases
+of CLK after DONE, and EN and PG pulses with CLK stopped high and low, at
+every setting.
+
+### Start-up on a supply ramp
+
+PG marks that the bias current flows, not that VDD is in its operating
+range. On a slow ramp it rises early: at 0.28 to 0.46 V of VDD on a 100 us
+ramp from 0 V (bench `bias_ramp`, 0.26 to 0.42 of the final VDD). The first
+auto-zero starts at least 3 us after PG, and the supply must have settled by
+then. So with EN tied high VDD must rise from 0 V to its final value within
+4 us. On a slower ramp EN must stay low until VDD is within its operating
+range, or CAL must be pulsed after that, and the search then runs on the
+settled supply.
+
+On a 4 us ramp the whole loop ended on the search's code at every corner
+(`make loop-clocks`, PG at 0.54 to 0.65 V, every strobe on the settled
+supply, DONE 10.1 to 10.6 us after the ramp's start). On a 20 us ramp at
+slow it ran its strobes at 0.76 to 0.97 V and held 1100 against the search's
+1000, leaving 24 uA.
 
 The loop's figures come from the CI run at revision 259946d on a clean clone,
 extracted core. The whole loop was co-simulated once a corner without
@@ -230,12 +307,14 @@ worst, and 3 of 300 at slow_cold (`make mismatch300` at revision 259946d,
 estimate, not a measurement: kT/C of its storage capacitors and `.noise` of
 its stages at their amplify and auto-zero operating points, at 85 C.
 
-The logic meets its timing at 16 MHz with the 5% derate of its SDC: setup
-slack 3.62 ns at the slow Liberty (1.08 V, 125 C) and 4.28 ns at the fast
-(1.32 V, -40 C), hold slack 0.32 and 0.10 ns, and the kit's main KLayout DRC
-deck finds no violation on its GDS (bench `flow`). Its testbench passes on
-the RTL and on the flow's netlist with the kit's cell models (bench `logic`,
-166 runs each).
+The logic meets its timing at 48 MHz, the highest listed reference, with the
+5% derate of its SDC: setup slack 3.59 ns at the slow Liberty (1.08 V,
+125 C) and 4.27 ns at the fast (1.32 V, -40 C), hold slack 0.40 and 0.12 ns,
+with the reset's recovery and removal and the clock gate's enable among the
+checked paths, and the kit's main KLayout DRC deck finds no violation on its
+GDS (bench `flow`). Its testbench passes on the RTL and on the flow's netlist
+with the kit's cell models (bench `logic`, 4,670 runs each over the nine
+settings).
 
 ## Performance
 

@@ -835,3 +835,36 @@ worst). That fallback was not looked into further.
 The CI run at revision ccac691, after the search was made to turn the half
 unit off itself, gave the same row figures as the one at a9a07ef (all 84
 points that the curves draw agree) with 128.5 core-minutes of benches.
+
+## Power-good on a slow supply ramp
+
+PG was meant to keep the logic in reset until the supply is up, and the
+plan took it to rise at about 0.8 V, which is where it rises on the 1 us
+ramp of bench trim_loop. Bench bias_ramp, which ramps the bias block alone
+from 0 V over 100 us with EN tied high, shows it rising at 0.28 to 0.46 V
+(0.26 to 0.42 of the final VDD), because PG flags only that the beta
+multiplier's current flows, and the multiplier starts in weak inversion far
+below the operating range. With EN tied high the whole loop on a 20 us ramp
+at slow ran its strobes at 0.76 to 0.97 V and held code 1100 against the
+search's 1000, leaving 24 uA (`make loop-clocks`). A PG at the operating
+range was considered and not built. Without a bandgap its threshold would
+come from device thresholds and the multiplier's current, which spread by
+more than 0.1 V either way over the corners and -40 to 85 C, and the window
+between a start that is safe for the search and the 1.08 V floor is
+narrower than that. The datasheet therefore states the ramp that works with
+EN tied high (4 us from 0 V, since the first auto-zero starts at least 3 us
+after PG and PG rises at a quarter of the final VDD or later) and that EN or
+CAL must follow a slower ramp. Rows pg_ramp_fraction and pg_ramp_steady
+hold the PG fraction on which that rests.
+
+## ngspice ran on two threads
+
+A helper timing the logic's transistor netlist saw ngspice at 200% CPU.
+ngspice evaluates the device models on two OpenMP threads unless its
+variable num_threads says otherwise, and OMP_NUM_THREADS does not change
+that, so every bench had been running two threads while the bench-time sum
+counted one core a run. Every deck now sets num_threads=1 in its control
+block and every command bench's session does so before it loads a circuit.
+On one thread conv_gain at tt took 45.4 s against 29.0 s on two with the
+machine otherwise idle; in CI's parallel runs, where the second threads had
+competed for the same cores, the loss is smaller (45.2 s there before).
