@@ -98,12 +98,13 @@ error and LVS with a match there, and its conversion gain with the LNA and
 bias in schematic is the locked row gain_core.
 
 The trim loop's figures are in the datasheet's section Trim loop, from the
-CI run at revision 259946d (extracted core). In 31 of the 32 mismatch samples
+CI run at revision d712d78 (extracted core). In 31 of the 32 mismatch samples
 the loop's code equals the sign-off search's, and in tt sample 6 it is one
 below, where the loop's code leaves 2.75 uA and the search's 3.57 uA; the
 loop leaves 2.75 uA at worst, and the
-whole loop from a supply ramp raises DONE at 8.8 to 9.1 us at every corner
-with the search's code. The comparator's error
+whole loop from a supply ramp raises DONE at 8.7 to 9.0 us at every corner
+with the search's code, at 16 MHz, and at 9.3 and 8.5 us at 26 and 48 MHz
+at slow_cold (`make loop-clocks`). The comparator's error
 after auto-zero is 94.8 uV at worst against 100 uV, most of it the noise
 estimate.
 
@@ -233,6 +234,8 @@ with the revision that made it:
 | `make balance-tc` | bench balance_tc: the branch offset, the trim's LSB and the currents that set them at -40, 27 and 85 C, at tt, slow and fast, extracted and schematic |
 | `make crossings` | each block's shortest bench at the crossings of `crossings/micobal.toml` |
 | `make model-sweeps` | the sweeps on the model |
+| `make loop-clocks` | the whole loop at 26 and 48 MHz at slow_cold, on a 4 us supply ramp at every corner and on a 20 us ramp at slow, beside bench bias_ramp (about 50 core-minutes) |
+| `make logic-current` | the logic's supply current on the kit's transistors during the search and after DONE, at tt with 16 and 48 MHz (about 50 and 150 core-minutes) |
 | `make flat-core` | the benches at tt on the schematic and on a flat copy of the core named the way an extraction names it (`tests/flatten.py`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
@@ -295,26 +298,28 @@ gates. The trim search steps its codes as DC sweeps, each code starting from
 its neighbour's solution, and the bias's arrays of equal units are
 multi-finger devices (see the design failures for what each change moved).
 
-The CI run at revision 259946d on a clean clone with 8 cores summed 101.8
-core-minutes of benches (wall seconds of each run with one ngspice thread)
-and took 1,438 s, `make gain` included:
+The CI run at revision d712d78 on a clean clone with 8 cores summed 165.6
+core-minutes of benches (wall seconds of each run, each ngspice run on one
+thread) and took 2,680 s, `make gain` included. Runs before that revision
+let ngspice evaluate the models on two threads (101.8 core-minutes counted
+at 259946d), which the count did not see (design failures, section ngspice
+ran on two threads).
 
 | Bench | Runs | Seconds | Longest run, s |
 |---|---|---|---|
-| lo_feedthrough | 32 | 2,484.9 | 91.4 |
-| model | 4 | 948.6 | 288.2 |
-| comp | 36 | 712.5 | 25.6 |
-| trim_loop | 4 | 582.2 | 152.8 |
-| ripple_if | 8 | 366.3 | 48.1 |
-| ripple_rf | 4 | 258.0 | 67.9 |
-| bias_enable | 4 | 140.9 | 45.4 |
-| conv_gain | 4 | 136.0 | 35.6 |
-| bias_startup | 4 | 133.0 | 34.4 |
-| micobal_core conv_gain | 4 | 132.7 | 33.8 |
-| power_down | 4 | 106.8 | 32.2 |
-| noise, replica_loop, s11, flow, logic, core_wires | 15 | 108.3 | 13.1 |
+| lo_feedthrough | 32 | 4,252.3 | 180.5 |
+| model | 4 | 1,475.9 | 425.8 |
+| comp | 36 | 1,014.9 | 34.9 |
+| trim_loop | 4 | 909.5 | 230.2 |
+| ripple_if | 8 | 581.2 | 80.7 |
+| ripple_rf | 4 | 420.9 | 111.3 |
+| conv_gain | 4 | 267.2 | 73.8 |
+| bias_startup | 4 | 215.3 | 55.0 |
+| bias_enable | 4 | 201.0 | 59.0 |
+| power_down | 4 | 198.1 | 61.8 |
+| micobal_core conv_gain | 4 | 167.5 | 46.7 |
+| noise, replica_loop, s11, flow, logic, bias_ramp, core_wires | 19 | 229.4 | 39.3 |
 
 Bench lo_feedthrough carries the searches at the far end of the temperature
 range (one a run, two at tt) and repeats with nine IF periods any run whose
 LO tone is still settling in its last window.
-run at b648265).

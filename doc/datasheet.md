@@ -239,7 +239,8 @@ logic_gated_clock_netlist, none).
 These come from the flow's routed netlist on the kit's transistor models in
 ngspice, each net's wire capacitance from the flow's parasitics lumped to
 VSS, with CLK at 16 MHz and CQ 4 and the average of the logic's own VDD
-current over whole clock periods (`make logic-current` at tt). After DONE
+current over whole clock periods (`make logic-current` at tt,
+`doc/runs/logic_current_d712d78.md`). After DONE
 the current is that of the free-running flops and clock buffers, so at
 48 MHz about three times as much is expected, an estimate until the 48 MHz
 point of that target is recorded. The search's 31 uA is for about 5 us at
@@ -273,8 +274,8 @@ supply, DONE 10.1 to 10.6 us after the ramp's start). On a 20 us ramp at
 slow it ran its strobes at 0.76 to 0.97 V and held 1100 against the search's
 1000, leaving 24 uA.
 
-The loop's figures come from the CI run at revision 259946d on a clean clone,
-extracted core. The whole loop was co-simulated once a corner without
+The loop's figures come from the CI run at revision d712d78 on a clean clone,
+extracted core, with CLK at 16 MHz. The whole loop was co-simulated once a corner without
 mismatch (bench `trim_loop`), and in every mismatch sample the comparator
 decided the four bits at the loop's trial codes inside bench
 `lo_feedthrough`'s session (rows loop_code and loop_residual). Those strobes
@@ -285,7 +286,7 @@ co-simulation. The comparator's rows come from bench `comp` of the same run.
 
 | Figure | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| DONE after the start of a 1 us supply ramp, whole loop | at most 10 us | 8.95 us | 9.08 us | 8.83 us | 9.08 us |
+| DONE after the start of a 1 us supply ramp, whole loop | at most 10 us | 8.83 us | 8.95 us | 8.70 us | 8.95 us |
 | Whole loop's code against the search's, no mismatch | within 1 | 0111 = 0111 | 1000 = 1000 | 0111 = 0111 | 0111 = 0111 |
 | Drain-current difference left by the whole loop | at most 6 uA | 2.97 uA | 2.10 uA | 1.10 uA | 1.55 uA |
 | Settling of V(SA) - V(SB) to 0.1 LSB after a code step | at most 750 ns | 32 ns | 34 ns | 27 ns | 27 ns |
