@@ -1,8 +1,8 @@
-Micobal conversion gain at -40 dBm, code 1000
+Micobal conversion gain at -40 dBm in both modes and at -20 dBm in low gain, code 1000
 * KLU factors the extracted core's matrix far faster than the default solver.
 .options klu
 .param prf_dbm=-40 rf_on=1 ripple_v=0 ripple_hz=300meg vdd_start={vdd} ramp_s=1p lo_amp=0.6 lo_delay_s=0
-.param en_start=1 en_rise_s=1 t3=1 t2=0 t1=0 t0=0
+.param en_start=1 en_rise_s=1 t3=1 t2=0 t1=0 t0=0 hg=1
 .include ../ip/frontend.spice
 .include fixture.spice
 
@@ -14,5 +14,15 @@ set num_threads=1
 save v(ifp) v(ifn) v(vdd) i(vsupply) v(x1.xcore.gp)
 tran 1p 13.34n 0 5p
 write conv_gain.raw v(ifp) v(ifn) v(vdd) i(vsupply) v(x1.xcore.gp)
+
+* low gain at -40 and -20 dBm
+alterparam hg=0
+reset
+tran 1p 13.34n 0 5p
+write gain_low.raw v(ifp) v(ifn)
+alterparam prf_dbm=-20
+reset
+tran 1p 13.34n 0 5p
+write gain_low_strong.raw v(ifp) v(ifn)
 .endc
 .end

@@ -16,7 +16,7 @@ Rlon lon_emf lon 50
 
 * RF straight onto the transconductor input, LNA supplying VDDA only
 Vrf rfin 0 dc 0
-Xlna rfin rfout iblna vdd vdda 0 lna
+Xlna rfin rfout iblna vdd vdd vdda 0 lna
 Vgm_in gm_in 0 dc {vdd} ac 1
 Xgm gm_in ta_gm tb_gm fp vbp vcas ibn ibp sa sb sd vdda 0 gm
 Xtrim t0 t1 t2 t3 0 ibp fp vcas vdda 0 trim

@@ -2,7 +2,7 @@ Micobal 2.4 GHz supply ripple against a -30 dBm tone, LO running, code 1000
 * KLU factors the extracted core's matrix far faster than the default solver.
 .options klu
 .param prf_dbm=-30 rf_on=1 ripple_v=0 ripple_hz=2.4g vdd_start={vdd} ramp_s=1p lo_amp=0.6 lo_delay_s=0
-.param en_start=1 en_rise_s=1 t3=1 t2=0 t1=0 t0=0
+.param en_start=1 en_rise_s=1 t3=1 t2=0 t1=0 t0=0 hg=1
 .include ../ip/frontend.spice
 .include fixture.spice
 

@@ -31,13 +31,14 @@ module trimloop_tb;
     logic cal = 1'b1;
     logic [3:0] t = 4'b0101;
     logic [3:0] cq = 4'd4;
+    logic hg = 1'b1;
     logic cmp = 1'b0;
     wire [3:0] trim, q;
-    wire th, az, lat, cen, done;
+    wire th, az, lat, cen, done, lna_hg;
 
     `DUT dut (
-        .clk(clk), .en(en), .pg(pg), .cal(cal), .t(t), .cq(cq), .cmp(cmp),
-        .trim(trim), .th(th), .az(az), .lat(lat), .cen(cen), .done(done), .q(q)
+        .clk(clk), .en(en), .pg(pg), .cal(cal), .t(t), .cq(cq), .hg(hg), .cmp(cmp),
+        .trim(trim), .th(th), .az(az), .lat(lat), .cen(cen), .done(done), .q(q), .lna_hg(lna_hg)
     );
 
     always #(period / 2) if (clock_on) clk = !clk;
@@ -54,13 +55,13 @@ module trimloop_tb;
                  1000.0 / period, cq);
     endtask
 
-    // comparator model
+    // comparator model, whose decision moves by 0.45 LSB in low gain as the sense voltages do
     always @(posedge lat) begin : comparator
         logic decision;
         if ((^{trim, th}) === 1'bx)
             decision = 1'bx;
         else
-            decision = trim + 0.5 * th < balance;
+            decision = trim + 0.5 * th < balance + (lna_hg === 1'b1 ? 0.0 : 0.45);
         cmp <= #(CMP_DELAY) decision;
     end
 
@@ -91,6 +92,7 @@ module trimloop_tb;
     logic bit_open = 1'b0;
     logic bit_flagged = 1'b0;
     logic code_flagged = 1'b0;
+    logic gain_flagged = 1'b0;
     integer bit_now = 0;
     integer strobes = 0;
     integer strobes_in_bit = 0;
@@ -166,6 +168,17 @@ module trimloop_tb;
         end else if (tracking && done !== 1'b1 && !bit_flagged) begin
             fail($sformatf("th %b in mid-search", th));
             bit_flagged = 1'b1;
+        end
+
+        // high gain through a search, the pin's own level otherwise, one failure a run
+        if (cen !== 1'b1 && done !== 1'b1 && th !== 1'b1)
+            gain_flagged = 1'b0;
+        if (!gain_flagged && cal === 1'b1 && done !== 1'b1 && lna_hg !== 1'b1) begin
+            fail($sformatf("lna_hg %b during a search", lna_hg));
+            gain_flagged = 1'b1;
+        end else if (!gain_flagged && (cal === 1'b0 || done === 1'b1) && lna_hg !== hg) begin
+            fail($sformatf("lna_hg %b with hg %b, cal %b and done %b", lna_hg, hg, cal, done));
+            gain_flagged = 1'b1;
         end
 
         // done high only on the code of a whole search, one failure a run
@@ -510,6 +523,28 @@ module trimloop_tb;
             finish($sformatf("cq changed %0d cycles into the search", i), search_start);
             cq = setting;
         end
+
+        // hg dropped for a cycle at every cycle of bit 2, and low through a whole search
+        n = bit_cycles_of(quarter);
+        for (i = 0; i < n; i = i + 1) begin
+            balance = 15.6 * ((i * 11 + 4) % PHASES) / PHASES + 0.1;
+            @(negedge clk);
+            en = 1'b0;
+            cycles(3);
+            @(negedge clk);
+            en = 1'b1;
+            search_start = $realtime;
+            cycles(2 + settle_cycles_of(quarter) + bit_cycles_of(quarter) + i);
+            #(period * (i % PHASES) / PHASES);
+            hg = 1'b0;
+            cycles(1);
+            hg = 1'b1;
+            finish($sformatf("hg dropped %0d cycles into bit 2", i), search_start);
+        end
+        hg = 1'b0;
+        calibrate("hg low through a search", 6.4);
+        cycles(2);
+        hg = 1'b1;
 
         // outputs held with the clock stopped after done
         calibrate("before the clock stop", 10.4);

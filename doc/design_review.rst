@@ -499,8 +499,7 @@ Review of the loop's landing and of the next plans
 The landings up to revision a96b131 were read with CI's run on a clean
 clone and further runs on that build (findings 36 to 39, 43 and 44); 40 to
 42 come from a reading of the plan's sections on the loop in a SoC and the
-low-gain mode, by hand calculation. Findings 41 and 42 belong to later work
-(the low-gain mode) and stand in ``signoff/pending`` until then.
+low-gain mode, by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -597,14 +596,24 @@ low-gain mode, by hand calculation. Findings 41 and 42 belong to later work
      - A steering cascode beside M2 for the low-gain mode would cost about
        1.1 dB of high gain.
      - medium
-     - Later work: a switched shunt across the tank, its off capacitance
-       taken out of Ct.
-     - Not built; ``signoff/pending`` row ``low_gain_shunt``.
+     - A switched shunt across the tank: a 200 um PMOS switch and 8 ohm of
+       rppd between RFOUT and VDDA (about 19 ohm on at tt), its gate behind
+       10 kohm, and Ct cut from 0.37 to 0.27 pF for the switch's 0.08 pF
+       when open. The step is 16.5 to 19.6 dB over the corners and high gain
+       moved by at most 0.06 dB.
+     - Rows ``gain_step``, ``s11_low_gain``, ``compression_low_gain``,
+       ``gain_mode_settle`` and ``model_gain_low`` at every corner on the
+       extracted core, with the planted fault ``lna_shunt_polarity``;
+       ``doc/runs/high_gain_rows.md`` against the CI run before the
+       mode.
    * - 42
      - HG toggled while the loop searches moves V(SA) - V(SB) near a strobe.
      - low
-     - Later work: the logic holds high gain until DONE.
-     - Not built; ``signoff/pending`` row ``low_gain_hold``.
+     - The logic passes HG to the LNA and holds high gain while CAL is high
+       and DONE low.
+     - Bench ``logic``: HG dropped for a cycle at every cycle of a bit and
+       held low through a search, with a comparator model that moves by
+       0.45 LSB in low gain (rows ``logic_rtl`` and ``logic_netlist``).
    * - 43
      - The datasheet's curves and fitted parameters were the circuit's before
        the rework; rows 1 and 6 called the core's layout pending; the

@@ -7,7 +7,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_input_transition 0.5 [get_ports clk]
 
 # drivers and loads
-set data_inputs [get_ports {en pg cal cmp t[*] cq[*]}]
+set data_inputs [get_ports {en pg cal cmp t[*] cq[*] hg}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $data_inputs
 set_load 0.05 [all_outputs]
 
@@ -32,7 +32,8 @@ set async_inputs [get_ports {en pg cal cmp cq[*]}]
 set_max_delay 5 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# In manual mode cal selects t onto trim and q through gates alone. The output delay
-# above still applies to these paths, so this bound leaves 5 ns for the gates.
-set_max_delay [expr {$clk_period / 2 + 5}] -from [get_ports {t[*] cal}] -to [all_outputs]
-set_false_path -hold -from [get_ports {t[*]}]
+# In manual mode cal selects t onto trim and q through gates alone, and hg reaches
+# lna_hg through gates whenever no search runs. The output delay above still applies
+# to these paths, so this bound leaves 5 ns for the gates.
+set_max_delay [expr {$clk_period / 2 + 5}] -from [get_ports {t[*] cal hg}] -to [all_outputs]
+set_false_path -hold -from [get_ports {t[*] hg}]

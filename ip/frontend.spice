@@ -1,6 +1,6 @@
 * Micobal front-end top level
-.subckt frontend RFIN LOP LON IFP IFN T3 T2 T1 T0 EN VDD VSS
-Xlna RFIN RFOUT IBLNA VDD VDDA VSS lna
+.subckt frontend RFIN LOP LON IFP IFN T3 T2 T1 T0 HG EN VDD VSS
+Xlna RFIN RFOUT IBLNA HG VDD VDDA VSS lna
 Xcore RFOUT LOP LON VLO IFP IFN T0 T1 T2 T3 VSS VCAS IBN IBP SA SB VDD VDDA VSS core
 Xbias EN IBLNA IBN IBP VLO VCAS IBC PG VDD VSS bias
 

@@ -1,6 +1,6 @@
 * Micobal LNA, inductively degenerated cascode for 2.4 GHz
 .include coil.spice
-.subckt lna RFIN RFOUT IBLNA VDD VDDA VSS
+.subckt lna RFIN RFOUT IBLNA HG VDD VDDA VSS
 
 * input match
 XCin RFIN in cap_cmim w=26u l=26u ; 1.0 pF DC block, its 65 ohm at 2.4 GHz is tuned out by Lg
@@ -23,8 +23,22 @@ XM2 RFOUT VDDA drain VSS sg13_lv_nmos w=320u l=0.13u ng=160 ; wide for a low VGS
 
 * tank
 XLd VDDA RFOUT coil l=5n ; 750 ohm parallel loss at Q = 10, well above the de-Q resistor
-XCt RFOUT VDDA cap_cmim w=15.7u l=15.7u ; 0.37 pF, with M2 and the 0.22 pF load it tunes 5 nH to 2.4 GHz
+XCt RFOUT VDDA cap_cmim w=13.4u l=13.4u ; 0.27 pF, with M2, the 0.22 pF load and the open switch it tunes 5 nH to 2.4 GHz
 XRd RFOUT VDDA VSS rppd w=4u l=3.6u ; 250 ohm sets the gain with a loaded Q near 2.2, so the cmim corners barely move the peak
+
+* low-gain shunt, on with HG low
+XRs RFOUT shunt VSS rppd w=40u l=1u ; 8 ohm, with the switch's 10 ohm a 17.7 dB step of LNA gain at tt
+XMs shunt swg VDDA VDDA sg13_lv_pmos w=200u l=0.13u ng=100 ; wide enough to keep 16 dB of step at slow, 0.08 pF when open
+XRg swd swg VSS rppd w=1u l=40u ; 10 kohm
+
+* The switch's gate sits behind 10 kohm so that it rides on the RF. Held hard at VDD by
+* the buffer, Cgd loaded the tank and took about 0.2 dB off the high gain.
+* The buffer runs from VDD, so the open switch sees 60 mV of reverse VGS against VDDA
+* whatever HG's high level.
+XHGp hgb HG VDD VDD sg13_lv_pmos w=1u l=0.13u ; minimum inverters, the gate resistor sets the edge
+XHGn hgb HG VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XSWp swd hgb VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSWn swd hgb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * bias mirror, 40:1
 XMBa IBLNA IBLNA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; 1 um fingers as in M1, 8 of them against 320
@@ -49,8 +63,10 @@ CwRFIN RFIN VSS 20f
 CwRFOUT RFOUT VSS 20f
 CwVDDA VDDA VSS 20f
 CwIBLNA IBLNA VSS 20f
+CwHG HG VSS 20f
 Cwin in VSS 5f
 Cwgate gate VSS 5f
 Cwsource source VSS 5f
 Cwdrain drain VSS 5f
+Cwshunt shunt VSS 5f
 .ends lna

@@ -8,7 +8,7 @@ from .post import IF_HZ, if_differential
 
 MODULE = "micobal"
 CARD = "micobal_fe"
-TOP_LINE = "X1 rfin lop lon ifp ifn t3 t2 t1 t0 en vdd 0 frontend"
+TOP_LINE = "X1 rfin lop lon ifp ifn t3 t2 t1 t0 hg en vdd 0 frontend"
 RF_LINE = "Vrf rf_emf 0 dc 0 ac {rf_on} sin(0 {rf_emf} 2.4g)"
 
 SECOND_TONE_HZ = 2.45e9
@@ -18,7 +18,8 @@ TWO_TONE_SETTLE_S = 15e-9       # with the IF capacitor the start still moved IM
 STEP_S = 2.5e-12
 
 # parameters of model/micobal.va, in its order
-PARAMETERS = ("r_in", "gm_lna", "r_tank", "f_tank", "q_tank", "g_rf", "phase_rf", "a3",
+PARAMETERS = ("r_in", "gm_lna", "r_tank", "f_tank", "q_tank", "gm_lna_low", "r_tank_low", "f_tank_low",
+              "q_tank_low", "g_rf", "phase_rf", "a3",
               "i_tail", "di_trimmed", "code_trimmed", "i_lsb", "k_s", "r_f", "c_f", "vdd_op",
               "k_lo", "v_sw", "r_load", "c_if", "r_lo", "c_lo", "i_supply")
 
@@ -41,7 +42,7 @@ def fixture(two_tone=False):
     replaced = []
     for line in lines:
         if line == TOP_LINE:
-            line = f"N1 rfin lop lon ifp ifn t3 t2 t1 t0 en vdd 0 {CARD}"
+            line = f"N1 rfin lop lon ifp ifn t3 t2 t1 t0 hg en vdd 0 {CARD}"
         elif line == RF_LINE and two_tone:
             line = ("Vrf rf_emf rf_second dc 0 sin(0 {rf_emf} 2.4g)\n"
                     f"Vrf2 rf_second 0 dc 0 sin(0 {{rf_emf}} {SECOND_TONE_HZ:g})")

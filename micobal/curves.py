@@ -132,8 +132,13 @@ def draw():
     for corner, rows in by_corner(sweeps["transistor_gain"], "corner").items():
         left.plot([float(r["x"]) for r in rows], [float(r["a"]) for r in rows], "o", color=COLOURS[corner],
                   markerfacecolor="none")
-    left.set(ylim=(0, 30), xlabel="RF power (dBm)", ylabel="Conversion gain (dB)",
-             title="Gain: model (lines), transistors (circles)")
+    for corner, rows in by_corner(sweeps["gain_vs_power_low"], "corner").items():
+        left.plot([float(r["x"]) for r in rows], [float(r["a"]) for r in rows], "--", color=COLOURS[corner])
+    for corner, rows in by_corner(sweeps["transistor_gain_low"], "corner").items():
+        left.plot([float(r["x"]) for r in rows], [float(r["a"]) for r in rows], "s", color=COLOURS[corner],
+                  markerfacecolor="none")
+    left.set(ylim=(-10, 30), xlabel="RF power (dBm)", ylabel="Conversion gain (dB)",
+             title="High (solid) and low gain (dashed): model lines, transistor marks")
     left.legend()
     tones = [r for r in sweeps["two_tone"] if r["corner"] == "tt"]
     power = [float(r["x"]) for r in tones]

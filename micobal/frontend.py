@@ -5,16 +5,16 @@ from .deck import ROOT
 
 FIXTURE = ROOT / "benches" / "fixture.spice"
 TOP_LEVEL = ROOT / "ip" / "frontend.spice"
-FIXTURE_TOP = "X1 rfin lop lon ifp ifn t3 t2 t1 t0 en vdd 0 frontend"
+FIXTURE_TOP = "X1 rfin lop lon ifp ifn t3 t2 t1 t0 hg en vdd 0 frontend"
 
 # the front-end's top level ties TH low; the trim testbench's copy brings it out
-CORE_HEADER = ".subckt frontend RFIN LOP LON IFP IFN T3 T2 T1 T0 EN VDD VSS"
-CORE_HEADER_TH = ".subckt frontend_th RFIN LOP LON IFP IFN T3 T2 T1 T0 TH EN VDD VSS"
+CORE_HEADER = ".subckt frontend RFIN LOP LON IFP IFN T3 T2 T1 T0 HG EN VDD VSS"
+CORE_HEADER_TH = ".subckt frontend_th RFIN LOP LON IFP IFN T3 T2 T1 T0 TH HG EN VDD VSS"
 CORE_TIED = " T0 T1 T2 T3 VSS VCAS "
 CORE_TH = " T0 T1 T2 T3 TH VCAS "
 
 # nets of the fixture on the ports of X1, in port order
-TOP_NETS = ["rfin", "lop", "lon", "ifp", "ifn", "t3", "t2", "t1", "t0", "en", "vdd", "0"]
+TOP_NETS = ["rfin", "lop", "lon", "ifp", "ifn", "t3", "t2", "t1", "t0", "hg", "en", "vdd", "0"]
 
 # nets of the front-end that benches read
 SA_NET = "x1.sa"
@@ -27,7 +27,7 @@ CODE_SOURCES = ("vt3", "vt2", "vt1", "vt0")
 HALF_SOURCE = "vth"
 
 DEFAULTS = dict(prf_dbm=-40, rf_on=1, ripple_v=0, ripple_hz="300meg", vdd_start="{vdd}", ramp_s="1p", lo_amp=0.6, lo_delay_s=0,
-                en_start=1, en_rise_s=1, t3=1, t2=0, t1=0, t0=0)
+                en_start=1, en_rise_s=1, t3=1, t2=0, t1=0, t0=0, hg=1)
 
 
 def body(**changes):
@@ -53,7 +53,7 @@ def body_with_half_unit(**changes):
             raise ValueError(f"{TOP_LEVEL} holds no '{tied}'")
     top_level = top_level.replace(CORE_HEADER, CORE_HEADER_TH).replace(CORE_TIED, CORE_TH)
     source = ("Vth th_src 0 dc 0\nRth th_src th 1k\n"
-              "X1 rfin lop lon ifp ifn t3 t2 t1 t0 th en vdd 0 frontend_th")
+              "X1 rfin lop lon ifp ifn t3 t2 t1 t0 th hg en vdd 0 frontend_th")
     return f".param {parameters}\n{top_level}\n{fixture.replace(FIXTURE_TOP, source)}\n"
 
 

@@ -20,9 +20,9 @@ SHOWN_FAILURES = 20
 
 PORTS = {
     "clk": ("input", 1), "en": ("input", 1), "pg": ("input", 1), "cal": ("input", 1),
-    "t": ("input", 4), "cq": ("input", 4), "cmp": ("input", 1),
+    "t": ("input", 4), "cq": ("input", 4), "hg": ("input", 1), "cmp": ("input", 1),
     "trim": ("output", 4), "th": ("output", 1), "az": ("output", 1), "lat": ("output", 1),
-    "cen": ("output", 1), "done": ("output", 1), "q": ("output", 4),
+    "cen": ("output", 1), "done": ("output", 1), "q": ("output", 4), "lna_hg": ("output", 1),
 }
 SUPPLY_HIGH = {"VDD", "VPWR", "VPB", "vdd", "vccd1"}
 SUPPLY_LOW = {"VSS", "VGND", "VNB", "vss", "vssd1"}

@@ -131,9 +131,16 @@ def free_runs(corner, currents):
         alter(session, "itank acmag=0", "vlop acmag=1", "vlon acmag=1", "vlon acphase=180")
         found["lo"] = ac(session, "ac_lo", LO_HZ, ["v(lop)", "v(lon)", "v(x1.xcore.gp)", "v(x1.xcore.gn)"])
 
-        alter(session, "vlop acmag=0", "vlon acmag=0")
+        # low gain: the LNA and its tank, before a transient's save list narrows what the runs keep
+        alter(session, "vlop acmag=0", "vlon acmag=0", "vhg dc=0", "vrf acmag=1")
+        found["lna_low"] = ac(session, "ac_lna_low", TANK_HZ, ["v(x1.rfout)", "v(rfin)", "v(rf_emf)"])
+        alter(session, "vrf acmag=0", "itank acmag=1")
+        found["tank_low"] = ac(session, "ac_tank_low", RF_HZ, ["v(x1.rfout)"])
+        alter(session, "itank acmag=0")
 
-        # conversion gain at both RF levels, code 1000
+        # conversion gain at the lower RF level in low gain, then at both levels in high gain, code 1000
+        found["gain_low"] = tran_gain(session, f"gain_low_{abs(RF_LEVELS_DBM[0]):g}dbm", RF_LEVELS_DBM[0])
+        alter(session, f"vhg dc={corner.vdd:.6g}")
         found["gains"] = {level: tran_gain(session, f"gain_{abs(level):g}dbm", level) for level in RF_LEVELS_DBM}
     return found
 
@@ -259,6 +266,14 @@ def parameters_from(corner, free, steered, switching):
         raise fit.FitError("the LNA's input or tank resistance is not positive")
     p["gm_lna"] = peak * (p["r_in"] + 50.0) / p["r_in"] / p["r_tank"]
 
+    # the same in low gain, where the shunt flattens the tank's response
+    lna_low = free["lna_low"]
+    peak_low, p["f_tank_low"], p["q_tank_low"] = fit.fit_tank(TANK_HZ, lna_low["v(x1.rfout)"] / lna_low["v(rf_emf)"])
+    p["r_tank_low"] = float(value(free["tank_low"], "v(x1.rfout)").real)
+    if p["r_tank_low"] <= 0:
+        raise fit.FitError("the LNA's tank resistance in low gain is not positive")
+    p["gm_lna_low"] = peak_low * (p["r_in"] + 50.0) / p["r_in"] / p["r_tank_low"]
+
     # transconductor, steered all to IFP: I(TA) - I(TB) = I(Vholdn) - I(Vholdp)
     sweep = steered["sweep"]
     ratio = complex(sweep["tails"][-1])
@@ -319,7 +334,9 @@ def parameters_from(corner, free, steered, switching):
 # printed name, parameter, scale
 PRINTED = (
     ("r_in_ohm", "r_in", 1.0), ("gm_lna_ms", "gm_lna", 1e3), ("r_tank_ohm", "r_tank", 1.0),
-    ("f_tank_ghz", "f_tank", 1e-9), ("q_tank", "q_tank", 1.0), ("g_rf_ms", "g_rf", 1e3),
+    ("f_tank_ghz", "f_tank", 1e-9), ("q_tank", "q_tank", 1.0), ("gm_lna_low_ms", "gm_lna_low", 1e3),
+    ("r_tank_low_ohm", "r_tank_low", 1.0), ("f_tank_low_ghz", "f_tank_low", 1e-9), ("q_tank_low", "q_tank_low", 1.0),
+    ("g_rf_ms", "g_rf", 1e3),
     ("phase_rf_deg", "phase_rf", 1.0), ("a3_per_v2", "a3", 1.0), ("i_tail_ua", "i_tail", 1e6),
     ("di_trimmed_ua", "di_trimmed", 1e6), ("code_trimmed", "code_trimmed", 1.0), ("i_lsb_ua", "i_lsb", 1e6),
     ("k_s_ms", "k_s", 1e3), ("r_f_ohm", "r_f", 1.0), ("c_f_pf", "c_f", 1e12), ("k_lo", "k_lo", 1.0),
@@ -354,9 +371,14 @@ def main(arguments):
     model_gain = behaviour.gain_db(corner.workdir, parameters, corner.vdd, corner.temp, RF_LEVELS_DBM[0])
     wanted, third = behaviour.two_tone(corner.workdir, parameters, corner.vdd, corner.temp, TWO_TONE_DBM)
     transistor_gain = free["gains"][RF_LEVELS_DBM[0]]
+    model_gain_low = behaviour.gain_db(corner.workdir, parameters, corner.vdd, corner.temp, RF_LEVELS_DBM[0],
+                                       name="model_gain_low", hg=0)
 
     figures = {
         "gain_error_db": abs(model_gain - transistor_gain),
+        "gain_error_low_db": abs(model_gain_low - free["gain_low"]),
+        "gain_low_transistor_db": free["gain_low"],
+        "gain_low_model_db": model_gain_low,
         "iip3_dbm": behaviour.intercept_dbm(TWO_TONE_DBM, wanted, third),
         "gain_transistor_db": transistor_gain,
         "gain_model_db": model_gain,

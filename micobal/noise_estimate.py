@@ -30,12 +30,13 @@ Rlop lop_emf lop 50
 Rlon lon_emf lon 50
 Ven en_src 0 {{vdd}}
 Ren en_src en 1k
+Vhg hg 0 {{vdd}}
 Vt3 t3 0 {{vdd}}
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
-Xlna rfin rfout iblna vdd vdda 0 lna
+Xlna rfin rfout iblna hg vdd vdda 0 lna
 Xgm rfout ta_gm tb_gm fp vbp vcas ibn ibp sa sb sd vdda 0 gm
 Xtrim t0 t1 t2 t3 0 ibp fp vcas vdda 0 trim
 Xbias en iblna ibn ibp vlo vcas ibc pg vdd 0 bias
@@ -63,6 +64,14 @@ Iinjn ifnq 0 dc 0 ac 0
 """
 
 
+def tail_noise(session):
+    """Noise of I(TA) - I(TB) at 2.4 GHz from all but the source, and the source's transfer to it."""
+    session.command("noise v(tail_d) vrf lin 1 2.4g 2.4g")
+    spectrum = session.values("onoise_spectrum")["onoise_spectrum"] ** 2
+    session.command("ac lin 1 2.4g 2.4g")
+    return spectrum, session.values("mag(v(tail_d))")["mag(v(tail_d))"]
+
+
 def main():
     corner = deck.Corner()
     # KLU breaks .noise in ngspice 45, so this deck keeps the default solver.
@@ -71,10 +80,9 @@ def main():
         session.source(path.name)
         session.command("op")
 
-        session.command("noise v(tail_d) vrf lin 1 2.4g 2.4g")
-        s_other = session.values("onoise_spectrum")["onoise_spectrum"] ** 2
-        session.command("ac lin 1 2.4g 2.4g")
-        transfer = session.values("mag(v(tail_d))")["mag(v(tail_d))"]
+        s_other, transfer = tail_noise(session)
+        session.command("alter vhg dc=0")
+        s_other_low, transfer_low = tail_noise(session)
 
         session.command("noise v(ifpq,ifnq) vrf lin 1 300meg 300meg")
         s_load = session.values("onoise_spectrum")["onoise_spectrum"] ** 2
@@ -86,9 +94,12 @@ def main():
 
     s_src = noise.source_tail_noise(50.0, transfer)
     s_rf = s_other + s_src
+    s_src_low = noise.source_tail_noise(50.0, transfer_low)
     figures = {
         "nf_dsb_db": noise.nf_dsb_db(s_src, s_rf, s_load, load_ohm),
+        "nf_dsb_low_db": noise.nf_dsb_db(s_src_low, s_other_low + s_src_low, s_load, load_ohm),
         "rf_to_tail_ms": 1e3 * transfer,
+        "rf_to_tail_low_ms": 1e3 * transfer_low,
         "tail_noise_pa_rthz": 1e12 * math.sqrt(s_rf),
         "source_share": s_src / s_rf,
         "load_noise_nv_rthz": 1e9 * math.sqrt(s_load),

@@ -43,18 +43,28 @@ def if_differential(vectors):
 
 def conv_gain(folder, prf_dbm=-40.0, name="conv_gain.raw"):
     vectors = raw.read(folder / name)
-    time = raw.vector(vectors, "time")
-    output = spectrum.tone(time, if_differential(vectors), IF_HZ)
-    available = spectrum.dbm_to_emf(prf_dbm) / 2.0
+    figures = {"gain_db": gain_of(vectors, prf_dbm)}
     supply = mean_over_last_window(vectors, "v(vdd)")
     current = -mean_over_last_window(vectors, "i(vsupply)")
     _, gate = last_window(vectors, "v(x1.xcore.gp)")
-    return {
-        "gain_db": spectrum.db(output / available),
-        "power_mw": 1e3 * supply * current,
-        "supply_ma": 1e3 * current,
-        "gate_peak_v": float(gate.max()),
-    }
+    figures.update(power_mw=1e3 * supply * current, supply_ma=1e3 * current, gate_peak_v=float(gate.max()))
+    return figures
+
+
+def gain_of(vectors, prf_dbm):
+    output = spectrum.tone(raw.vector(vectors, "time"), if_differential(vectors), IF_HZ)
+    return spectrum.db(output / (spectrum.dbm_to_emf(prf_dbm) / 2.0))
+
+
+def conv_gain_modes(folder):
+    """Bench conv_gain's figures in high gain, then low gain at -40 and -20 dBm, the step and the compression."""
+    figures = conv_gain(folder)
+    low = gain_of(raw.read(folder / "gain_low.raw"), -40.0)
+    strong = gain_of(raw.read(folder / "gain_low_strong.raw"), -20.0)
+    figures.update(gain_low_db=low, gain_low_strong_db=strong, step_db=figures["gain_db"] - low,
+                   # a difference of gains, printed unsigned for a row that holds it under a limit
+                   compression_db=abs(low - strong))
+    return figures
 
 
 def ripple_rf(folder, prf_dbm=-30.0):
@@ -120,7 +130,54 @@ def bias_enable(folder):
     return figures
 
 
-BENCHES = {"conv_gain": conv_gain, "ripple_rf": ripple_rf, "ripple_if": ripple_if, "bias_enable": bias_enable}
+HG_STEP_BANDS = SETTLE_BANDS + (
+    ("if_differential", "absolute", 1e-3),
+    ("if_common", "absolute", 2e-3),
+)
+
+
+def hg_step_vectors(vectors):
+    values = {name: raw.vector(vectors, name) for name, _, _ in SETTLE_BANDS}
+    positive, negative = raw.vector(vectors, "v(ifp)"), raw.vector(vectors, "v(ifn)")
+    values["if_differential"] = positive - negative
+    values["if_common"] = 0.5 * (positive + negative)
+    return values
+
+
+def hg_step(folder):
+    """Settling after HG falls and after it rises, each against the operating point of its mode."""
+    points = {mode: raw.read(folder / f"hg_step_{mode}.raw") for mode in ("low", "high")}
+    finals = {mode: hg_step_vectors(point) for mode, point in points.items()}
+    vectors = raw.read(folder / "hg_step.raw")
+    time = raw.vector(vectors, "time")
+    pin = raw.vector(vectors, "v(hg)")
+    half = 0.5 * float(os.environ["SIGNOFF_VDD"])
+    falling = np.nonzero((pin[:-1] >= half) & (pin[1:] < half))[0]
+    rising = np.nonzero((pin[:-1] < half) & (pin[1:] >= half))[0]
+    if len(falling) != 1 or len(rising) != 1 or rising[0] < falling[0]:
+        raise spectrum.NoValue(f"HG does not fall and then rise through {half:g} V once each")
+    values = hg_step_vectors(vectors)
+    edges = (("low", falling[0], rising[0]), ("high", rising[0], len(time) - 1))
+
+    figures = {}
+    for mode, start, stop in edges:
+        window = slice(start, stop + 1)
+        latest = time[start]
+        for name, kind, band in HG_STEP_BANDS:
+            final = float(finals[mode][name][0])
+            settled = settle_time(time[window], values[name][window], final, kind, band)
+            if settled is None:
+                raise spectrum.NoValue(f"{name} is still outside its band before the next edge ({mode} gain)")
+            latest = max(latest, settled)
+        figures[f"{mode}_settle_us"] = 1e6 * (latest - time[start])
+    figures["settle_us"] = max(figures["low_settle_us"], figures["high_settle_us"])
+    for mode in ("high", "low"):
+        figures[f"rfout_{mode}_mv"] = 1e3 * float(raw.vector(points[mode], "v(x1.rfout)")[0])
+    return figures
+
+
+BENCHES = {"conv_gain": conv_gain, "conv_gain_modes": conv_gain_modes, "ripple_rf": ripple_rf,
+           "ripple_if": ripple_if, "bias_enable": bias_enable, "hg_step": hg_step}
 
 
 def main(arguments):

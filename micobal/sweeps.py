@@ -42,7 +42,8 @@ def bench_figures(folder):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    for needed in ("gain_transistor_db", "gain_transistor_30dbm_db", "gain_model_db", "gain_error_db"):
+    for needed in ("gain_transistor_db", "gain_transistor_30dbm_db", "gain_model_db", "gain_error_db",
+                   "gain_low_transistor_db", "gain_low_model_db", "gain_error_low_db"):
         if needed not in figures:
             raise ValueError(f"{folder / 'command.log'}: no {needed}")
     return figures
@@ -93,6 +94,10 @@ def sweep_corner(corner, parameters, folder, rows, failures):
                        float(power), osdi=OSDI)
         gains.append(gain)
         rows.append((corner, "gain_vs_power", power, gain, ""))
+    for power in POWERS_DBM:
+        gain = attempt(failures, f"{corner} low gain at {power:g} dBm", behaviour.gain_db, folder, parameters, vdd,
+                       temp, float(power), name="model_gain_low", osdi=OSDI, hg=0)
+        rows.append((corner, "gain_vs_power_low", power, gain, ""))
     for power in TWO_TONE_DBM:
         try:
             wanted, third = behaviour.two_tone(folder, parameters, vdd, temp, float(power), osdi=OSDI)
@@ -134,6 +139,8 @@ def summary(rows, corner):
     lo_rejection = next((r[3] for r in own if r[1] == "lo_rejection"), math.nan)
     at_rf = next((value for f, value in ripple if abs(f - 2.4e9) < 1e6), math.nan)
     compression = compression_point([p for p, _ in power], [g for _, g in power])
+    power_low = [(r[2], r[3]) for r in own if r[1] == "gain_vs_power_low"]
+    compression_low = compression_point([p for p, _ in power_low], [g for _, g in power_low])
     # intercepts from the two-tone points well below compression, where the slopes are 1 and 3
     low = [p + 0.5 * (w - t) for p, w, t in tones if math.isfinite(w) and math.isfinite(t) and p >= -50
            and (not math.isfinite(compression) or p <= compression - 10)]
@@ -143,6 +150,8 @@ def summary(rows, corner):
     return {
         "gain_db": power[0][1],
         "p1db_dbm": compression,
+        "gain_low_db": power_low[0][1] if power_low else math.nan,
+        "p1db_low_dbm": compression_low,
         "iip3_dbm": float(np.mean(low)) if low else math.nan,
         "iip3_spread_db": float(np.ptp(low)) if low else math.nan,
         "lo_for_gain_within_1db_v": half_lo,
@@ -155,7 +164,8 @@ def summary(rows, corner):
 
 # the fitted parameters as the datasheet lists them: name, unit, scale
 PARAMETERS = [("r_in", "ohm", 1), ("gm_lna", "mS", 1e3), ("r_tank", "ohm", 1), ("f_tank", "GHz", 1e-9),
-              ("q_tank", "", 1), ("g_rf", "mS", 1e3), ("phase_rf", "deg", 1), ("a3", "1/V2", 1),
+              ("q_tank", "", 1), ("gm_lna_low", "mS", 1e3), ("r_tank_low", "ohm", 1), ("f_tank_low", "GHz", 1e-9),
+              ("q_tank_low", "", 1), ("g_rf", "mS", 1e3), ("phase_rf", "deg", 1), ("a3", "1/V2", 1),
               ("i_tail", "uA", 1e6), ("di_trimmed", "uA", 1e6), ("code_trimmed", "", 1), ("i_lsb", "uA", 1e6),
               ("k_s", "mS", 1e3), ("r_f", "ohm", 1), ("c_f", "pF", 1e12), ("k_lo", "", 1), ("v_sw", "mV", 1e3),
               ("r_load", "ohm", 1), ("c_if", "fF", 1e15), ("r_lo", "kohm", 1e-3), ("c_lo", "fF", 1e15),
@@ -193,6 +203,7 @@ def main(arguments):
             return 1
         rows.append((corner, "transistor_gain", -40.0, benches[corner]["gain_transistor_db"], ""))
         rows.append((corner, "transistor_gain", -30.0, benches[corner]["gain_transistor_30dbm_db"], ""))
+        rows.append((corner, "transistor_gain_low", -40.0, benches[corner]["gain_low_transistor_db"], ""))
         cards[corner] = card_parameters(path)
         with tempfile.TemporaryDirectory() as scratch:
             sweep_corner(corner, cards[corner], Path(scratch), rows, failures)
@@ -217,20 +228,23 @@ def main(arguments):
         "corner on the extracted core (`micobal_model.spice` of each run). The points are in",
         "`model_sweeps.csv` beside this file.",
         "",
-        "| Corner | Gain at -60 dBm | Input 1 dB compression | IIP3 (two tones, fit) | LO EMF for gain within 1 dB of 0.6 V | Ripple rejection at 2.4 GHz | Worst ripple rejection, 0.1 to 3 GHz | LO rejection at the chosen code |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Corner | Gain at -60 dBm | Input 1 dB compression | Low gain at -60 dBm | Its input 1 dB compression | IIP3 (two tones, fit) | LO EMF for gain within 1 dB of 0.6 V | Ripple rejection at 2.4 GHz | Worst ripple rejection, 0.1 to 3 GHz | LO rejection at the chosen code |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, s in summaries.items():
-        lines.append(f"| {corner} | {s['gain_db']:.2f} dB | {s['p1db_dbm']:.1f} dBm | {s['iip3_dbm']:.1f} dBm "
+        lines.append(f"| {corner} | {s['gain_db']:.2f} dB | {s['p1db_dbm']:.1f} dBm | {s['gain_low_db']:.2f} dB | "
+                     f"{s['p1db_low_dbm']:.1f} dBm | {s['iip3_dbm']:.1f} dBm "
                      f"(spread {s['iip3_spread_db']:.2f} dB) | {s['lo_for_gain_within_1db_v']:.2f} V | "
                      f"{s['ripple_2g4_db']:.1f} dB | {s['worst_ripple_db']:.1f} dB at {s['worst_ripple_ghz']:.1f} GHz | "
                      f"{s['lo_rejection_db']:.1f} dB |")
     lines += ["", "The model bench of the same run, on the extracted core (transistor gains at code 1000):", "",
-              "| Corner | Transistors, -40 dBm | Transistors, -30 dBm | Model, -40 dBm | Difference |",
-              "|---|---|---|---|---|"]
+              "| Corner | Transistors, -40 dBm | Transistors, -30 dBm | Model, -40 dBm | Difference "
+              "| Low gain: transistors, -40 dBm | Model | Difference |",
+              "|---|---|---|---|---|---|---|---|"]
     for corner, f in benches.items():
         lines.append(f"| {corner} | {f['gain_transistor_db']:.2f} dB | {f['gain_transistor_30dbm_db']:.2f} dB | "
-                     f"{f['gain_model_db']:.2f} dB | {f['gain_error_db']:.2f} dB |")
+                     f"{f['gain_model_db']:.2f} dB | {f['gain_error_db']:.2f} dB | {f['gain_low_transistor_db']:.2f} dB | "
+                     f"{f['gain_low_model_db']:.2f} dB | {f['gain_error_low_db']:.2f} dB |")
     lines += ["", "The two-tone intercept is the mean of the points from -50 dBm to 10 dB below the compression point.",
               "Ripple rejection is the IF from a -30 dBm tone over the IF tone that 10 mV of ripple gives at",
               "|f - 2.1 GHz|, with RF terminated and the LO running.", "",

@@ -36,7 +36,7 @@ COSIM_VIEW = ROOT / "benches" / "trimloop_cosim.spice"
 # a minute there); the sense nets lose 0.06 pA to it.
 SHUNT = ".options rshunt=1e12"
 TOP_LEVEL = ROOT / "ip" / "micobal.spice"
-COSIM_TOP = ("X1 rfin lop lon ifp ifn t3 t2 t1 t0 CQ_PINS en cal clk done q3 q2 q1 q0 vdd 0 micobal\n"
+COSIM_TOP = ("X1 rfin lop lon ifp ifn t3 t2 t1 t0 CQ_PINS hg en cal clk done q3 q2 q1 q0 vdd 0 micobal\n"
              "Vcal cal 0 dc {vdd}\n"
              "Vclk clk 0 dc 0 pulse(0 {vdd} CLOCK_DELAY 100p 100p HALF_PERIOD PERIOD)\n"
              "Cdone done 0 10f\nCq3 q3 0 10f\nCq2 q2 0 10f\nCq1 q1 0 10f\nCq0 q0 0 10f")

@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module micobal(RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, EN, VDD, VSS);
-  inout RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, EN, VDD, VSS;
-  electrical RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, EN, VDD, VSS;
+module micobal(RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, HG, EN, VDD, VSS);
+  inout RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, HG, EN, VDD, VSS;
+  electrical RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, HG, EN, VDD, VSS;
 
   // LNA tank, its inductor, the all-pass of the transconductor and VDDA
   electrical x, ap, vdda;
@@ -16,6 +16,12 @@ module micobal(RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, EN, VDD, VSS);
   parameter real r_tank = 250 from (0:inf);           // ohm, Re(Z) at RFOUT at 2.4 GHz, current injected there
   parameter real f_tank = 2.4G from (0:inf);          // Hz, centre of the RLC fit to V(RFOUT)
   parameter real q_tank = 2 from (0:inf);             // loaded Q of that fit
+
+  // the same in low gain, HG low, with the shunt across the tank
+  parameter real gm_lna_low = 20m from [0:inf);       // S
+  parameter real r_tank_low = 40 from (0:inf);        // ohm
+  parameter real f_tank_low = 2.4G from (0:inf);      // Hz
+  parameter real q_tank_low = 0.5 from (0:inf);
 
   // transconductor, from the AC run with the quad steered all one way
   parameter real g_rf = 10m from [0:inf);             // S, |I(TA) - I(TB)| over V(RFOUT) at 2.4 GHz
@@ -46,7 +52,7 @@ module micobal(RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, EN, VDD, VSS);
   // CMOS inputs
   parameter real v_logic = 20m from (0:inf);          // V, width of the smooth logic threshold
 
-  real omega_tank, c_tank, l_tank, lag, sign_rf, tau_rf;
+  real hg, gm, r_x, f_x, q_x, omega_tank, c_tank, l_tank, lag, sign_rf, tau_rf;
   real en, code, di, v_x, v_c, v_s, i_rf, i_a, i_b, s;
 
   analog function real level;
@@ -56,10 +62,17 @@ module micobal(RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, EN, VDD, VSS);
   endfunction
 
   analog begin
+    // LNA and tank of the mode that HG selects
+    hg = level(V(HG, VSS), V(VDD, VSS), v_logic);
+    gm = gm_lna_low + hg * (gm_lna - gm_lna_low);
+    r_x = r_tank_low + hg * (r_tank - r_tank_low);
+    f_x = f_tank_low + hg * (f_tank - f_tank_low);
+    q_x = q_tank_low + hg * (q_tank - q_tank_low);
+
     // tank elements from its centre, Q and resistance
-    omega_tank = 2 * `M_PI * f_tank;
-    c_tank = q_tank / (omega_tank * r_tank);
-    l_tank = r_tank / (omega_tank * q_tank);
+    omega_tank = 2 * `M_PI * f_x;
+    c_tank = q_x / (omega_tank * r_x);
+    l_tank = r_x / (omega_tank * q_x);
 
     // phase of g_rf as a sign and a first-order all-pass lag
     lag = phase_rf > 0 ? 360 - phase_rf : -phase_rf;
@@ -80,8 +93,8 @@ module micobal(RFIN, LOP, LON, IFP, IFN, T3, T2, T1, T0, EN, VDD, VSS);
     I(RFIN, VSS) <+ V(RFIN, VSS) / r_in;
 
     // LNA into its tank
-    I(x, VSS) <+ -en * gm_lna * V(RFIN, VSS);
-    I(x, VSS) <+ V(x, VSS) / r_tank + c_tank * ddt(V(x, VSS));
+    I(x, VSS) <+ -en * gm * V(RFIN, VSS);
+    I(x, VSS) <+ V(x, VSS) / r_x + c_tank * ddt(V(x, VSS));
     V(coil) <+ l_tank * ddt(I(coil));
 
     // transconductor, third-order term, then its phase

@@ -5,7 +5,8 @@
 // waits for the bias while the comparator's first auto-zero charges its storage capacitors, then
 // searches the four trim bits MSB first, deciding each bit at its trial code minus half an LSB
 // (trial - 1 with th on), so it lands on the code nearest the balance. It then holds the code
-// with the comparator off, raises done and stops its own clock.
+// with the comparator off, raises done and stops its own clock. The LNA's gain pin follows hg
+// except while a search is under way, which runs in high gain.
 //
 // Every phase lasts a whole number of quarter microseconds, counted in cq cycles of clk each
 // (cq = 4 at 16 MHz, 12 at 48 MHz, the reference frequency in MHz over 4 rounded up).
@@ -17,6 +18,7 @@ module trimloop (
     input  logic       cal,
     input  logic [3:0] t,
     input  logic [3:0] cq,
+    input  logic       hg,
     input  logic       cmp,
     output logic [3:0] trim,
     output logic       th,
@@ -24,7 +26,8 @@ module trimloop (
     output logic       lat,
     output logic       cen,
     output logic       done,
-    output logic [3:0] q
+    output logic [3:0] q,
+    output logic       lna_hg
 );
 
     // phases in quarter microseconds
@@ -184,5 +187,8 @@ module trimloop (
     assign lat = cal && lat_reg;
     assign cen = cal && cen_reg;
     assign done = cal && done_reg;
+
+    // An HG step moves V(SA) - V(SB) for about 100 ns, enough to flip a decision near a threshold.
+    assign lna_hg = hg || cal && !done_reg;
 
 endmodule

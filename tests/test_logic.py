@@ -23,7 +23,7 @@ def test_blasted_ports_map_to_buses():
     assert ("clk", "clk") in pairs
     assert ("VDD", "supply_high") in pairs and ("VSS", "supply_low") in pairs
     assert ("\\cq[1] ", "cq[1]") in pairs
-    assert len(pairs) == 26 + 2
+    assert len(pairs) == 28 + 2
 
 
 def test_bused_ports_connect_whole():
@@ -32,7 +32,7 @@ def test_bused_ports_connect_whole():
 
     pairs = connections(logic.wrapper(found))
     assert ("trim", "trim") in pairs and ("t", "t") in pairs
-    assert len(pairs) == 14
+    assert len(pairs) == 16
 
 
 def test_missing_port_fails():

@@ -7,6 +7,10 @@ gm_lna = 0.05
 r_tank = 130.0
 f_tank = 2.3e9
 q_tank = 2.5
+gm_lna_low = 0.05
+r_tank_low = 20.0
+f_tank_low = 2.3e9
+q_tank_low = 0.4
 g_rf = 0.0095
 phase_rf = -50.0
 a3 = 0.0

@@ -1,4 +1,4 @@
-module trimloop(VDD, VSS, clk, en, pg, cal, \t[0] , \t[1] , \t[2] , \t[3] , \cq[0] , \cq[1] , \cq[2] , \cq[3] , cmp, \trim[0] , \trim[1] , \trim[2] , \trim[3] , th, az, lat, cen, done, \q[0] , \q[1] , \q[2] , \q[3] );
+module trimloop(VDD, VSS, clk, en, pg, cal, \t[0] , \t[1] , \t[2] , \t[3] , \cq[0] , \cq[1] , \cq[2] , \cq[3] , hg, cmp, \trim[0] , \trim[1] , \trim[2] , \trim[3] , th, az, lat, cen, done, \q[0] , \q[1] , \q[2] , \q[3] , lna_hg);
   inout VDD;
   inout VSS;
   input clk;
@@ -13,6 +13,7 @@ module trimloop(VDD, VSS, clk, en, pg, cal, \t[0] , \t[1] , \t[2] , \t[3] , \cq[
   input \cq[1] ;
   input \cq[2] ;
   input \cq[3] ;
+  input hg;
   input cmp;
   output \trim[0] ;
   output \trim[1] ;
@@ -27,6 +28,7 @@ module trimloop(VDD, VSS, clk, en, pg, cal, \t[0] , \t[1] , \t[2] , \t[3] , \cq[
   output \q[1] ;
   output \q[2] ;
   output \q[3] ;
+  output lna_hg;
   wire _000_;
   (* keep *)
   sg13g2_inv_1 _100_ (

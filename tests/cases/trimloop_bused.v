@@ -1,4 +1,4 @@
-module trimloop (az, cal, cen, clk, cmp, cq, done, en, lat, pg, th, q, t, trim);
+module trimloop (az, cal, cen, clk, cmp, cq, done, en, hg, lat, lna_hg, pg, th, q, t, trim);
  output az;
  input cal;
  output cen;
@@ -7,7 +7,9 @@ module trimloop (az, cal, cen, clk, cmp, cq, done, en, lat, pg, th, q, t, trim);
  input [3:0] cq;
  output done;
  input en;
+ input hg;
  output lat;
+ output lna_hg;
  input pg;
  output th;
  output [3:0] q;

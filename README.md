@@ -28,6 +28,7 @@ temperature, so a code found at one temperature holds at another.
  EN - bias (beta multiplier, start-up) - IBLNA, IBN, IBP, VLO, VCAS, IBC, PG    loads RL to VDD
  SA, SB - comp (auto-zeroed, IBC) - CMP - trimloop (CLK, CQ3..0, EN, PG, CAL, T3..0) - TRIM3..0, TH - trim
                                                         DONE, Q3..Q0
+ HG - trimloop (high gain while it searches) - PMOS switch and 8 ohm rppd across Ld, on in low gain
 ```
 
 NMOS MN feeds tail TA through cascode MCA. PMOS MP sees the same RF voltage

@@ -19,6 +19,7 @@ the LO out of the IF.
  LOP, LON - Cc with shunt C - R to VLO - quad gates ---------------------------+
  EN - bias (beta multiplier, start-up) - IBLNA, IBN, IBP, VLO, VCAS, IBC, PG    loads RL to VDD
  SA, SB (MN's and MM's source resistors) - comp - CMP - trimloop (CLK, CQ3..0, CAL, T3..0) - TRIM3..0, TH - trim
+ HG - trimloop (high gain while it searches) - PMOS switch and 8 ohm rppd across Ld, on in low gain
 ```
 
 The transconductor, quad and trim are one drawn cell (`core`, 127.8 x
@@ -34,6 +35,7 @@ and their coupling to the core are the integrator's.
 | LOP, LON | input | 2.1 GHz sine, 0.6 V peak per side from 50 ohm each, AC-coupled on chip. Each pin is about 3.9 kohm in parallel with 0.19 pF |
 | IFP, IFN | output | Differential 300 MHz IF. DC level 0.90 V at 1.2 V and 27 C (VDD less 0.3 V). Output resistance 440 to 540 ohm a pin over the corners (the load resistor and the switches, averaged over the LO cycle). The pins are joined on chip by 0.4 pF, which puts the IF pole near 230 MHz, and each pin is specified into 0.5 pF |
 | T3, T2, T1, T0 | input | Manual trim code, CMOS levels, T3 is the MSB. Used while CAL is low. Code 1000 is mid-scale; a part without mismatch balances at 0111 or 1000 |
+| HG | input | CMOS level. High: high gain, as in every row that predates the mode. Low: low gain, about 18 dB less at tt. The loop holds high gain while it searches |
 | EN | input | CMOS level. High enables the bias and every branch. Low also resets the trim loop |
 | CAL | input | CMOS level. High: the trim loop finds the code after reset and holds it. Low: the code on T3..T0 is used (manual mode) and the loop is held in reset, so every rising edge of CAL starts a new search |
 | CLK | input | The SoC's reference, 16 to 48 MHz, CMOS level. Needed only while the loop runs. The logic stops its own clock after DONE and in manual mode, so CLK may keep running or stop |

@@ -868,3 +868,25 @@ block and every command bench's session does so before it loads a circuit.
 On one thread conv_gain at tt took 45.4 s against 29.0 s on two with the
 machine otherwise idle; in CI's parallel runs, where the second threads had
 competed for the same cores, the loss is smaller (45.2 s there before).
+
+## The low-gain shunt's size
+
+The plan put about 25 ohm of rppd in series with the switch. With 25 ohm of
+rppd and a 140 um switch (0.08 pF open) the step of the LNA's gain was only
+about 12.6 dB at tt, because the switch's own on-resistance adds to the
+shunt and the plan's 25 ohm had meant the whole branch. The shunt kept is
+8 ohm of rppd and a 200 um switch, about 19 ohm in all at tt. A 170 um switch
+left 15.4 dB of step at slow, too close to the 15 dB row, so the wider one
+stays. With the switch's gate held hard at VDD by its buffer, its
+gate-drain capacitance loaded the tank and took about 0.2 dB off the high
+gain; behind 10 kohm the gate follows the RF and the loss is about
+0.02 dB. These sizes were found in AC and transient runs at tt and the
+corners before the benches of the mode were written.
+
+## The model bench's low-gain runs lost their vectors
+
+The first model bench with the low-gain runs ran them after the conversion
+gain transients, and ngspice failed with 'no writable vector found' on the
+low-gain AC run: a transient's save list stays in force for every later
+analysis of the session. The AC runs of both modes now come before any
+transient.
