@@ -67,7 +67,7 @@ def compare(before, after, only=None):
     return rows
 
 
-def record(rows, title):
+def record(rows, title, note=None):
     lines = [f"# {title}", "",
              "Each row's largest move at any corner or mismatch sample between the two runs. A figure in dB",
              f"may move by {DB_LIMIT} dB, another by {100 * RATIO_LIMIT:.1f}% of itself (at least 0.2 of its unit),",
@@ -79,6 +79,8 @@ def record(rows, title):
                      f"| {found['moved']:+.3g} | {found['limit']:.3g} | {found['over']} |")
     over = [row for row, found in rows.items() if found["over"]]
     lines += ["", f"Rows with a point over its allowance: {', '.join(sorted(over)) if over else 'none'}."]
+    if note:
+        lines += ["", note]
     return "\n".join(lines) + "\n"
 
 
@@ -89,6 +91,7 @@ def main(arguments):
     parser.add_argument("output")
     parser.add_argument("--title", required=True)
     parser.add_argument("--only", nargs="*", help="rows to compare (default: every row in both runs)")
+    parser.add_argument("--note", help="a paragraph to end the record with")
     options = parser.parse_args(arguments)
     try:
         rows = compare(read_values(options.before), read_values(options.after), options.only)
@@ -98,7 +101,7 @@ def main(arguments):
     if not rows:
         print("error: the two runs share no row", file=sys.stderr)
         return 1
-    text = record(rows, options.title)
+    text = record(rows, options.title, options.note)
     Path(options.output).write_text(text)
     print(text, end="")
     return 0

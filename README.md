@@ -66,7 +66,7 @@ The datasheet, with the pins, the operating range, every row at every corner
 from the extracted core and the model, its curves and what changed from the
 published design, is `doc/datasheet.md`.
 
-The table comes from the CI sign-off run at revision 259946d (`make test` on a
+The table comes from the CI sign-off run at revision 0ec539c (`make test` on a
 clean clone), with the core drawn by `layout/core.py`, extracted with
 capacitance only and simulated with the LNA and bias in schematic. The model
 column is the model bench of the same run, at the corner named. Rows with
@@ -75,22 +75,25 @@ estimate from `.noise` on the schematic blocks, not a measurement.
 
 | Row | Limit | tt | slow | fast | slow_cold | Model |
 |---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.0 dB | 17.8 dB | 21.4 dB | 14.7 dB | 20.1 dB at tt |
-| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB | not modelled |
-| LO feedthrough after trim, 8 samples | at least 30 dB | 37.6 dB | 39.7 dB | 39.1 dB | 37.3 dB | |
-| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.6 dB | 28.2 dB | 26.7 dB | 27.4 dB | |
+| Conversion gain, -40 dBm, differential IF | at least 13 dB at tt, 10 dB elsewhere | 20.0 dB | 17.8 dB | 21.3 dB | 14.8 dB | 20.1 dB at tt |
+| S11, worst from 2.35 to 2.45 GHz | at most -9 dB | -21.2 dB | -16.6 dB | -18.8 dB | -14.7 dB | not modelled |
+| LO feedthrough after trim, 8 samples | at least 30 dB | 39.2 dB | 39.1 dB | 40.8 dB | 35.9 dB | |
+| 2.4 GHz supply ripple, before trim | at least 20 dB | 27.6 dB | 28.1 dB | 26.7 dB | 27.3 dB | |
 | DSB noise figure (estimate, schematic blocks) | at most 10 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB | not modelled |
 | Supply power, LO drive excluded | at most 8 mW at tt | 6.02 mW | | | | |
-| Bias settling after enable | at most 1 us | 0.54 us | 0.64 us | 0.44 us | 0.77 us | not modelled |
+| Bias settling after enable | at most 1 us | 0.53 us | 0.64 us | 0.44 us | 0.78 us | not modelled |
 | Supply current after a 10 us ramp, over its operating point | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | not modelled |
 | Replica servo phase margin | at least 60 deg | 74.9 deg | 77.9 deg | 71.7 deg | 73.7 deg | not modelled |
-| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 45.3 dB | | | | not modelled |
+| 300 MHz supply ripple, 8 samples (stretch) | at least 40 dB | 46.9 dB | | | | not modelled |
 | Model gain against transistors | at most 1 dB | 0.07 dB | 0.26 dB | 0.04 dB | 0.12 dB | |
-| IIP3 on the model (stretch) | at least -20 dBm | -16.9 dBm | -16.2 dBm | -17.8 dBm | -17.4 dBm | |
+| IIP3 on the model (stretch) | at least -20 dBm | -16.8 dBm | -16.2 dBm | -17.8 dBm | -17.4 dBm | |
+| Gain step, high less low gain (own row) | at least 15 dB | 18.1 dB | 16.5 dB | 19.6 dB | 17.2 dB | 0.3 to 0.5 dB from the transistors in low gain |
+| S11 in low gain (own row) | at most -9 dB | -23.7 dB | -17.2 dB | -17.5 dB | -14.6 dB | |
+| Low gain, -20 dBm against -40 dBm (own row) | within 1 dB | 0.27 dB | 0.28 dB | 0.29 dB | 0.46 dB | |
 
 Our own rows hold the gate stress while powered down (1.32 V against the
-kit's 1.6 V), the trim residual (3.57 uA at worst against 6 uA), the
-trim's largest step against its mean step (0.034 LSB at worst against
+kit's 1.6 V), the trim residual (3.96 uA at worst against 6 uA), the
+trim's largest step against its mean step (0.072 LSB at worst against
 0.2 LSB), the trim's straightness against the line that the model assumes
 (0.069 LSB at worst against 0.5 LSB) and, in `signoff/micobal_core.toml`,
 the balance of the extracted TA and TB wires (0.008 fF apart against
@@ -101,8 +104,10 @@ bias in schematic is the locked row gain_core.
 The trim loop's figures are in the datasheet's section Trim loop, from the
 CI run at revision d712d78 (extracted core). In 31 of the 32 mismatch samples
 the loop's code equals the sign-off search's, and in tt sample 6 it is one
-below, where the loop's code leaves 2.75 uA and the search's 3.57 uA; the
-loop leaves 2.75 uA at worst, and the
+below, where the loop's code leaves 2.75 uA and the search's 3.57 uA. In the
+CI run at 0ec539c, whose samples draw their mismatch anew (see below), the
+one part is slow_cold sample 8 (3.57 uA at the loop's code, 2.07 uA at the
+search's) and the loop leaves 3.96 uA at worst. The
 whole loop from a supply ramp raises DONE at 8.7 to 9.0 us at every corner
 with the search's code, at 16 MHz, and at 9.3 and 8.5 us at 26 and 48 MHz
 at slow_cold (`make loop-clocks`). The comparator's error
@@ -118,22 +123,36 @@ the search finds at the far end of the range, the 32 samples keep 30.05 dB of
 LO rejection at worst, where 14 of 32 fell under 30 dB with an LSB copied
 from the bias current (`make drift`, extracted core,
 `doc/runs/drift_flat_lsb_6u3.md` at 259946d and `doc/runs/drift_after.md` at
-6730e9d). One part at fast still leaves 6.94 uA, and the mean drift at code
-1000 over the CI samples is +0.67, +2.16, -2.39 and +2.16 uA at tt, slow,
-fast and slow_cold against 2 uA, so rows trim_held_residual and
+6730e9d). One part still leaves more than 6 uA (6.94 uA at fast in the CI run at
+259946d, 6.01 uA at slow_cold at 0ec539c), and the mean drift at code 1000
+over the CI samples is +0.67, +2.16, -2.39 and +2.16 uA at tt, slow, fast and
+slow_cold at 259946d and +1.18, +2.82, -1.26 and +2.82 uA at 0ec539c, against
+2 uA, so rows trim_held_residual and
 balance_drift stand open in `signoff/pending` with their figures; the
 datasheet's section Temperature and supply gives the drift and when a
 re-trim pays.
 
-In one sample of 32 (tt sample 6) the code sensed from
+In one or two samples of 32 (tt sample 6 at 259946d, tt sample 8 and slow
+sample 1 at 0ec539c) the code sensed from
 V(SA) - V(SB) is one off the code of least drain-current difference, which
 leaves row trim_sense open in `signoff/pending` as out of reach, with its
 three attempts' records. The pending list also holds the LO minimum's offset
-from the tail balance, the two rows of the balance over temperature, the
-later work that the design review names (the low-gain mode), and two checks of the logic's layout that are not run (its LVS,
+from the tail balance, the two rows of the balance over temperature, and two checks of the logic's layout that are not run (its LVS,
 because the flow's make lvs fails as installed, and the kit's density deck,
 which a small unfilled block cannot meet). The verdict is therefore SIGNOFF
 OPEN.
+
+A pin HG selects low gain, for signals up to the -20 dBm that 802.15.4
+asks a receiver to take. A PMOS switch with 8 ohm of rppd shunts the LNA's
+tank, the conversion gain falls by 16.5 to 19.6 dB over the corners, a
+-20 dBm signal then compresses it by 0.27 to 0.46 dB, S11 stays at -14.6 dB
+or better, and the IF settles within 8 ns of an HG change (CI run at
+0ec539c, extracted core; the datasheet's section Low-gain mode). The
+logic holds high gain while the loop searches. High gain moved by at most
+0.06 dB at any corner against the CI run before the mode
+(`doc/runs/high_gain_rows.md`). The shunt's devices change the mismatch that
+each CI sample draws, so the sampled rows of the run at 0ec539c are other
+parts than those of earlier runs.
 
 The LO rejection rides on three things. A differential capacitor of 0.4 pF
 between IFP and IFN puts the IF pole near 230 MHz, which costs about 3 dB of

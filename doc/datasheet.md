@@ -45,7 +45,7 @@ and their coupling to the core are the integrator's.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 The pin figures come from the model bench's block runs on the extracted core
-(`micobal_model.spice` of `make model-sweeps` at revision 259946d).
+(`micobal_model.spice` of `make model-sweeps` at revision 0ec539c).
 
 ## Operating range and supply
 
@@ -319,46 +319,102 @@ GDS (bench `flow`). Its testbench passes on the RTL and on the flow's netlist
 with the kit's cell models (bench `logic`, 4,670 runs each over the nine
 settings).
 
+## Low-gain mode
+
+802.15.4 asks a receiver to take -20 dBm at its input, and in high gain the
+front-end compresses by 1 dB near -28 dBm. With HG low a switched shunt
+across the LNA's tank lowers its load, and the conversion gain falls by
+16.5 to 19.6 dB. In low gain a -20 dBm signal compresses it by under
+0.5 dB, so the SoC's gain control switches HG between packets.
+
+The shunt is a PMOS switch of 200 um in series with 8 ohm of rppd between
+RFOUT and VDDA, about 19 ohm in all at tt. Its gate is driven from two
+minimum inverters on VDD through 10 kohm, so that the open switch's
+gate-drain capacitance does not load the tank in high gain, and the open
+switch's 0.08 pF is taken out of the tank capacitor (0.27 pF, from 0.37 pF),
+so the tank stays at 2.4 GHz in high gain. M1's drain and bias do not
+change, so the input match holds, and the transconductor, the quad and the
+trim keep their operating point: the trim code is the same in both modes.
+
+| Figure | Limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| Conversion gain at -40 dBm, high gain | at least 10 dB | 20.01 dB | 17.79 dB | 21.30 dB | 14.79 dB |
+| Conversion gain at -40 dBm, low gain | | 1.93 dB | 1.29 dB | 1.72 dB | -2.44 dB |
+| Step, high less low | at least 15 dB | 18.07 dB | 16.50 dB | 19.58 dB | 17.23 dB |
+| Conversion gain at -20 dBm, low gain | | 1.67 dB | 1.01 dB | 1.43 dB | -2.90 dB |
+| Compression at -20 dBm in low gain | at most 1 dB | 0.27 dB | 0.28 dB | 0.29 dB | 0.46 dB |
+| Worst S11, 2.35 to 2.45 GHz, high gain | at most -9 dB | -21.2 dB | -16.6 dB | -18.8 dB | -14.7 dB |
+| Worst S11, 2.35 to 2.45 GHz, low gain | at most -9 dB | -23.7 dB | -17.2 dB | -17.5 dB | -14.6 dB |
+| IF, supply current and bias settled after HG falls or rises | at most 1 us | 6.3 ns | 4.2 ns | 7.7 ns | 4.1 ns |
+| Model's low-gain conversion gain against the transistors' | at most 1 dB | 0.34 dB | 0.42 dB | 0.51 dB | 0.31 dB |
+| Noise figure estimate, double sideband, high gain | at most 10 dB | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
+| Noise figure estimate, double sideband, low gain | | 15.3 dB | 16.0 dB | 14.8 dB | 17.1 dB |
+
+The figures come from the CI run at revision 0ec539c on a clean clone, with
+the core extracted and the LNA and bias in schematic, and without mismatch:
+bench `conv_gain` runs high gain and then low gain at -40 and -20 dBm in one
+session, bench `s11` both modes, bench `hg_step` the transient from one mode
+to the other with the LO and RF at rest, and bench `model` the model in low
+gain against its own low-gain transient. The noise figures are estimates from
+`.noise` (bench `noise`), not measurements. In low gain the noise figure
+rises by about 11 dB, which the strong signals that call for the mode leave
+plenty of room for. The settling is that of the DC levels. In runs of the
+same transient made while the mode was sized, RFOUT moved by 2 to 5 mV
+between the modes and V(SA) - V(SB) by up to 3 mV for about 40 ns.
+
+While the loop searches (CAL high and DONE low) the logic holds the LNA in
+high gain whatever HG says, because an HG step moves V(SA) - V(SB) for about
+40 ns and could flip a decision near a threshold. After DONE and in manual
+mode the LNA follows HG at once. The logic bench drops HG for a cycle at
+every cycle of a bit and holds it low through a whole search, with a
+comparator model whose decision moves by 0.45 LSB in low gain, and the
+code does not change.
+
 ## Performance
 
 Every row of the specification, with the worst figure at each corner, from
-the CI sign-off run at revision 259946d on a clean clone. The core is
+the CI sign-off run at revision 0ec539c on a clean clone. The core is
 extracted by Magic with capacitance only, and the LNA and bias are in
-schematic. Rows with mismatch take the worst of eight samples at each corner.
+schematic. The LNA's low-gain shunt changed the mismatch that each sample
+draws, so the sampled rows are other parts than those of runs before it. Rows with mismatch take the worst of eight samples at each corner.
 The model's figures come from the model bench of the same run, with the
 parameters fitted at that corner on the extracted core. The sweeps on the
 fitted models in `doc/runs/model_sweeps.md` are from `make model-sweeps` at
-revision 259946d, the circuit of this run. The model has no mismatch, so its LO
+revision 0ec539c, the circuit of this run. The model has no mismatch, so its LO
 feedthrough is that of the residual left at the chosen code without
 mismatch.
 
 | Row | Limit | From | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|---|
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.0 dB | 17.8 dB | 21.4 dB | 14.7 dB |
-| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.1 dB | 18.0 dB | 21.4 dB | 14.9 dB |
-| S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.1 dB | -16.6 dB | -18.9 dB | -14.7 dB |
-| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 37.6 dB | 39.7 dB | 39.1 dB | 37.3 dB |
-| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.6 dB | 28.2 dB | 26.7 dB | 27.4 dB |
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | extracted | 20.0 dB | 17.8 dB | 21.3 dB | 14.8 dB |
+| Conversion gain, -40 dBm | at least 13 dB at tt, 10 dB | model | 20.1 dB | 18.0 dB | 21.3 dB | 14.9 dB |
+| S11, 2.35 to 2.45 GHz | at most -9 dB | extracted | -21.2 dB | -16.6 dB | -18.8 dB | -14.7 dB |
+| LO feedthrough after trim, 8 samples | at least 30 dB | extracted | 39.2 dB | 39.1 dB | 40.8 dB | 35.9 dB |
+| 2.4 GHz ripple on VDD, before trim | at least 20 dB | extracted | 27.6 dB | 28.1 dB | 26.7 dB | 27.3 dB |
 | DSB noise figure (estimate) | at most 10 dB | schematic blocks | 4.3 dB | 5.2 dB | 3.5 dB | 4.8 dB |
 | Supply power, LO drive excluded | at most 8 mW at tt | extracted | 6.02 mW |  |  |  |
-| Bias settling after enable | at most 1 us | extracted | 0.54 us | 0.64 us | 0.44 us | 0.77 us |
+| Bias settling after enable | at most 1 us | extracted | 0.53 us | 0.64 us | 0.44 us | 0.78 us |
 | Current after a 10 us ramp, over its operating point | 0.95 to 1.05 | extracted | 1.00 | 1.00 | 1.00 | 1.00 |
 | Replica servo phase margin | at least 60 deg | extracted | 74.9 deg | 77.9 deg | 71.7 deg | 73.7 deg |
-| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 45.3 dB |  |  |  |
+| 300 MHz ripple, 8 samples (stretch) | at least 40 dB | extracted | 46.9 dB |  |  |  |
 | Model gain against the transistors | at most 1 dB | model and extracted | 0.07 dB | 0.26 dB | 0.04 dB | 0.12 dB |
-| IIP3 (stretch) | at least -20 dBm | model | -16.9 dBm | -16.2 dBm | -17.8 dBm | -17.4 dBm |
+| IIP3 (stretch) | at least -20 dBm | model | -16.8 dBm | -16.2 dBm | -17.8 dBm | -17.4 dBm |
 | Gate stress with EN low, 1.32 V, -40 and 85 C (own row) | at most 1.6 V | extracted |  | 1.32 V | 1.32 V |  |
-| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 3.57 uA | 2.28 uA | 2.56 uA | 2.37 uA |
-| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.026 LSB | 0.026 LSB | 0.027 LSB | 0.034 LSB |
+| Trim residual, 8 samples (own row) | at most 6 uA | extracted | 3.96 uA | 2.90 uA | 3.39 uA | 2.39 uA |
+| Largest trim step against the mean step, 8 samples (own row) | at most 0.2 LSB | extracted | 0.026 LSB | 0.030 LSB | 0.027 LSB | 0.072 LSB |
 | Trim against its line (own row) | at most 0.5 LSB | extracted | 0.010 LSB | 0.042 LSB | 0.005 LSB | 0.069 LSB |
-| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 7 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| Code held from the far end of the temperature range, drain-current difference, 8 samples (own row) | at most 6 uA | extracted | 4.65 uA | 5.19 uA | 6.94 uA | 5.76 uA |
-| Mean drift of the difference at code 1000, -40 to 85 C, 8 samples (own row) | -2 to 2 uA | extracted | +0.67 uA | +2.16 uA | -2.39 uA | +2.16 uA |
+| Sensed code is the least drain-current difference, 8 samples (own row) | every sample | extracted | 7 of 8 | 7 of 8 | 8 of 8 | 8 of 8 |
+| Code held from the far end of the temperature range, drain-current difference, 8 samples (own row) | at most 6 uA | extracted | 3.96 uA | 5.54 uA | 4.47 uA | 6.01 uA |
+| Mean drift of the difference at code 1000, -40 to 85 C, 8 samples (own row) | -2 to 2 uA | extracted | +1.18 uA | +2.82 uA | -1.26 uA | +2.82 uA |
+| Gain step, high less low gain (own row) | at least 15 dB | extracted | 18.1 dB | 16.5 dB | 19.6 dB | 17.2 dB |
+| S11 in low gain (own row) | at most -9 dB | extracted | -23.7 dB | -17.2 dB | -17.5 dB | -14.6 dB |
+| Low gain at -20 dBm against -40 dBm (own row) | within 1 dB | extracted | 0.27 dB | 0.28 dB | 0.29 dB | 0.46 dB |
+| Model's low-gain conversion gain against the transistors' (own row) | at most 1 dB | model and extracted | 0.34 dB | 0.42 dB | 0.51 dB | 0.31 dB |
 | Trim code at 0000 or 1111, 8 samples (own row) | none | extracted | none | none | none | none |
 
 The LO-feedthrough runs end after six IF periods; in the runs that set that
 length the rejection in the sixth window was within 0.06 dB of the eighth's
-(see the design failures). The bias settles at slow_cold in 0.77 us, later
+(see the design failures). The bias settles at slow_cold in 0.78 us, later
 than before the rework (0.62 us), because the follower that sets VCAS now
 charges 5.4 pF.
 
@@ -384,26 +440,31 @@ a 5 ps step, which puts it 0.03 dB under bench conv_gain's at tt.
 ## Curves
 
 The curves below are drawn by `make curves` from the records in `doc/runs/`:
-the model sweeps of `make model-sweeps` at revision 259946d, the row figures
-and S11 curves of the CI run at revision 259946d that the tables quote
+the model sweeps of `make model-sweeps` at revision 0ec539c, the row figures
+and S11 curves of the CI run at revision 0ec539c that the tables quote
 (extracted core, gathered by `python -m micobal.curves collect`), and the
 300-seed searches at tt and slow_cold at revision 259946d (schematic). Each caption names its run.
 
 ![S11](curve_s11.png)
 
-S11 of bench s11 from 2.35 to 2.45 GHz, extracted core, from the CI run at
-revision 259946d.
+S11 of bench s11 in high gain from 2.35 to 2.45 GHz, extracted core, from
+the CI run at revision 0ec539c.
 
 ![Gain and IM3 against RF power](curve_gain_power.png)
 
-Conversion gain against RF power on the model at each corner, with the
-transistors' gain at -40 and -30 dBm from the model bench (extracted core),
-and the wanted and IM3 outputs of a two-tone test (2.40 and 2.45 GHz) on the
-model at tt. The model's input 1 dB compression is -25.7 dBm at tt (between
--26.7 and -24.9 dBm over the corners), and its IIP3 from the two-tone points
-is -16.8 dBm at tt (between -17.8 and -16.1 dBm), from `doc/runs/model_sweeps.md`.
-The transistors lose 0.3 to 0.5 dB from -40 to -30 dBm, which the model's
-third-order term is fitted to.
+Conversion gain against RF power on the model at each corner in high gain
+(solid) and low gain (dashed), with the transistors' gain at -40 and
+-30 dBm in high gain (circles) and at -40 dBm in low gain (squares) from the
+model bench (extracted core), and the wanted and IM3 outputs of a two-tone
+test (2.40 and 2.45 GHz) on the model at tt. The model's input 1 dB
+compression is -25.7 dBm at tt in high gain (between -26.6 and -24.9 dBm
+over the corners) and -7.8 dBm in low gain (between -9.2 and -7.4 dBm), and
+its IIP3 from the two-tone points is -16.8 dBm at tt (between -17.8 and
+-16.2 dBm), from `doc/runs/model_sweeps.md`. The transistors lose 0.3 to
+0.5 dB from -40 to -30 dBm in high gain, which the model's third-order term
+is fitted to. In low gain they lose 0.27 to 0.46 dB from -40 to -20 dBm
+(row compression_low_gain), more than the model, whose only nonlinearity is
+that of the transconductor.
 
 ![Gain against LO amplitude](curve_gain_lo.png)
 
@@ -415,7 +476,7 @@ gain stays within 1 dB of its value at 0.6 V down to 0.40 to 0.45 V.
 Untrimmed tail imbalance and the chosen code over 300 seeds at tt and
 slow_cold (`make mismatch300` at revision 259946d, schematic; the summaries
 are in `doc/runs/mismatch300.md`), and the LO rejection of the 32 trimmed
-samples of the CI run at 259946d (extracted core) against the residual that
+samples of the CI run at 0ec539c (extracted core) against the residual that
 their search left.
 
 ![Supply ripple](curve_ripple.png)
@@ -424,7 +485,7 @@ Rejection of 10 mV of ripple on VDD against its frequency, RF terminated and
 the LO running, as the IF from a -30 dBm tone over the IF tone that the
 ripple gives at its distance from the LO. The lines are the model, the circles
 the transistors' row supply_ripple at 2.4 GHz (extracted core, CI run at
-259946d). The model's supply coupling is fitted at 2.4 GHz only, so away from
+0ec539c). The model's supply coupling is fitted at 2.4 GHz only, so away from
 it the curve shows the filter and the IF pole rather than the circuit's own
 coupling paths.
 
@@ -435,7 +496,7 @@ The drawn core, from `make picture`.
 ## The model
 
 `model/micobal.va` is a Verilog-A model of the whole front-end for OpenVAF,
-with the pins of the schematic. It simulates in under a second where the
+with the pins of the schematic, HG included. It simulates in under a second where the
 transistors take minutes. Its parameters are fitted at each corner by the
 model bench (`python -m micobal.model`) from block runs of the transistors,
 and the bench writes the card as `micobal_model.spice` in its run folder.
@@ -444,6 +505,7 @@ and the bench writes the card as `micobal_model.spice` in its run folder.
 |---|---|---|
 | Input | RFIN to VSS through r_in | r_in, Re(Zin) at 2.4 GHz (AC run of the LNA) |
 | LNA | gm_lna V(RFIN) into a parallel R L C tank | gm_lna, f_tank, q_tank from the LNA's response from 2.2 to 2.6 GHz, r_tank from a current injected at RFOUT |
+| Gain mode | HG selects the LNA's parameters of one mode or the other | gm_lna_low, f_tank_low, q_tank_low and r_tank_low from the same runs with HG low |
 | Transconductor | i_rf = g_rf c(v_x), then a first-order all-pass | g_rf and phase_rf from an AC run with the quad steered all one way; c(v) = v - a3 v^3, taken as a tanh for a compressive a3, with a3 from the gain at -40 and -30 dBm |
 | Tails | I_A = I_T + dI/2 + i_rf/2, I_B = I_T - dI/2 - i_rf/2 + k_s v_s | I_T from the operating point, dI = di_trimmed - i_lsb (code - code_trimmed) from the trim search, k_s from an AC run from VDD |
 | Supply | v_s is VDD through Rf and Cf, less its DC value | r_f (the drawn 20 ohm at the corner's sheet resistance), c_f from VDDA over VDD at 2.4 GHz |
@@ -462,28 +524,32 @@ With the DC width the model's gain was up to 1.16 dB high (see the design
 failures).
 
 The parameters fitted at each corner on the extracted core, from the model
-bench of `make model-sweeps` at revision 259946d (`doc/runs/model_sweeps.md`,
+bench of `make model-sweeps` at revision 0ec539c (`doc/runs/model_sweeps.md`,
 where its generator writes this table):
 
 | Parameter | Unit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| r_in | ohm | 52.64 | 49.11 | 55.47 | 44.38 |
-| gm_lna | mS | 54.59 | 53.37 | 54.92 | 46.41 |
-| r_tank | ohm | 125.2 | 125.8 | 122.9 | 127.5 |
-| f_tank | GHz | 2.247 | 2.223 | 2.28 | 2.226 |
-| q_tank |  | 2.83 | 3.158 | 2.559 | 3.256 |
-| g_rf | mS | 9.122 | 7.989 | 10.13 | 6.512 |
+| r_in | ohm | 52.6 | 49.06 | 55.47 | 44.35 |
+| gm_lna | mS | 54.33 | 52.55 | 55.07 | 45.48 |
+| r_tank | ohm | 125.2 | 127.3 | 121.9 | 129.6 |
+| f_tank | GHz | 2.249 | 2.227 | 2.278 | 2.231 |
+| q_tank |  | 2.816 | 3.126 | 2.559 | 3.212 |
+| gm_lna_low | mS | 52.11 | 47.57 | 55.98 | 42.09 |
+| r_tank_low | ohm | 16.31 | 20.33 | 13.14 | 18.84 |
+| f_tank_low | GHz | 2.21 | 2.192 | 2.224 | 2.185 |
+| q_tank_low |  | 1.681 | 1.792 | 1.586 | 1.889 |
+| g_rf | mS | 9.127 | 7.994 | 10.13 | 6.517 |
 | phase_rf | deg | -48.95 | -50.34 | -46.43 | -66.45 |
-| a3 | 1/V2 | 14.16 | 14.62 | 16.23 | 27.68 |
+| a3 | 1/V2 | 14.19 | 14.63 | 16.26 | 27.72 |
 | i_tail | uA | 593.8 | 569.6 | 583.7 | 353.3 |
 | di_trimmed | uA | 2.976 | -2.102 | 1.097 | 1.55 |
 | code_trimmed |  | 7 | 8 | 7 | 7 |
 | i_lsb | uA | 6.286 | 5.59 | 6.637 | 5.59 |
-| k_s | mS | 14.91 | 12.85 | 16.17 | 9.589 |
+| k_s | mS | 14.92 | 12.98 | 16.03 | 9.722 |
 | r_f | ohm | 20 | 22 | 18 | 22 |
-| c_f | pF | 20.51 | 21.8 | 19.35 | 21.72 |
+| c_f | pF | 20.49 | 21.78 | 19.3 | 21.71 |
 | k_lo |  | 0.6682 | 0.6831 | 0.6494 | 0.6824 |
-| v_sw | mV | 328 | 341.3 | 316.8 | 326.5 |
+| v_sw | mV | 328 | 341.4 | 316.8 | 326.6 |
 | r_load | ohm | 481.1 | 527.3 | 437.3 | 535.8 |
 | c_if | fF | 948.7 | 1043 | 862.2 | 1021 |
 | r_lo | kohm | 3.877 | 4.099 | 3.687 | 4.043 |
