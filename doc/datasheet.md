@@ -232,21 +232,21 @@ them still see CLK. The logic bench counts the gated clock's edges after DONE
 and in manual mode at every setting (rows logic_gated_clock_rtl and
 logic_gated_clock_netlist, none).
 
-| Logic's supply current at tt, 16 MHz | |
-|---|---|
-| During the search | 31.0 uA |
-| After DONE, CLK running | 6.26 uA |
-| After DONE, CLK stopped | 0.062 uA |
+| Logic's supply current at tt | 16 MHz | 48 MHz |
+|---|---|---|
+| During the search | 31.0 uA | 91.2 uA |
+| After DONE, CLK running | 6.26 uA | 18.7 uA |
+| After DONE, CLK stopped | 0.062 uA | 0.063 uA |
 
 These come from the flow's routed netlist on the kit's transistor models in
 ngspice, each net's wire capacitance from the flow's parasitics lumped to
-VSS, with CLK at 16 MHz and CQ 4 and the average of the logic's own VDD
-current over whole clock periods (`make logic-current` at tt,
-`doc/runs/logic_current_d712d78.md`). After DONE
-the current is that of the free-running flops and clock buffers, so at
-48 MHz about three times as much is expected, an estimate until the 48 MHz
-point of that target is recorded. The search's 31 uA is for about 5 us at
-start-up.
+VSS, with CQ set for the clock and the average of the logic's own VDD current
+over whole clock periods (`make logic-current` at tt,
+`doc/runs/logic_current_d712d78.md`). The netlist is that of revision
+d712d78, ten cells short of the present one, which also passes HG to the LNA.
+After DONE the current is that of the free-running flops and clock buffers,
+so it follows the clock. The search's current lasts about 5 us at start-up.
+The other corners were not run, at one to three hours a point on one thread.
 
 The gate reopens without help from the stopped side. CAL low joins EN low and
 PG low in the asynchronous reset, which clears the gate's enable and every

@@ -1,4 +1,4 @@
-# Trim loop logic supply current at revision d712d78 (python -m micobal.logic_current, the 16 MHz point of make logic-current; the 48 MHz point not yet run)
+# Trim loop logic supply current at revision d712d78 (python -m micobal.logic_current, the two points of make logic-current at tt)
 
 The figures are the average current drawn from the logic's own VDD source by the routed
 netlist of `trimloop`, simulated on the kit's transistor models with the flow's wire
@@ -9,6 +9,7 @@ were used. The q column is the code on Q3..Q0 at the end of the run.
 | Corner | Clock | Search | After DONE, CLK running | After DONE, CLK stopped | DONE | q |
 |---|---|---|---|---|---|---|
 | tt | 16 MHz, cq = 4 | 31.04 uA | 6.26 uA | 61.91 nA | 8.386 us | 1111 |
+| tt | 48 MHz, cq = 12 | 91.19 uA | 18.67 uA | 62.77 nA | 7.928 us | 1111 |
 
 ## Method
 
@@ -33,8 +34,9 @@ currents are averages of the VDD source's current over three windows, which are 
 | Corner | Clock | Search | CLK running | CLK stopped |
 |---|---|---|---|---|
 | tt | 16 MHz | 3.386 to 8.386 us | 8.947 to 10.447 us | 10.947 to 11.447 us |
+| tt | 48 MHz | 3.261 to 7.928 us | 8.447 to 9.947 us | 10.447 to 10.947 us |
 
 The current that the CLK source and the other inputs deliver into the cells' input pins is
 not included, as it comes from the driving logic, not from the logic's VDD.
 
-Points not run: tt at 48 MHz, slow at 16 MHz, slow at 48 MHz, fast at 16 MHz, fast at 48 MHz, slow_cold at 16 MHz, slow_cold at 48 MHz.
+Points not run: slow at 16 MHz, slow at 48 MHz, fast at 16 MHz, fast at 48 MHz, slow_cold at 16 MHz, slow_cold at 48 MHz.
