@@ -334,7 +334,7 @@ gate-drain capacitance does not load the tank in high gain, and the open
 switch's 0.08 pF is taken out of the tank capacitor (0.27 pF, from 0.37 pF),
 so the tank stays at 2.4 GHz in high gain. M1's drain and bias do not
 change, so the input match holds, and the transconductor, the quad and the
-trim keep their operating point: the trim code is the same in both modes.
+trim keep their operating point.
 
 | Figure | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
@@ -358,9 +358,13 @@ to the other with the LO and RF at rest, and bench `model` the model in low
 gain against its own low-gain transient. The noise figures are estimates from
 `.noise` (bench `noise`), not measurements. In low gain the noise figure
 rises by about 11 dB, which the strong signals that call for the mode leave
-plenty of room for. The settling is that of the DC levels. In runs of the
-same transient made while the mode was sized, RFOUT moved by 2 to 5 mV
-between the modes and V(SA) - V(SB) by up to 3 mV for about 40 ns.
+plenty of room for. The settling is that of the DC levels. The operating
+points of bench hg_step in both modes (its runs at every corner on this
+circuit, made before that CI run) put RFOUT 1.9 to 5.3 mV apart and V(SA) -
+V(SB) equal to within 0.1 uV, because the transconductor's gates are
+AC-coupled, so the trim code is the same in both modes. In runs of the same
+transient made while the mode was sized, V(SA) - V(SB) moved by up to 3 mV
+for about 40 ns after an HG edge.
 
 While the loop searches (CAL high and DONE low) the logic holds the LNA in
 high gain whatever HG says, because an HG step moves V(SA) - V(SB) for about
