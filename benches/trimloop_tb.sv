@@ -282,14 +282,19 @@ module trimloop_tb;
         check_held(where, expected);
     endtask
 
-    // reset by en, then a whole calibration
-    task automatic calibrate(input string where, input real b);
+    // reset by en, with a new balance point
+    task automatic restart(input real b);
         @(negedge clk);
         en = 1'b0;
         cycles(3);
         balance = b;
         @(negedge clk);
         en = 1'b1;
+    endtask
+
+    // reset by en, then a whole calibration
+    task automatic calibrate(input string where, input real b);
+        restart(b);
         finish(where, $realtime);
     endtask
 
@@ -510,12 +515,7 @@ module trimloop_tb;
         for (i = 0; i < n; i = i + 1) begin
             if (i >= 3 && i < settle_cycles_of(quarter) - 3 && i % 4 != 0)
                 continue;
-            balance = 15.6 * ((i * 7 + 2) % PHASES) / PHASES;
-            @(negedge clk);
-            en = 1'b0;
-            cycles(3);
-            @(negedge clk);
-            en = 1'b1;
+            restart(15.6 * ((i * 7 + 2) % PHASES) / PHASES);
             search_start = $realtime;
             cycles(3 + i);
             #(period * (i % PHASES) / PHASES);
@@ -527,12 +527,7 @@ module trimloop_tb;
         // hg dropped for a cycle at every cycle of bit 2, and low through a whole search
         n = bit_cycles_of(quarter);
         for (i = 0; i < n; i = i + 1) begin
-            balance = 15.6 * ((i * 11 + 4) % PHASES) / PHASES + 0.1;
-            @(negedge clk);
-            en = 1'b0;
-            cycles(3);
-            @(negedge clk);
-            en = 1'b1;
+            restart(15.6 * ((i * 11 + 4) % PHASES) / PHASES + 0.1);
             search_start = $realtime;
             cycles(2 + settle_cycles_of(quarter) + bit_cycles_of(quarter) + i);
             #(period * (i % PHASES) / PHASES);
