@@ -632,3 +632,10 @@ low-gain mode, by hand calculation.
        core's layout, and the logic for the loop's benches), and CI runs
        ``make gain`` on its clean clone before ``make test``.
      - CI's log shows the gain at tt from ``make gain``.
+   * - 45
+     - The datasheet said EN low turns off every branch, and a code held
+       across temperature keeps 30 dB; neither holds now.
+     - medium
+     - Both statements narrowed, in the README too.
+     - The datasheet's sections Operating range and supply, and Temperature
+       and supply.

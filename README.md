@@ -15,7 +15,7 @@ slow_cold, so the supply current there is about half of that at tt and the
 gain spreads by about 5 dB between slow_cold and fast (see the results
 below). The trim's LSB does not follow that current: it is a PMOS
 gate-source voltage over rppd, 5.6 to 6.8 uA at every corner and
-temperature, so a code found at one temperature holds at another.
+temperature, so the balance that a code finds moves little with temperature.
 
 ```
  VDD --+-- Rf --+-- VDDA (filtered) -----------+-------------+----------------+
@@ -119,9 +119,9 @@ is now a PMOS gate-source voltage over rppd, which holds within about 2%
 from -40 to 85 C, because the imbalance that it cancels is mostly random and
 barely moves with temperature, and the designed branch offset, which follows
 the bias, is cancelled apart by two more units of MP. Held at the code that
-the search finds at the far end of the range, the 32 samples keep 30.05 dB of
-LO rejection at worst, where 14 of 32 fell under 30 dB with an LSB copied
-from the bias current (`make drift`, extracted core,
+the search finds at the far end of the range, some slow_cold samples of the
+present circuit fall under 30 dB of LO rejection, where 14 of 32 did with an
+LSB copied from the bias current (`make drift`, extracted core,
 `doc/runs/drift_flat_lsb_6u3.md` at 259946d and `doc/runs/drift_after.md` at
 6730e9d). One part still leaves more than 6 uA (6.94 uA at fast in the CI run at
 259946d, 6.01 uA at slow_cold at 0ec539c), and the mean drift at code 1000
@@ -129,8 +129,8 @@ over the CI samples is +0.67, +2.16, -2.39 and +2.16 uA at tt, slow, fast and
 slow_cold at 259946d and +1.18, +2.82, -1.26 and +2.82 uA at 0ec539c, against
 2 uA, so rows trim_held_residual and
 balance_drift stand open in `signoff/pending` with their figures; the
-datasheet's section Temperature and supply gives the drift and when a
-re-trim pays.
+datasheet's section Temperature and supply gives the drift and when to
+re-trim.
 
 In one or two samples of 32 (tt sample 6 at 259946d, tt sample 8 and slow
 sample 1 at 0ec539c) the code sensed from

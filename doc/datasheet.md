@@ -36,7 +36,7 @@ and their coupling to the core are the integrator's.
 | IFP, IFN | output | Differential 300 MHz IF. DC level 0.90 V at 1.2 V and 27 C (VDD less 0.3 V). Output resistance 440 to 540 ohm a pin over the corners (the load resistor and the switches, averaged over the LO cycle). The pins are joined on chip by 0.4 pF, which puts the IF pole near 230 MHz, and each pin is specified into 0.5 pF |
 | T3, T2, T1, T0 | input | Manual trim code, CMOS levels, T3 is the MSB. Used while CAL is low. Code 1000 is mid-scale; a part without mismatch balances at 0111 or 1000 |
 | HG | input | CMOS level. High: high gain, as in every row that predates the mode. Low: low gain, about 18 dB less at tt. The loop holds high gain while it searches |
-| EN | input | CMOS level. High enables the bias and every branch. Low also resets the trim loop |
+| EN | input | CMOS level. High enables the bias and every branch. Low turns off the bias current and the signal branches (see Operating range and supply) and resets the trim loop |
 | CAL | input | CMOS level. High: the trim loop finds the code after reset and holds it. Low: the code on T3..T0 is used (manual mode) and the loop is held in reset, so every rising edge of CAL starts a new search |
 | CLK | input | The SoC's reference, 16 to 48 MHz, CMOS level. Needed only while the loop runs. The logic stops its own clock after DONE and in manual mode, so CLK may keep running or stop |
 | CQ3, CQ2, CQ1, CQ0 | input | Cycles of CLK in a quarter microsecond, the reference in MHz over 4 rounded up (4 at 16 MHz, 12 at 48 MHz). Static; read when a search starts. Values below 4 act as 4 |
@@ -58,11 +58,14 @@ multiplier the current follows the devices: 4.58 mA at the slow corner
 (1.08 V, 85 C), 5.12 mA at the fast corner (1.32 V, -40 C) and 2.82 mA slow
 and cold (1.08 V, -40 C), from the model bench's operating points.
 
-EN low turns off the bias and every branch. A divider then holds the quad's
-gate bias near VDD/2, so the LO may keep running, and no device sees more
-than 1.37 V between its gate and any other terminal at 1.32 V (row
-power_down_gate, against the kit's 1.6 V). After EN rises the supply current
-and the bias nodes settle within 0.77 us at worst.
+EN low turns off the bias current and the signal branches. A divider then
+holds the quad's gate bias near VDD/2, so the LO may keep running, and no
+device sees more than 1.37 V between its gate and any other terminal at
+1.32 V (row power_down_gate, against the kit's 1.6 V). The replica servo's
+amplifier, whose tail is a resistor, and that divider still draw current, so
+the supply current with EN low is not leakage alone, and it is not
+specified. After EN rises the supply current and the bias nodes settle
+within 0.77 us at worst.
 
 ## Setting the trim
 
@@ -127,10 +130,10 @@ e4db181, with the LSB at 5.62 uA and other draws, gave -0.06, +1.57, -2.88
 and +1.57 uA.
 
 Since the trim's LSB no longer follows the bias current, a code found at
-one temperature holds at another. `make drift` holds each of the 8 samples
-at every corner at the code that the search finds at the far end of the
-range (85 C, or -40 C for the corner at 85 C) and runs it at the corner's own
-temperature (extracted core, `doc/runs/drift_flat_lsb_6u3.md` at revision
+one temperature mostly holds at another, but not in every part. `make drift`
+holds each of the 8 samples at every corner at the code that the search
+finds at the far end of the range (85 C, or -40 C for the corner at 85 C)
+and runs it at the corner's own temperature (extracted core, `doc/runs/drift_flat_lsb_6u3.md` at revision
 259946d; `doc/runs/drift_flat_lsb.md` at e4db181 with a 5.62 uA LSB,
 `doc/runs/drift_after.md` at 6730e9d and `doc/runs/drift_before.md` at
 dda5fd4 for the circuits before; the layout changed between them, so the
@@ -143,18 +146,17 @@ samples are other draws):
 | fast (-40 C), trimmed at 85 C | 6.94 uA (13.12) | 1 of 8 (3) | 38.6 dB (29.5) | 0 (1) | 0 (3) |
 | slow_cold (-40 C), trimmed at 85 C | 5.76 uA (13.35) | 0 of 8 (7) | 30.05 dB (23.2) | 0 (7) | 3 (7) |
 
-So a part trimmed at one end of the temperature range keeps the
-specification's 30 dB of LO rejection at the other end in all 32 samples,
-though with little to spare at slow_cold. One part (fast sample 3, code 0101
-at -40 C and 0100 at 85 C) leaves 6.94 uA, more than the 6 uA of row
-trim_residual: that sample's difference at code 1000 drifts by -8.1 uA over
-the range, more than one LSB (6.6 uA at fast), so the far end's code is one
-lower; row trim_held_residual stays open in `signoff/pending` with that
-figure. A SoC that wants the LO rejection of a fresh trim (37.3 dB at worst
-in the CI samples, against 30.05 dB held from the far end) re-trims when the
-die's temperature has moved by a large part of the range: a CAL pulse (low
-for at least 4 clock cycles) or EN low then high runs the whole search again
-in about 9 us, with the LO at rest and no RF, as at start-up.
+The table is from revision 259946d, whose samples drew other mismatch. One
+part there (fast sample 3, code 0101 at -40 C and 0100 at 85 C) leaves
+6.94 uA, more than the 6 uA of row trim_residual: that sample's difference
+at code 1000 drifts by -8.1 uA over the range, more than one LSB (6.6 uA at
+fast), so the far end's code is one lower; row trim_held_residual stays open
+in `signoff/pending` with that figure. On the present circuit some slow_cold
+samples trimmed at 85 C fall under the specification's 30 dB of LO
+rejection at -40 C, so a part whose temperature moves across the range must
+re-trim to keep it: a CAL pulse (low for at least 4 clock cycles) or EN low
+then high runs the whole search again in about 9 us, with the LO at rest and
+no RF, as at start-up.
 
 ## Trim loop
 
